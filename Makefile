@@ -30,11 +30,15 @@ library: $(VENV)/.installed
 	for corner in $(CORNERS); do $(KNETRA) library-join --corner $$corner || exit 1; done
 
 FITTED = sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1
+CURRENT_SOURCES = sg13g2_dfrbp_1
 
 fit: $(VENV)/.installed extract
 	for cell in $(FITTED); do for corner in $(CORNERS); do \
 	  $(KNETRA) fit-driver --cell $$cell --corner $$corner || exit 1; \
 	  $(KNETRA) fit-receiver --cell $$cell --corner $$corner || exit 1; done; done
+	for cell in $(CURRENT_SOURCES); do for corner in $(CORNERS); do \
+	  $(KNETRA) fit-csm --cell $$cell --corner $$corner || exit 1; done; done
+	$(VENV)/bin/python tests/faults/remake_model_faults.py
 
 drivers-report: $(VENV)/.installed
 	$(KNETRA) drivers-report

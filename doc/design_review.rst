@@ -2,7 +2,7 @@ Design review: findings and what covers them
 ============================================
 
 One row per finding of "Design review of the architecture" (the first round, DR-1 to DR-13; the driver
-model's change and the second review, DR-14 to DR-22; the current-source driver, DR-23 to DR-27). The
+model's change and the second review, DR-14 to DR-22; the current-source driver, DR-23 to DR-27; DR-28 was found while building it). The
 failing case is the review's, shortened. Severity: *high* where the fault would put a wrong figure in a
 written view or pass a gate that should fail, *medium* where it breaks a budget or a bench, *low* where it
 costs time or clarity only. A finding whose fix has no test or run yet stands on ``signoff/pending`` under
@@ -172,8 +172,12 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
        times the bound, quiet-held 2.2 to 8.3 times
      - high
      - A current-source driver I(t, V) per delay arc, C_out fitted, the network stepped with Newton on the
-       driver pins
-     - pending: ``brief:review:DR-23``
+       driver pins; built for sg13g2_dfrbp_1 (CLK to Q, RESET_B to Q) at the three corners
+     - the bench ``driver_csm_dfrbp_1`` (``signoff run``: held-out loads and a coupled 1 mm Metal3 pair in four
+       modes, solver and ``table2D`` playback against the transistor netlist); the paper's decoupled line on
+       the same pair at slow_1p08V_125C, 8.5 to 16.9 times the bound out of phase and quiet-held
+       (``reports/drivers.md``); ``tests/test_csm.py``, ``tests/test_network.py``; the other cells' current
+       sources and the coupled model of build step 4: pending ``brief:review:DR-23``
    * - DR-24
      - Modes launched at one instant are not the extremes: in phase 27% late with the neighbour 160 ps
        early, out of phase 34% early with it 400 ps late
@@ -183,20 +187,39 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
      - pending: ``brief:review:DR-24``
    * - DR-25
      - ngspice's ``table2D`` gives no current outside its table: a slow 1.4 pF load stalls near 35%; a pushed
-       line peaks at 1.33 VDD
+       line peaks at 1.33 VDD. The ngspice-45 installed here holds the edge value in time and voltage instead
+       (found by a playback test), so the stall does not occur on it, but a held edge current is not the
+       model's linear extrapolation and a pushed pin runs away
      - high
-     - Time input clamped, voltage span -0.5 to 1.5 VDD with linear extrapolation, a pin leaving it fails
-       naming the route; a playback test just past each edge
-     - pending: ``brief:review:DR-25``
+     - Time input clamped by its PWL source, voltage span -0.5 to 1.5 VDD with linear extrapolation, a pin
+       leaving it fails naming the route in the solver and in the playback's measured extremes
+     - ``tests/test_playback.py`` (a playback just past each of the four edges; the span check),
+       ``tests/test_network.py`` (a pin leaving the span fails, both sides), ``tests/test_csm.py`` (the
+       table held in time and extrapolated in voltage)
    * - DR-26
      - The current-source tables break the budgets: 14,364 transients and about 48 MB
      - medium
-     - Route-driving arcs only, about 13 levels, 3 or 4 transitions, both clock edges in one deck, compact
-       storage under 200 kB per cell and corner, counted in the run count
-     - pending: ``brief:review:DR-26``
+     - Route-driving arcs only, 13 levels, 4 transitions with time-shift interpolation, both clock edges in
+       one deck, times kept only where the current moves, committed while under 200 kB per cell and corner,
+       counted in the run count
+     - sg13g2_dfrbp_1: 117 transients and about 30 kB per corner (``knetra fit-csm``, ``knetra runcount``,
+       ``tests/test_runcount.py``, ``tests/test_csm.py``); the other cells: pending ``brief:review:DR-26``
    * - DR-27
      - A fixed-step coupled solve misses its time budget: 0.6 to 3 s per route-mode against 50 ms
      - medium
-     - Reduced network, fine steps only while a driver's current moves, exact propagation after, patterns
-       and offsets as one array dimension; a benchmark
-     - pending: ``brief:review:DR-27``
+     - Fine steps only while a driver's current moves, exact propagation on the settled characteristic's
+       pieces after, stop at settling; reduced networks and patterns and offsets as one array dimension come
+       with the coupled model of build step 4
+     - the solver's time per case beside the transistor run's in ``reports/drivers.md`` (a benchmark, from
+       the bench ``driver_csm_dfrbp_1``); ``tests/test_network.py`` (exact propagation against fine steps,
+       the step rule); reduction and array dimension: pending ``brief:review:DR-27``
+   * - DR-28
+     - Linear interpolation between 13 measured levels cuts the knee where an output transistor leaves
+       saturation: on the 1 mm pair at typ_1p20V_25C the out-of-phase victim's far-end slew came out 5.2% slow
+       (1.04 of the bound), with levels at 0.25, 0.5 and 0.75 VDD (found while building the current source)
+     - high
+     - Levels denser between 0.3 and 0.7 VDD, and the measured levels refined by a monotone cubic into four
+       steps each before use, in the solver and in the ``table2D`` file alike; with 25 measured levels the
+       pair's worst was 0.26 of the bound, with 13 refined 0.27
+     - the bench ``driver_csm_dfrbp_1`` at the three corners (``signoff run``); ``tests/test_csm.py`` (the
+       refinement keeps the measured points, a line and the sense)

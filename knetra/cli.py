@@ -90,6 +90,29 @@ def cmd_bench_driver(args) -> int:
     return driver.main(args.cell)
 
 
+def cmd_fit_csm(args) -> int:
+    from .characterise import csm
+    path, section = csm.write(args.cell, args.corner, Path(args.models))
+    print(f"C_out {section['c_out_f'] * 1e15:.3f} fF, fit worst {section['fit_worst_over_bound']:.3f} of the bound "
+          f"over {section['fit_points']} lumped design points")
+    for edge, checks in section["interpolation_check"].items():
+        if edge == "transition_ns":
+            continue
+        for label, found in checks.items():
+            print(f"{edge}: time shift at {section['interpolation_check']['transition_ns']} ns, {label}: "
+                  f"{found['worst_over_bound']:.3f} of the bound at {found['point']}")
+    for edge, quantities in section["heldout_check"].items():
+        for quantity, found in quantities.items():
+            print(f"{edge}: held out {quantity}: {found['worst_over_bound']:.3f} of the bound at {found['point']}")
+    print(f"wrote {path} ({section['tables_bytes']} bytes) and its summary: {section['transients']} table transients")
+    return 0
+
+
+def cmd_bench_csm(args) -> int:
+    from .bench import driver_csm
+    return driver_csm.main(args.cell)
+
+
 def cmd_fit_receiver(args) -> int:
     from .characterise import receiver
     path, section = receiver.fit(args.cell, args.corner, root=Path(args.models))
@@ -107,15 +130,17 @@ def cmd_bench_receiver(args) -> int:
 
 def cmd_compare_models(args) -> int:
     from .characterise import models
-    committed = sorted(path for cell in args.cells for path in Path("models").glob(f"*/{cell}.json"))
+    committed = sorted(path for cell in args.cells for path in Path("models").glob(f"*/{cell}.json")
+                       if not args.corners or path.parent.name in args.corners)
     if not committed:
         print(f"knetra: error: no committed model file of {', '.join(args.cells)} under models/", file=sys.stderr)
         return 2
     failed = 0
     for path in committed:
         built = Path(args.built) / path.relative_to("models")
-        found = models.compare_files(path, built)
-        print(f"{path} against {built}: {'equal within 1%' if not found else f'{len(found)} differences'}")
+        found = models.compare_files(path, built, sections=args.sections)
+        compared = f" ({', '.join(args.sections)} only)" if args.sections else ""
+        print(f"{path} against {built}{compared}: {'equal within 1%' if not found else f'{len(found)} differences'}")
         for line in found:
             print(f"  {line}")
         failed += bool(found)
@@ -184,6 +209,14 @@ def main(argv=None) -> int:
     fit.add_argument("--corner", required=True)
     fit.add_argument("--models", default="models", help="folder of the model files")
     fit.set_defaults(run=cmd_fit_driver)
+    csm_fit = sub.add_parser("fit-csm", help="build the current-source driver of a cell's output at a corner into models/")
+    csm_fit.add_argument("--cell", default="sg13g2_dfrbp_1")
+    csm_fit.add_argument("--corner", required=True)
+    csm_fit.add_argument("--models", default="models", help="folder of the model files")
+    csm_fit.set_defaults(run=cmd_fit_csm)
+    csm_bench = sub.add_parser("bench-csm", help="the sign-off's current-source driver bench (run by signoff at each corner)")
+    csm_bench.add_argument("--cell", default="sg13g2_dfrbp_1")
+    csm_bench.set_defaults(run=cmd_bench_csm)
     bench = sub.add_parser("bench-driver", help="the sign-off's driver bench (run by signoff at each corner)")
     bench.add_argument("--cell", default="sg13g2_dfrbp_1")
     bench.set_defaults(run=cmd_bench_driver)
@@ -195,6 +228,8 @@ def main(argv=None) -> int:
     compare = sub.add_parser("compare-models", help="compare freshly fitted model files with the committed ones")
     compare.add_argument("--built", required=True, help="folder of the fresh model files")
     compare.add_argument("--cells", nargs="+", required=True, help="the cells whose committed files were fitted afresh")
+    compare.add_argument("--sections", nargs="+", help="compare only these sections (and the cell and corner)")
+    compare.add_argument("--corners", nargs="+", help="compare only these corners' files")
     compare.set_defaults(run=cmd_compare_models)
     drivers = sub.add_parser("drivers-report", help="write reports/drivers.md")
     drivers.add_argument("--cells", nargs="+", default=["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"])

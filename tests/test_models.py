@@ -45,3 +45,14 @@ COMMITTED = {"driver": {"r_ohm": 1000.0, "t0_s": [1e-10, -2e-11], "name": "a", "
     ({"driver": {"r_ohm": float("nan"), "t0_s": [1e-10, -2e-11], "name": "a", "cpu_s": 10.0}}, ["/driver/r_ohm"])])
 def test_differences_of_a_fresh_fit(built, found):
     assert [line.split(":")[0] for line in models.differences(COMMITTED, built)] == found
+
+
+def test_a_comparison_of_named_sections_leaves_the_others_and_misses_none(tmp_path):
+    committed, built = tmp_path / "a.json", tmp_path / "b.json"
+    base = {"cell": "sg13g2_dfrbp_1", "corner": "typ_1p20V_25C", "driver": {"r": 1.0}, "current_source": {"c_out_f": 2.5e-15}}
+    committed.write_text(json.dumps(base))
+    built.write_text(json.dumps({"cell": "sg13g2_dfrbp_1", "corner": "typ_1p20V_25C", "driver": {"r": 1.0}}))
+    assert models.compare_files(committed, built, sections=["driver"]) == []
+    assert models.compare_files(committed, built, sections=["current_source"]) == ["/current_source: only in the committed file"]
+    assert models.compare_files(committed, built, sections=["receiver"]) == ["/receiver: in neither file"]
+    assert models.compare_files(committed, built) == ["/current_source: only in the committed file"]

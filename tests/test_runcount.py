@@ -168,3 +168,10 @@ def test_no_module_of_the_package_imports_the_command_line():
             elif isinstance(node, ast.Import) and any(alias.name == "knetra.cli" for alias in node.names):
                 found.append(str(path.relative_to(package)))
     assert not found, found
+
+
+def test_dfrbp_1_current_source_tables_per_corner():
+    # 13 levels x (4 table transitions x 2 arcs (CLK to Q, both edges in one deck; RESET_B clear) + the time-shift
+    # check deck at 0.45 ns of the CLK arc) = 13 x 9 = 117
+    from knetra.characterise import csm
+    assert csm.plan("sg13g2_dfrbp_1") == 117

@@ -29,15 +29,19 @@ class BenchSetting:
     cell: str
     ports: tuple[str, ...]
 
-    def deck(self, title: str, body: list[str], expect: list[str], label: str, transients: int = 1, cell: bool = True) -> Deck:
+    def deck(self, title: str, body: list[str], expect: list[str], label: str, transients: int = 1, cell: bool = True,
+             instances: dict[str, dict[str, str]] | None = None, files: dict[str, str] | None = None) -> Deck:
         """A plain deck: the sign-off's header and netlist included as they are, the cell as xdut, supplies,
         then `body` (sources, loads, analyses, measures). Without `cell`, the header alone (a model's
-        playback)."""
+        playback). `instances` places the cell more than once instead of xdut: name -> {port: node}, a port
+        not named keeps its own name as its node. `files` are written beside the deck (tables)."""
         lines = [f"* Knetra bench: {title}", f".include {HEADER_NAME}", OPTIONS]
-        netlists = {HEADER_NAME: self.header}
+        netlists = {HEADER_NAME: self.header, **(files or {})}
         if cell:
-            lines += [f".include {NETLIST_NAME}", f"xdut {' '.join(self.ports)} {self.cell}",
-                      f"vvdd VDD 0 {self.corner.vdd_v:.9g}", "vvss VSS 0 0"]
+            placed = instances or {"xdut": {}}
+            lines += [f".include {NETLIST_NAME}"]
+            lines += [f"{name} {' '.join(nodes.get(port, port) for port in self.ports)} {self.cell}" for name, nodes in placed.items()]
+            lines += [f"vvdd VDD 0 {self.corner.vdd_v:.9g}", "vvss VSS 0 0"]
             netlists[NETLIST_NAME] = self.netlist_text
         lines += [""] + body + [".end", ""]
         return Deck("\n".join(lines), netlists, expect, label, transients)

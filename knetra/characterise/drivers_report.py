@@ -62,6 +62,8 @@ def report(cells: list[str], corners: list[str], root: Path = SIGNOFF) -> str:
              "R_D and C_D and has its own (t0, tau) table."]
     for cell in cells:
         lines += ["", *cell_report(cell, corners, root)]
+        if all("current_source" in models.read(corner, cell) for corner in corners):
+            lines += ["", *csm_report(cell, corners, root)]
     return "\n".join(lines) + "\n"
 
 
@@ -117,4 +119,60 @@ def cell_report(cell: str, corners: list[str], root: Path = SIGNOFF) -> list[str
         for pin, edges in section["pins"].items():
             lines.append(f"| {corner} | {pin} | {edges['rise']['c_l_ff']:.4g} | {edges['fall']['c_l_ff']:.4g} | "
                          f"{figures['receiver_worst_over_bound']:.3f} |")
+    return lines
+
+
+def csm_report(cell: str, corners: list[str], root: Path = SIGNOFF) -> list[str]:
+    """The current-source driver beside the Thevenin model: C_out and its fit, the time-shift check, and the
+    bench driver_csm_<cell> (held-out loads and the coupled pair, solver and table2D playback), with the
+    Thevenin bench's figures and the paper's decoupled pair lines on the same rows."""
+    short = cell.removeprefix("sg13g2_")
+    lines = [f"### {cell}: current-source driver beside the Thevenin model", "",
+             f"Tables of `knetra fit-csm` (models/<corner>/{cell}.csm.json, summary in the model file's current_source",
+             "section): the output held at 13 levels from -0.5 to 1.5 VDD at 4 transitions of the related pin, per arc",
+             f"and edge; C_out fitted on the lumped design loads of the Thevenin fit. The bench driver_csm_{short} runs",
+             "the held-out loads of every arc and the coupled pair (1 mm Metal3, W 0.2 um, S 0.21 um, clock 50 ps);",
+             "the Thevenin columns are the driver bench's on the same held-out loads and the paper's decoupled line",
+             "(k = +1, -1, 0) on the pair, where the Thevenin model has the edge.", "",
+             "| corner | C_out fF | fit worst / bound | time shift at 0.45 ns, worst / bound (against the run there) | table transients | tables bytes |",
+             "|---|---|---|---|---|---|"]
+    for corner in corners:
+        section = models.section(corner, cell, "current_source")
+        shift = max(section["interpolation_check"][edge]["interpolated_vs_run"]["worst_over_bound"] for edge in ("rise", "fall"))
+        lines.append(f"| {corner} | {section['c_out_f'] * 1e15:.3f} | {section['fit_worst_over_bound']:.3f} | {shift:.3f} | "
+                     f"{section['transients']} | {section['tables_bytes']} |")
+    lines += ["", "Held-out loads and pair, worst error over max(5% of ngspice, 2 ps) per quantity and edge; at most 1 passes:", "",
+              "| corner | quantity | edge | current source, solver | current source, playback | Thevenin, closed form | Thevenin, playback |",
+              "|---|---|---|---|---|---|---|"]
+    speed = []
+    for corner in corners:
+        figures, notes = bench_figures(f"driver_csm_{short}", corner, root)
+        thevenin = models.section(corner, cell, "driver")
+        thevenin_figures = bench_figures(f"driver_{short}", corner, root)[0] if thevenin["edges"] else {}
+        for quantity in ("pin_arrival", "far_arrival", "far_slew"):
+            for edge in ("rise", "fall"):
+                if edge in thevenin["edges"]:
+                    closed = f"{thevenin_figures[f'closed_form_{quantity}_{edge}_worst_over_bound']:.3f}"
+                    played = f"{thevenin_figures[f'playback_{quantity}_{edge}_worst_over_bound']:.3f}"
+                else:
+                    worst = thevenin.get("left_out", {}).get(edge, {}).get(quantity)
+                    closed = f"left out ({worst['worst_over_bound']:.3f} in fit-driver's check)" if worst else "left out"
+                    played = "not played"
+                lines.append(f"| {corner} | {quantity.replace('_', ' ')} | {edge} | {figures[f'solver_{quantity}_{edge}_worst_over_bound']:.3f} | "
+                             f"{figures[f'playback_{quantity}_{edge}_worst_over_bound']:.3f} | {closed} | {played} |")
+        speed.append(f"| {corner} | {figures['solver_ms_per_case']:.1f} | {figures['ngspice_cpu_s_per_case']:.2f} | "
+                     f"{figures['ngspice_cpu_s_per_case'] / (figures['solver_ms_per_case'] * 1e-3):.0f} |")
+    lines += ["", "The coupled pair, worst error over the bound over pin arrival, far arrival and far slew, victim rising and",
+              "falling. The Thevenin model is the paper's decoupled line with C_eff; where it misses (above 1) it is not",
+              "used for that mode and stands on signoff/pending by name:", "",
+              "| corner | mode | current source, solver | Thevenin, decoupled line |", "|---|---|---|---|"]
+    for corner in corners:
+        figures, _ = bench_figures(f"driver_csm_{short}", corner, root)
+        for mode in ("in_phase", "out_of_phase", "quiet_low", "quiet_high"):
+            thevenin = figures.get(f"pair_{mode}_thevenin_worst_over_bound")
+            lines.append(f"| {corner} | {mode.replace('_', ' ')} | {figures[f'pair_{mode}_solver_worst_over_bound']:.3f} | "
+                         f"{f'{thevenin:.3f}' if thevenin is not None else 'no model at this corner'} |")
+    lines += ["", "Speed (a benchmark, not judged): CPU time of Knetra's solver per case against the transistor run's CPU",
+              "time per case in the same bench (its decks' CPU over their transients):", "",
+              "| corner | solver ms per case | ngspice s per case | ratio |", "|---|---|---|---|", *speed]
     return lines

@@ -82,7 +82,9 @@ def differences(committed, built, rel: float = 0.01, where: str = "") -> list[st
     return found
 
 
-def compare_files(committed: Path, built: Path, rel: float = 0.01) -> list[str]:
+def compare_files(committed: Path, built: Path, rel: float = 0.01, sections: list[str] | None = None) -> list[str]:
+    """differences() of two model files; with `sections`, of those sections and the cell and corner only (a
+    named section missing from either file is a difference)."""
     for path in (committed, built):
         if not path.is_file():
             raise ModelError(f"{path}: no model file")
@@ -90,4 +92,8 @@ def compare_files(committed: Path, built: Path, rel: float = 0.01) -> list[str]:
         a, b = json.loads(committed.read_text()), json.loads(built.read_text())
     except json.JSONDecodeError as error:
         raise ModelError(f"{committed} or {built}: not JSON: {error}") from None
+    if sections:
+        keep = {"cell", "corner", *sections}
+        missing = [f"/{name}: in neither file" for name in sections if name not in a and name not in b]
+        return missing + differences({k: v for k, v in a.items() if k in keep}, {k: v for k, v in b.items() if k in keep}, rel)
     return differences(a, b, rel)

@@ -44,6 +44,7 @@ class Deck:
     label: str = ""
     transients: int = 1  # how many transient analyses the deck runs (for the run count)
     extra: dict = field(default_factory=dict)  # what the caller wants back beside the values (not keyed)
+    outputs: tuple[str, ...] = ()  # data files the deck writes (wrdata) into its run folder
 
 
 @functools.cache
@@ -123,6 +124,8 @@ def _hit(folder: Path, key: str, expect: list[str]) -> dict | None:
         return None
     if data.get("key") != key or sorted(data.get("values", {})) != sorted(expect):
         return None
+    if any(not (folder / name).is_file() for name in data.get("outputs", [])):
+        return None
     return data
 
 
@@ -132,6 +135,8 @@ def run_deck(deck: Deck, runs: Path = RUNS) -> dict:
     key = deck_key(deck, spiceinit)
     folder = runs / key
     hit = _hit(folder, key, deck.expect)
+    if hit is not None and sorted(hit.get("outputs", [])) != sorted(deck.outputs):
+        hit = None
     if hit is not None:
         hit["folder"], hit["cached"] = str(folder), True
         return hit
@@ -153,8 +158,11 @@ def run_deck(deck: Deck, runs: Path = RUNS) -> dict:
         tail = " | ".join(text.strip().splitlines()[-3:])
         raise RunError(f"{folder}: ngspice exited with {child.returncode}: {tail}")
     values = parse_log(text, deck.expect, folder)
+    missing = [name for name in deck.outputs if not (folder / name).is_file()]
+    if missing:
+        raise RunError(f"{folder}: ngspice wrote no {', '.join(missing)}")
     data = {"key": key, "label": deck.label, "values": values, "transients": deck.transients,
-            "cpu_s": usage.ru_utime + usage.ru_stime}
+            "cpu_s": usage.ru_utime + usage.ru_stime, "outputs": list(deck.outputs)}
     with tempfile.NamedTemporaryFile("w", dir=folder, delete=False, suffix=".tmp") as handle:
         json.dump(data, handle, indent=1, sort_keys=True)
     os.replace(handle.name, folder / "results.json")

@@ -1,0 +1,263 @@
+"""The current-source driver bench of the sign-off: at its corner, the transistor netlist on the Thevenin
+bench's held-out points of every arc of the model and on a coupled pair (two instances of the cell, 1 mm of
+Metal3 at minimum spacing, in phase, out of phase and quiet-held low and high, the victim rising and
+falling), each case given twice by the committed current-source model: through Knetra's network solver and
+played back in ngspice with XSPICE table2D. Per quantity (driver-pin arrival, far-end arrival, far-end
+slew) and edge the worst error over max(5% of ngspice, 2 ps) of each form is printed, and the larger of the
+two as the judged figure. The paper's Thevenin model is played on the pair as decoupled lines (k = +1, -1,
+0) where its edge is in the model, as a figure beside, never judged here."""
+from __future__ import annotations
+
+import math
+import time
+
+from ..characterise import csm, driver, driver_fit, flop, models, pair, playback
+from ..characterise.bench import CellBench
+from ..kit.cells import cell_function
+from ..line import network
+from ..line.response import Load
+from ..line.sources import CurrentTable, TableSource
+from ..spice.runner import run_decks
+from .environment import from_environment, print_figures
+
+QUANTITIES = {"pin_arrival": "pin_delay_s", "far_arrival": "far_delay_s", "far_slew": "far_slew_s"}
+FORMS = ("solver", "playback")
+PLAYBACK_OPTIONS = ".option reltol=1e-6"  # table2D's ENO slope on uneven levels needs it (0.2% of a delay at 1e-3)
+K_OF_MODE = {"in_phase": 1, "out_of_phase": -1, "quiet_low": 0, "quiet_high": 0}
+
+
+def holding(table: CurrentTable) -> CurrentTable:
+    """The table's holding current alone (its first time), as a table that never moves."""
+    column = [row[0] for row in table.current_a]
+    return CurrentTable((table.times_s[0], table.times_s[0] + 1e-12), table.levels_v, tuple((i, i) for i in column))
+
+
+# --- held-out loads ----------------------------------------------------------------------------------
+
+def playback_load_body(points, table: CurrentTable, c_out_f: float, edge: str, vdd_v: float, table_file: str,
+                       span_v) -> tuple[list[str], list[str]]:
+    """One table (one arc, edge and transition) played back into each load in turn: table2D with its clamped
+    time input, C_out, the load; last crossings, and the pin's extremes against the span."""
+    event = 0.2e-9 - table.times_s[0]
+    lines = [PLAYBACK_OPTIONS, ".param cpin=1f rser=1m rseg=1m cseg=0 cfar=0",
+             *playback.source_cards("drv", "pin", table_file, event, table), f"cout pin 0 {driver._num(c_out_f)}",
+             *driver.load_cards("pin"), "", ".control", "set noaskquit"]
+    names = []
+    for point in points:
+        lines += [f"* {point.name}: {point.load.name}"]
+        lines += [f"alterparam {key} = {driver._num(value)}" for key, value in driver.load_values(point.load).items()]
+        stop = event + table.times_s[-1] + driver.window_s(point)
+        lines += ["reset", f"tran {driver._num(driver_fit.TMAX_S)} {driver._num(stop)} 0 {driver._num(driver_fit.TMAX_S)}"]
+        for where, node in (("pin", "pin"), ("far", driver.far_node(point.load, "pin"))):
+            more = driver._measure_lines(f"{point.name}_{edge}_{where}", node, edge, vdd_v, event, f"{edge}=last")
+            lines, names = lines + more[0], names + more[1]
+        more = playback.span_measures(f"{point.name}_{edge}_span", "pin", span_v)
+        lines, names = lines + more[0], names + more[1]
+    return lines + ["quit", ".endc"], names
+
+
+# --- the pair ----------------------------------------------------------------------------------------
+
+def pair_circuit(line: pair.Line, c_out_f: float, name: str):
+    nodes = [f"{side}{k}" for side in "ab" for k in range(pair.SEGMENTS + 1)]
+    resistors = [(f"{side}{k - 1}", f"{side}{k}", line.r_ohm / pair.SEGMENTS) for side in "ab" for k in range(1, pair.SEGMENTS + 1)]
+    capacitors = [(f"{side}0", "0", c_out_f) for side in "ab"]
+    capacitors += [(f"{side}{k}", "0", line.c_g_f / pair.SEGMENTS) for side in "ab" for k in range(1, pair.SEGMENTS + 1)]
+    capacitors += [(f"a{k}", f"b{k}", line.c_c_f / pair.SEGMENTS) for k in range(1, pair.SEGMENTS + 1)]
+    capacitors += [(pair.far(side), "0", pair.RECEIVER_F) for side in "ab"]
+    return network.build(name, nodes, resistors, capacitors)
+
+
+def pair_tables(model: csm.Model, related_pin: str, mode: str, edge: str) -> tuple[CurrentTable, CurrentTable]:
+    """(victim's table, neighbour's table) at the pair's transition: the neighbour switches with the victim,
+    against it, or is held low (a rising table's holding current) or high (a falling table's)."""
+    other = "fall" if edge == "rise" else "rise"
+    victim = model.tables(related_pin, edge).at(pair.TRANSITION_S)
+    if mode == "in_phase":
+        return victim, victim
+    if mode == "out_of_phase":
+        return victim, model.tables(related_pin, other).at(pair.TRANSITION_S)
+    held = "rise" if mode == "quiet_low" else "fall"
+    return victim, holding(model.tables(related_pin, held).at(pair.TRANSITION_S))
+
+
+def pair_solve(model: csm.Model, line: pair.Line, related_pin: str, mode: str, edge: str, vdd_v: float) -> dict[str, float]:
+    victim, neighbour = pair_tables(model, related_pin, mode, edge)
+    name = f"pair {mode}, victim {edge}"
+    solution = network.solve(pair_circuit(line, model.c_out_f, name), [TableSource("a0", victim, 0.0), TableSource("b0", neighbour, 0.0)])
+    pin = solution.delay_and_slew("a0", edge, vdd_v, 0.0)
+    far = solution.delay_and_slew(pair.far("a"), edge, vdd_v, 0.0)
+    return {"pin_delay_s": pin[0], "pin_slew_s": pin[1], "far_delay_s": far[0], "far_slew_s": far[1]}
+
+
+def pair_playback_body(model: csm.Model, line: pair.Line, related_pin: str, mode: str, edge: str, vdd_v: float,
+                       prefix: str) -> tuple[list[str], list[str], dict[str, str]]:
+    victim, neighbour = pair_tables(model, related_pin, mode, edge)
+    event = 0.2e-9 - min(victim.times_s[0], neighbour.times_s[0])
+    files = {"victim.tab": playback.table2d_text(victim, f"victim {edge}"),
+             "neighbour.tab": playback.table2d_text(neighbour, f"neighbour, {mode}")}
+    lines = [PLAYBACK_OPTIONS, *playback.source_cards("va", "a0", "victim.tab", event, victim),
+             *playback.source_cards("vb", "b0", "neighbour.tab", event, neighbour),
+             f"couta a0 0 {driver._num(model.c_out_f)}", f"coutb b0 0 {driver._num(model.c_out_f)}", *pair.ladder_cards(line),
+             "", ".control", "set noaskquit"]
+    stop = event + max(victim.times_s[-1], neighbour.times_s[-1]) + pair.window_s(line)
+    lines += [f"tran {driver._num(driver_fit.TMAX_S)} {driver._num(stop)} 0 {driver._num(driver_fit.TMAX_S)}"]
+    names = []
+    for where, node in (("pin", "a0"), ("far", pair.far("a"))):
+        more = driver._measure_lines(f"{prefix}_{where}", node, edge, vdd_v, event, f"{edge}=last")
+        lines, names = lines + more[0], names + more[1]
+    for pin in ("a0", "b0"):
+        more = playback.span_measures(f"{prefix}_{pin}_span", pin, victim.span_v)
+        lines, names = lines + more[0], names + more[1]
+    return lines + ["quit", ".endc"], names, files
+
+
+def pair_reference_body(setting, mode: str, line: pair.Line) -> tuple[list[str], list[str], dict]:
+    """The transistor pair: both instances, the shared clock and clear, each data pin, the coupled lines."""
+    function = cell_function(setting.cell)
+    p = flop.pins_of(CellBench(function, None, None, 0.0))
+    window = pair.window_s(line)
+    body = [*pair.stimulus_cards(mode, window, setting.corner.vdd_v, p.clock, p.data, p.clear, p.clock_active),
+            *pair.ladder_cards(line), "", ".control", "set noaskquit"]
+    more, names = pair.measure_cards(f"p_{mode}", setting.corner.vdd_v, window, {"pin": "a0", "far": pair.far("a")})
+    instances = pair.pin_names(setting.ports, p.clock, p.data, p.clear, p.q)
+    return body + more + ["quit", ".endc"], names, instances
+
+
+def thevenin_pair(section: dict, line: pair.Line, related_pin: str, mode: str, edge: str) -> dict[str, float] | None:
+    """The paper's decoupled line of the mode (C_g + (1 - k) C_c per section, k = +1, -1 or 0), driven by the
+    Thevenin model with C_eff; None where the model has no such edge."""
+    if edge not in section.get("edges", {}):
+        return None
+    r_d, c_d, table = driver_fit.edge_model(section, edge, related_pin)
+    k = K_OF_MODE[mode]
+    load = Load(f"decoupled pair line, {mode}", r_line_ohm=line.r_ohm, c_line_f=line.c_g_f + (1 - k) * line.c_c_f,
+                segments=pair.SEGMENTS, c_far_f=pair.RECEIVER_F)
+    found = driver.predict(r_d, c_d, table, pair.TRANSITION_S, load)
+    return {"pin_delay_s": found.pin_delay_s, "far_delay_s": found.far_delay_s, "far_slew_s": found.far_slew_s}
+
+
+# --- the bench ---------------------------------------------------------------------------------------
+
+def main(cell: str) -> int:
+    setting = from_environment(cell)
+    corner = setting.corner
+    model = csm.load(corner.name, cell)
+    arcs = csm.launches(cell)
+    points = driver_fit.heldout_points()
+    line = pair.line_values(corner)
+    vdd = corner.vdd_v
+    span = (model.arcs[arcs[0].related_pin][arcs[0].edges[0]].tables[0].span_v)
+
+    # decks: transistor references, playback
+    decks, plan = [], []
+    for launch in arcs:
+        body, names = driver.cell_body(points, launch, vdd, driver_fit.TMAX_S)
+        decks.append(setting.deck(f"{cell} {launch.output} on the held-out loads, {launch.arc}", body, names,
+                                  f"{cell} csm bench {launch.arc} {corner.name}", len(points)))
+        plan.append(("reference", launch, None, None))
+        for edge in launch.edges:
+            for transition in sorted({point.transition_s for point in points}):
+                table = model.tables(launch.related_pin, edge).at(transition, f"{launch.arc} {edge}")
+                chosen = [point for point in points if point.transition_s == transition]
+                body, names = playback_load_body(chosen, table, model.c_out_f, edge, vdd, "drv.tab", span)
+                decks.append(setting.deck(f"{cell} current source played back, {launch.arc}, {edge}, {transition * 1e12:g} ps", body,
+                                          names, f"{cell} csm playback {launch.arc} {edge} {corner.name}", len(chosen), cell=False,
+                                          files={"drv.tab": playback.table2d_text(table, f"{cell} {launch.arc} {edge} {transition * 1e12:g} ps")}))
+                plan.append(("playback", launch, edge, chosen))
+    clock = arcs[0]
+    for mode in pair.MODES:
+        body, names, instances = pair_reference_body(setting, mode, line)
+        decks.append(setting.deck(f"{cell} pair, {mode}", body, names, f"{cell} csm pair {mode} {corner.name}", 2, instances=instances))
+        plan.append(("pair reference", clock, mode, None))
+        for edge, _ in pair.EVENTS:
+            body, names, files = pair_playback_body(model, line, clock.related_pin, mode, edge, vdd, f"q_{mode}_{edge}")
+            decks.append(setting.deck(f"{cell} pair played back, {mode}, victim {edge}", body, names,
+                                      f"{cell} csm pair playback {mode} {edge} {corner.name}", 1, cell=False, files=files))
+            plan.append(("pair playback", clock, (mode, edge), None))
+    results = run_decks(decks)
+
+    # the solver, timed
+    rows = {(form, quantity, edge): [] for form in FORMS for quantity in QUANTITIES for edge in ("rise", "fall")}
+    solver_s, solver_cases, reference_cpu_s, reference_cases = 0.0, 0, 0.0, 0
+    pair_rows, thevenin_rows = {}, {}
+    thevenin = models.section(corner.name, cell, "driver") if "driver" in models.read(corner.name, cell) else {}
+    for (kind, launch, which, chosen), result in zip(plan, results):
+        values = result["values"]
+        if kind == "reference":
+            reference_cpu_s += result.get("cpu_s", math.nan)
+            reference_cases += len(points)
+            for edge in launch.edges:
+                for point in points:
+                    label = f"{launch.related_pin}: {point.name} ({point.load.name}, {point.transition_s * 1e12:g} ps)"
+                    table = model.tables(launch.related_pin, edge).at(point.transition_s, label)
+                    started = time.process_time()
+                    figures = csm.predict(table, model.c_out_f, point.load, vdd, edge, label)
+                    solver_s += time.process_time() - started
+                    solver_cases += 1
+                    for quantity, key in QUANTITIES.items():
+                        rows[("solver", quantity, edge)].append((label, getattr(figures, key), values[f"{point.name}_{edge}_{key}"]))
+        elif kind == "playback":
+            edge = which
+            reference = results[[i for i, entry in enumerate(plan) if entry[0] == "reference" and entry[1] is launch][0]]["values"]
+            for point in chosen:
+                label = f"{launch.related_pin}: {point.name} ({point.load.name}, {point.transition_s * 1e12:g} ps)"
+                playback.check_span(values, f"{point.name}_{edge}_span", span, label)
+                for quantity, key in QUANTITIES.items():
+                    rows[("playback", quantity, edge)].append((label, values[f"{point.name}_{edge}_{key}"], reference[f"{point.name}_{edge}_{key}"]))
+        elif kind == "pair reference":
+            mode = which
+            reference_cpu_s += result.get("cpu_s", math.nan)
+            reference_cases += 2
+            for edge, _ in pair.EVENTS:
+                measured = {key: values[f"p_{mode}_{edge}_{key}"] for key in ("pin_delay_s", "far_delay_s", "far_slew_s")}
+                label = f"pair {mode}, victim {edge}"
+                started = time.process_time()
+                solved = pair_solve(model, line, launch.related_pin, mode, edge, vdd)
+                solver_s += time.process_time() - started
+                solver_cases += 1
+                for quantity, key in QUANTITIES.items():
+                    rows[("solver", quantity, edge)].append((label, solved[key], measured[key]))
+                    pair_rows.setdefault(mode, []).append((f"{label} {quantity}", solved[key], measured[key]))
+                paper = thevenin_pair(thevenin, line, launch.related_pin, mode, edge) if thevenin else None
+                if paper:
+                    thevenin_rows.setdefault(mode, []).extend((f"{label} {quantity}", paper[key], measured[key]) for quantity, key in QUANTITIES.items())
+                pair_reference = measured
+                for entry, found in zip(plan, results):
+                    if entry[0] == "pair playback" and entry[2] == (mode, edge):
+                        played = found["values"]
+                        for pin in ("a0", "b0"):
+                            playback.check_span(played, f"q_{mode}_{edge}_{pin}_span", span, label)
+                        for quantity, key in QUANTITIES.items():
+                            rows[("playback", quantity, edge)].append((label, played[f"q_{mode}_{edge}_{key}"], pair_reference[key]))
+
+    # figures
+    figures, notes = {}, []
+    for quantity in QUANTITIES:
+        for edge in ("rise", "fall"):
+            worst_of_forms = []
+            for form in FORMS:
+                worst, label, count = driver.worst_over_bound(rows[(form, quantity, edge)])
+                figures[f"{form}_{quantity}_{edge}_worst_over_bound"] = worst
+                notes.append(f"# {form} {quantity} {edge}: worst {worst:.3f} of the bound at {label}, {count} points")
+                worst_of_forms.append(worst)
+            figures[f"{quantity}_{edge}_worst_over_bound"] = max(worst_of_forms)
+    for mode, values in pair_rows.items():
+        worst, label, _ = driver.worst_over_bound(values)
+        figures[f"pair_{mode}_solver_worst_over_bound"] = worst
+        notes.append(f"# pair {mode}, current source through the solver: worst {worst:.3f} of the bound at {label}")
+    for mode, values in thevenin_rows.items():
+        worst, label, _ = driver.worst_over_bound(values)
+        figures[f"pair_{mode}_thevenin_worst_over_bound"] = worst
+        notes.append(f"# pair {mode}, the paper's Thevenin model on its decoupled line: worst {worst:.3f} of the bound at {label}")
+    if not thevenin_rows:
+        notes.append(f"# the paper's Thevenin model has no edge at {corner.name} (left out on the held-out loads): not played on the pair")
+    figures["points"] = float(len(rows[("solver", "pin_arrival", "rise")]) + len(rows[("solver", "pin_arrival", "fall")]))
+    figures["solver_ms_per_case"] = 1e3 * solver_s / solver_cases
+    figures["ngspice_cpu_s_per_case"] = reference_cpu_s / reference_cases
+    notes.append(f"# speed: Knetra's solver {figures['solver_ms_per_case']:.1f} ms of CPU per case over {solver_cases} cases; "
+                 f"the transistor runs {figures['ngspice_cpu_s_per_case']:.2f} s of CPU per case over {reference_cases} cases (a benchmark, not judged)")
+    for line_text in notes:
+        print(line_text)
+    print_figures(figures)
+    return 0

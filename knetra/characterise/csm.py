@@ -1,0 +1,505 @@
+"""The current-source driver of a cell's route-driving output (architecture, section 5, "Current-source
+driver"): table decks that hold the output at DC levels while each delay arc launches, the tables I(t, V)
+they give, stored compactly, and C_out fitted on the lumped design loads of the Thevenin fit.
+
+A table deck holds the output with `vhold` at one level per transient; i(vhold) is the current that the
+cell delivers into its pin (ngspice's branch current flows into the source's positive node). Both output
+edges of a clock arc are in one deck. The current is kept from 100 ps before the related pin's 50% point
+(or from the start of its ramp, if earlier) until every level has settled, on a time grid that is dense
+only where a current moves.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import os
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import lmfit
+import numpy as np
+
+from ..kit.cells import cell_function
+from ..kit.corners import LIMITS, Corner, corner_by_name
+from ..line import network
+from ..line.sources import CurrentTable, SourceError, TableSource, TransitionTables
+from ..spice.runner import Deck, run_decks
+from . import driver, driver_fit, flop, models
+from .bench import CellBench, extracted_netlist
+
+# pin levels in VDD: 0, 1/2 and 1 exact, denser between 0.3 and 0.7 VDD where the output transistors leave saturation
+LEVELS_VDD = (-0.5, -0.2, 0.0, 0.15, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.2, 1.5)
+LEVEL_PARTS = 4  # the measured levels refined by a monotone cubic into this many steps each (sources.CurrentTable.refined)
+TABLE_TRANSITIONS_NS = (0.02, 0.2, 0.9, 2.5)  # from the Liberty's index_1, spanning it
+CHECK_TRANSITION_NS = 0.45  # between two table transitions: the time-shift interpolation's check run
+TMAX_S = 2e-12  # the table decks' largest time step
+BEFORE_S = 100e-12  # kept before the related pin's 50% point
+GRID_S = 0.25e-12  # the uniform grid the raw currents are resampled on before the dense-where-moving pick
+KEEP_SHARE = 2e-3  # a time point is dropped where the line between its neighbours stays within this share of the table's largest current
+SETTLED_SHARE = 1e-3  # the table ends once every level stays within this share of its settled current
+WINDOW_BASE_S = 1.5e-9
+TABLES_BYTES_LIMIT = 200_000  # committed while a cell and corner stays under this size
+C_OUT_MAX_F = 30e-15
+C_OUT_EVALUATIONS = 100  # lmfit's max_nfev, a count
+
+
+class CsmError(Exception):
+    pass
+
+
+def levels_v(corner: Corner) -> tuple[float, ...]:
+    return tuple(share * corner.vdd_v for share in LEVELS_VDD)
+
+
+def table_window_s(transition_s: float) -> float:
+    return WINDOW_BASE_S + transition_s / 0.6
+
+
+def clear_launch(cell: str) -> driver.Launch | None:
+    """A flip-flop's clear arc: a 1 stored by a quick clock edge at t1, then the clear pin asserted one window
+    later (the related pin's only edge), which makes the output fall. None for a cell without a clear."""
+    function = cell_function(cell)
+    if not function.ff or not function.ff.clear:
+        return None
+    p = flop.pins_of(CellBench(function, None, None, 0.0))
+    ones, _ = flop.clock_sides(p)[0]
+    idle, active = (0, 1) if p.clock_active else (1, 0)
+    start = {p.clear: p.off(p.clear), **({p.preset: p.off(p.preset)} if p.preset else {}), **ones, p.clock: idle}
+    return driver.Launch(f"{p.clear} clear", p.clear, p.q, tuple(start.items()), windowed=((p.clock, 0, active),),
+                         toggles=(1,), events=(("fall", 1),))
+
+
+def launches(cell: str) -> list[driver.Launch]:
+    """Every delay arc of the route-driving output: the Thevenin fit's launches and the clear arc."""
+    found = driver_fit.launches(cell)
+    clear = clear_launch(cell)
+    if clear and not any(launch.related_pin == clear.related_pin for launch in found):
+        found.append(clear)
+    return found
+
+
+def data_file(transition_s: float, level: int) -> str:
+    return f"i_{round(transition_s * 1e15)}fs_{level}.txt"
+
+
+def table_body(launch: driver.Launch, transitions: list[float], levels: tuple[float, ...], vdd_v: float) -> tuple[list[str], list[str]]:
+    """(deck lines, data files) of one arc: per transition and level one transient with the output held by
+    vhold, its current written with the time."""
+    lines = [".param slew=20p window=2n level=0",
+             f"* {launch.arc}: {launch.related_pin}'s first edge at t1 = 0.8 ns + its ramp, then at t1 + k windows, "
+             f"k = {', '.join(f'{k:g}' for k in launch.toggles)}"]
+    lines += [f"v{pin.lower()} {pin} 0 pwl({driver._pwl(launch, pin, level, vdd_v)})" for pin, level in launch.start]
+    lines += [f"* {launch.output} held at a DC level; i(vhold) is the current the cell delivers into it",
+              f"vhold {launch.output} 0 dc {{level}}", "", ".control", "set noaskquit", "set wr_singlescale",
+              "option numdgt=9"]
+    files = []
+    for transition in transitions:
+        window = table_window_s(transition)
+        t1 = 0.8e-9 + transition / 0.6
+        stop = t1 + (max(launch.toggles) + 1) * window
+        for at, level in enumerate(levels):
+            name = data_file(transition, at)
+            lines += [f"* related-pin transition {transition * 1e12:.6g} ps, {launch.output} at {level:.6g} V",
+                      f"alterparam slew = {driver._num(transition)}", f"alterparam window = {driver._num(window)}",
+                      f"alterparam level = {driver._num(level)}", "reset",
+                      f"tran {driver._num(TMAX_S)} {driver._num(stop)} 0 {driver._num(TMAX_S)}", f"wrdata {name} i(vhold)"]
+            files.append(name)
+    return lines + ["quit", ".endc"], files
+
+
+def table_deck(cell: str, corner: Corner, launch: driver.Launch, transitions: list[float]) -> Deck:
+    bench = CellBench(cell_function(cell), corner, extracted_netlist(cell), TMAX_S)
+    levels = levels_v(corner)
+    body, files = table_body(launch, transitions, levels, corner.vdd_v)
+    deck = bench.deck("lines.sp.j2", [], f"{cell} {launch.output} current tables, {launch.arc}, at {corner.name}",
+                      transients=len(transitions) * len(levels),
+                      title=f"current tables of {cell} {launch.output}, {launch.arc}: the output held at "
+                      f"{len(levels)} levels at each of {len(transitions)} transitions of {launch.related_pin}",
+                      notes=[f"{launch.output} held by vhold, any other output open; times from {launch.related_pin}'s 50% point"],
+                      body=body)
+    deck.outputs = tuple(files)
+    return deck
+
+
+def read_data(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    """(times, values) of a wrdata file of one vector; a missing, short or garbled file is an error."""
+    if not path.is_file():
+        raise CsmError(f"{path}: the table deck wrote no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise CsmError(f"{path}: line {number} is not two numbers: {line.strip()[:60]}") from None
+        if len(row) != 2 or not all(math.isfinite(value) for value in row):
+            raise CsmError(f"{path}: line {number} is not two finite numbers: {line.strip()[:60]}")
+        rows.append(row)
+    data = np.array(rows)
+    if len(data) < 10 or np.any(np.diff(data[:, 0]) < 0):
+        raise CsmError(f"{path}: {len(data)} rows, or times that fall")
+    return data[:, 0], data[:, 1]
+
+
+def compress(grid_s: np.ndarray, current: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Keep the time points that a line between kept neighbours cannot replace within KEEP_SHARE of the
+    largest current, over every level at once: dense only while a current moves. Then cut the table where
+    every level has settled (SETTLED_SHARE of the largest current)."""
+    scale = float(np.max(np.abs(current)))
+    if scale == 0:
+        raise CsmError("every current of the table is zero")
+    moved = np.max(np.abs(current - current[:, -1:]), axis=0) > SETTLED_SHARE * scale
+    last = int(np.nonzero(moved)[0][-1]) + 1 if np.any(moved) else 1
+    last = min(last + 1, len(grid_s) - 1)
+    grid_s, current = grid_s[: last + 1], current[:, : last + 1]
+    keep, start = [0], 0
+    while start < len(grid_s) - 1:
+        end = start + 1
+        while end + 1 < len(grid_s):
+            span = slice(start, end + 2)
+            u = (grid_s[span] - grid_s[start]) / (grid_s[end + 1] - grid_s[start])
+            line = current[:, start:start + 1] * (1 - u) + current[:, end + 1:end + 2] * u
+            if np.max(np.abs(line - current[:, span])) > KEEP_SHARE * scale:
+                break
+            end += 1
+        keep.append(end)
+        start = end
+    return grid_s[keep], current[:, keep]
+
+
+def table_from_runs(folder: Path, launch: driver.Launch, edge: str, transition_s: float, levels: tuple[float, ...],
+                    holding_share: float = 0.01) -> CurrentTable:
+    """The table of one output edge at one transition, from the deck's data files: times from the related
+    pin's 50% point of the launching toggle. The current at the table's first time must still be the holding
+    current, else the table starts too late (an error)."""
+    window = table_window_s(transition_s)
+    event = 0.8e-9 + transition_s / 0.6 + launch.event(edge) * window
+    start = -max(BEFORE_S, transition_s / 1.2 + 20e-12)
+    stop = window - transition_s / 1.2 - 50e-12
+    grid = np.arange(start, stop, GRID_S)
+    rows, before = [], []
+    for at in range(len(levels)):
+        times, current = read_data(folder / data_file(transition_s, at))
+        if times[-1] < event + grid[-1]:
+            raise CsmError(f"{folder / data_file(transition_s, at)}: ends at {times[-1]:.4g} s, before the table's {event + grid[-1]:.4g} s")
+        rows.append(np.interp(event + grid, times, current))
+        before.append(np.interp(event + start - 50e-12, times, current))
+    current = np.array(rows)
+    scale = float(np.max(np.abs(current)))
+    if np.max(np.abs(current[:, 0] - np.array(before))) > holding_share * scale:
+        raise CsmError(f"{launch.arc} {edge} at {transition_s * 1e12:g} ps: the current already moves at the table's first "
+                       f"time, {start * 1e12:.4g} ps")
+    kept_times, kept = compress(grid, current)
+    return CurrentTable(tuple(float(t) for t in kept_times), tuple(levels), tuple(tuple(float(i) for i in row) for row in kept))
+
+
+# --- storage -----------------------------------------------------------------------------------------
+
+def tables_path(corner: str, cell: str, root: Path = models.MODELS) -> Path:
+    return root / corner / f"{cell}.csm.json"
+
+
+def table_json(table: CurrentTable) -> dict:
+    """Times in ps to 0.01 ps, currents in uA to four significant digits."""
+    return {"times_ps": [round(t * 1e12, 2) for t in table.times_s],
+            "current_ua": [[float(f"{i * 1e6:.4g}") for i in row] for row in table.current_a]}
+
+
+def table_of(data: dict, levels: tuple[float, ...], where: str) -> CurrentTable:
+    try:
+        return CurrentTable(tuple(t * 1e-12 for t in data["times_ps"]), levels,
+                            tuple(tuple(i * 1e-6 for i in row) for row in data["current_ua"]))
+    except (KeyError, TypeError, SourceError) as error:
+        raise CsmError(f"{where}: {error}") from None
+
+
+def write_tables(corner: str, cell: str, content: dict, root: Path = models.MODELS) -> tuple[Path, str, int]:
+    """Write the tables file whole and atomically; (path, sha256 of its text, bytes)."""
+    path = tables_path(corner, cell, root)
+    body = json.dumps(content, separators=(",", ":"), sort_keys=True) + "\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.NamedTemporaryFile("w", dir=path.parent, delete=False, suffix=".tmp") as handle:
+        handle.write(body)
+    os.chmod(handle.name, 0o644)
+    os.replace(handle.name, path)
+    return path, hashlib.sha256(body.encode()).hexdigest(), len(body.encode())
+
+
+@dataclass(frozen=True)
+class Model:
+    """A cell output's current-source driver at one corner: per arc (by related pin) and output edge, the
+    tables over the related-pin transition, and C_out."""
+
+    cell: str
+    corner: str
+    output: str
+    c_out_f: float
+    arcs: dict  # related pin -> {edge: TransitionTables}
+
+    def tables(self, related_pin: str, edge: str) -> TransitionTables:
+        if related_pin not in self.arcs or edge not in self.arcs[related_pin]:
+            raise CsmError(f"{self.cell} at {self.corner}: no current table of the {edge} edge from {related_pin}")
+        return self.arcs[related_pin][edge]
+
+    def source(self, node: str, related_pin: str, edge: str, transition_s: float, event_s: float, where: str = "") -> TableSource:
+        return TableSource(node, self.tables(related_pin, edge).at(transition_s, where), event_s)
+
+
+def parse_tables(data: dict, where: str) -> tuple[tuple[float, ...], dict]:
+    """(levels, {related pin: {edge: TransitionTables}}) of a tables file's content; anything missing or
+    garbled is an error naming `where`."""
+    try:
+        levels = tuple(float(v) for v in data["levels_v"])
+        arcs = {}
+        for arc in data["arcs"].values():
+            edges = {}
+            for edge, found in arc["edges"].items():
+                tables = tuple(table_of(t, levels, f"{where}: {arc['related_pin']} {edge}").refined(LEVEL_PARTS) for t in found["tables"])
+                transitions = tuple(t * 1e-9 for t in found["transitions_ns"])
+                if len(tables) != len(transitions) or len(tables) < 2 or list(transitions) != sorted(set(transitions)):
+                    raise CsmError(f"{where}: {arc['related_pin']} {edge}: {len(tables)} tables at transitions {transitions}")
+                edges[edge] = TransitionTables(transitions, tables, float(found["start_level_v"]))
+            arcs[arc["related_pin"]] = edges
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise CsmError(f"{where}: garbled current tables ({error!r})") from None
+    return levels, arcs
+
+
+def load(corner: str, cell: str, root: Path = models.MODELS) -> Model:
+    """The committed model: C_out from the model file's current_source section, the tables from their file,
+    whose digest must equal the one the section names."""
+    section = models.section(corner, cell, "current_source", root)
+    path = tables_path(corner, cell, root)
+    if not path.is_file():
+        raise CsmError(f"{path}: no current tables (run `knetra fit-csm --cell {cell} --corner {corner}`)")
+    text = path.read_text()
+    if hashlib.sha256(text.encode()).hexdigest() != section.get("tables_sha256"):
+        raise CsmError(f"{path}: its digest differs from the one in {models.path_of(corner, cell, root)} (rebuild both)")
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise CsmError(f"{path}: not JSON: {error}") from None
+    _, arcs = parse_tables(data, str(path))
+    c_out = section.get("c_out_f")
+    if not (isinstance(c_out, (int, float)) and math.isfinite(c_out) and c_out >= 0):
+        raise CsmError(f"{models.path_of(corner, cell, root)}: C_out {c_out!r}")
+    return Model(cell, corner, section["output"], float(c_out), arcs)
+
+
+# --- the tables from their decks ---------------------------------------------------------------------
+
+def start_level(edge: str, vdd_v: float) -> float:
+    return 0.0 if edge == "rise" else vdd_v
+
+
+def build_tables(cell: str, corner: Corner) -> tuple[dict, list[dict], dict]:
+    """(tables file content, the runs, the check run's tables): one deck per launch and table transition
+    (every level, both output edges of the arc), and the first launch's deck at CHECK_TRANSITION_NS (the
+    time-shift interpolation's check). The decks run on the pool, cached by content."""
+    arcs = launches(cell)
+    transitions = [t * 1e-9 for t in TABLE_TRANSITIONS_NS]
+    levels = levels_v(corner)
+    plan = [(launch, transition) for launch in arcs for transition in transitions] + [(arcs[0], CHECK_TRANSITION_NS * 1e-9)]
+    results = run_decks([table_deck(cell, corner, launch, [transition]) for launch, transition in plan])
+    folder = {(launch.arc, transition): Path(result["folder"]) for (launch, transition), result in zip(plan, results)}
+    content = {"cell": cell, "corner": corner.name, "output": arcs[0].output, "levels_v": list(levels),
+               "comment": f"Generated by `knetra fit-csm --cell {cell} --corner {corner.name}` (knetra/characterise/csm.py) "
+                          "from Knetra's own ngspice runs; do not edit.", "arcs": {}}
+    for launch in arcs:
+        edges = {}
+        for edge in launch.edges:
+            tables = [table_from_runs(folder[(launch.arc, t)], launch, edge, t, levels) for t in transitions]
+            edges[edge] = {"start_level_v": start_level(edge, corner.vdd_v), "transitions_ns": list(TABLE_TRANSITIONS_NS),
+                           "tables": [table_json(table) for table in tables]}
+        content["arcs"][launch.arc] = {"related_pin": launch.related_pin, "edges": edges}
+    check_folder = folder[(arcs[0].arc, CHECK_TRANSITION_NS * 1e-9)]
+    check = {edge: table_of(table_json(table_from_runs(check_folder, arcs[0], edge, CHECK_TRANSITION_NS * 1e-9, levels)),
+                            levels, "check run").refined(LEVEL_PARTS) for edge in arcs[0].edges}
+    return content, results, check
+
+
+# --- the model on a load -----------------------------------------------------------------------------
+
+def load_circuit(load, c_out_f: float, name: str):
+    """(circuit, far node) of a load on the pin: C_out and the load's own capacitance at the pin, then series R
+    into C, or a line in its sections with its far capacitance."""
+    nodes, resistors, capacitors = ["pin"], [], [("pin", "0", c_out_f + load.c_pin_f)]
+    if load.r_series_ohm > 0:
+        nodes.append("far")
+        resistors.append(("pin", "far", load.r_series_ohm))
+        capacitors.append(("far", "0", load.c_far_f))
+        return network.build(name, nodes, resistors, capacitors), "far"
+    previous = "pin"
+    for at in range(load.segments if load.r_line_ohm > 0 else 0):
+        node = f"n{at + 1}"
+        nodes.append(node)
+        resistors.append((previous, node, load.r_line_ohm / load.segments))
+        capacitors.append((node, "0", load.c_line_f / load.segments))
+        previous = node
+    if previous != "pin":
+        capacitors.append((previous, "0", load.c_far_f))
+    return network.build(name, nodes, resistors, capacitors), previous
+
+
+@dataclass(frozen=True)
+class Figures:
+    pin_delay_s: float
+    pin_slew_s: float
+    far_delay_s: float
+    far_slew_s: float
+
+
+def predict(table: CurrentTable, c_out_f: float, load, vdd_v: float, edge: str, name: str) -> Figures:
+    """The pin's and the far end's 50% point (from the related pin's 50% point) and 20-80% slew, last crossings."""
+    circuit, far = load_circuit(load, c_out_f, name)
+    solution = network.solve(circuit, [TableSource("pin", table, 0.0)])
+    pin = solution.delay_and_slew("pin", edge, vdd_v, 0.0)
+    far_figures = solution.delay_and_slew(far, edge, vdd_v, 0.0) if far != "pin" else pin
+    return Figures(pin[0], pin[1], far_figures[0], far_figures[1])
+
+
+def design_measures(cell: str, corner: Corner, launch: driver.Launch) -> tuple[list[driver.Point], dict]:
+    """The Thevenin fit deck of the arc (its design points, cached by content) and its measures."""
+    deck, points = driver_fit.fit_deck(cell, corner, launch)
+    (result,) = run_decks([deck])
+    return points, result
+
+
+def c_out_points(points: list[driver.Point], values: dict, transitions_s: list[float]) -> list[tuple[driver.Point, str, float, float]]:
+    """(point, edge, delay, slew) of every lumped design point at a table transition."""
+    found = []
+    for point in points:
+        if not point.load.lumped or not any(math.isclose(point.transition_s, t, rel_tol=1e-9) for t in transitions_s):
+            continue
+        for edge in ("rise", "fall"):
+            key = f"{point.name}_{edge}_pin"
+            if f"{key}_delay_s" not in values:
+                raise CsmError(f"the design deck gave no {key}_delay_s ({point.load.name})")
+            found.append((point, edge, values[f"{key}_delay_s"], values[f"{key}_slew_s"]))
+    if not found:
+        raise CsmError("no lumped design point at a table transition")
+    return found
+
+
+def c_out_residuals(c_out_f: float, tables: dict, points, vdd_v: float) -> np.ndarray:
+    """(model - ngspice) / bound of the pin's delay and slew at every point; tables[edge] is TransitionTables."""
+    found = []
+    for point, edge, delay, slew in points:
+        table = tables[edge].at(point.transition_s)
+        model = predict(table, c_out_f, point.load, vdd_v, edge, f"{point.load.name}, {edge}, {point.transition_s * 1e12:g} ps")
+        found += [(model.pin_delay_s - delay) / driver.bound_s(delay), (model.pin_slew_s - slew) / driver.bound_s(slew)]
+    return np.array(found)
+
+
+def fit_c_out(tables: dict, points, vdd_v: float) -> dict:
+    """C_out by lmfit (least squares, bounded, a fixed start, max_nfev a count) on the lumped design loads."""
+    params = lmfit.Parameters()
+    params.add("c_out_ff", value=2.5, min=0.0, max=C_OUT_MAX_F * 1e15)
+    result = lmfit.minimize(lambda p: c_out_residuals(p["c_out_ff"].value * 1e-15, tables, points, vdd_v), params,
+                            method="least_squares", max_nfev=C_OUT_EVALUATIONS, diff_step=1e-2)
+    c_out = result.params["c_out_ff"].value * 1e-15
+    errors = c_out_residuals(c_out, tables, points, vdd_v)
+    return {"c_out_f": c_out, "fit_points": len(points), "fit_evaluations": result.nfev,
+            "fit_worst_over_bound": float(np.max(np.abs(errors))), "fit_rms_over_bound": float(np.sqrt(np.mean(errors ** 2)))}
+
+
+QUANTITIES = {"pin_arrival": "pin_delay_s", "far_arrival": "far_delay_s", "far_slew": "far_slew_s"}
+
+
+def interpolation_check(tables: dict, check: dict, points, vdd_v: float) -> dict:
+    """The time-shift interpolation at CHECK_TRANSITION_NS against the table deck run there: per edge, the
+    worst difference over the bound of the pin's delay and slew on the lumped design loads at that transition
+    (the table run there as the reference), and both against the transistor decks' own figures."""
+    found = {}
+    for edge, table in check.items():
+        rows = {"interpolated_vs_run": [], "interpolated_vs_ngspice": [], "run_vs_ngspice": []}
+        for point, point_edge, delay, slew in points:
+            if point_edge != edge:
+                continue
+            name = f"{point.load.name}, {edge}, {point.transition_s * 1e12:g} ps"
+            shifted = predict(tables[edge].at(point.transition_s), CHECK_C_OUT_F, point.load, vdd_v, edge, name)
+            direct = predict(table, CHECK_C_OUT_F, point.load, vdd_v, edge, name)
+            for label, model, reference in (("interpolated_vs_run", shifted, direct), ("interpolated_vs_ngspice", shifted, None),
+                                            ("run_vs_ngspice", direct, None)):
+                ref_delay, ref_slew = (reference.pin_delay_s, reference.pin_slew_s) if reference else (delay, slew)
+                rows[label] += [(f"{point.load.name} delay", model.pin_delay_s, ref_delay), (f"{point.load.name} slew", model.pin_slew_s, ref_slew)]
+        found[edge] = {label: dict(zip(("worst_over_bound", "point", "points"), driver.worst_over_bound(values)))
+                       for label, values in rows.items()}
+    return found
+
+
+CHECK_C_OUT_F = 2.5e-15  # the interpolation check compares two tables on one network; any C_out near the fitted one serves
+
+
+def heldout_references(cell: str, corner: Corner, arcs: list[driver.Launch]) -> list[dict]:
+    """The transistor netlist on the Thevenin bench's held-out points, one deck per arc (cached by content:
+    the Thevenin fit's held-out check runs the same decks for its arcs)."""
+    bench = CellBench(cell_function(cell), corner, extracted_netlist(cell), driver_fit.TMAX_S)
+    points, decks = driver_fit.heldout_points(), []
+    for launch in arcs:
+        body, names = driver.cell_body(points, launch, corner.vdd_v, driver_fit.TMAX_S)
+        decks.append(bench.deck("lines.sp.j2", names, f"{cell} {launch.output} held-out loads, {launch.arc}, at {corner.name}",
+                                transients=len(points), title=f"held-out loads of the driver model of {cell} {launch.output}, "
+                                f"{launch.arc}", notes=[], body=body))
+    return run_decks(decks)
+
+
+def heldout_check(model: Model, corner: Corner, arcs: list[driver.Launch], references: list[dict]) -> dict:
+    """Per edge and quantity, the worst error over the bound of Knetra's solver against the transistor netlist
+    on the held-out points of every arc, with its point."""
+    points = driver_fit.heldout_points()
+    found = {}
+    for edge in ("rise", "fall"):
+        rows = {quantity: [] for quantity in QUANTITIES}
+        for launch, reference in zip(arcs, references):
+            if edge not in launch.edges:
+                continue
+            for point in points:
+                label = f"{launch.related_pin}: {point.load.name}, {point.transition_s * 1e12:g} ps"
+                table = model.tables(launch.related_pin, edge).at(point.transition_s, label)
+                figures = predict(table, model.c_out_f, point.load, corner.vdd_v, edge, label)
+                for quantity, key in QUANTITIES.items():
+                    rows[quantity].append((label, getattr(figures, key), reference["values"][f"{point.name}_{edge}_{key}"]))
+        found[edge] = {quantity: dict(zip(("worst_over_bound", "point", "points"), driver.worst_over_bound(values)))
+                       for quantity, values in rows.items()}
+    return found
+
+
+def write(cell: str, corner_name: str, root: Path = models.MODELS) -> tuple[Path, dict]:
+    """Build the tables, fit C_out, check the interpolation and the held-out loads, and write the tables file
+    and the model file's current_source section (C_out, the span, the tables' digest and size, the runs)."""
+    corner = corner_by_name(LIMITS, corner_name)
+    content, results, check = build_tables(cell, corner)
+    _, arcs = parse_tables(content, "the built tables")
+    launch_list = launches(cell)
+    first = launch_list[0]
+    points, design = design_measures(cell, corner, first)
+    transitions = [t * 1e-9 for t in TABLE_TRANSITIONS_NS]
+    fitted = fit_c_out(arcs[first.related_pin], c_out_points(points, design["values"], transitions), corner.vdd_v)
+    check_points = c_out_points(points, design["values"], [CHECK_TRANSITION_NS * 1e-9])
+    interpolation = interpolation_check(arcs[first.related_pin], check, check_points, corner.vdd_v)
+    model = Model(cell, corner_name, content["output"], fitted["c_out_f"], arcs)
+    references = heldout_references(cell, corner, launch_list)
+    heldout = heldout_check(model, corner, launch_list, references)
+    path, digest, size = write_tables(corner_name, cell, content, root)
+    levels = content["levels_v"]
+    section = dict(fitted, output=content["output"], arcs=[launch.arc for launch in launch_list], span_v=[levels[0], levels[-1]],
+                   levels=len(levels), table_transitions_ns=list(TABLE_TRANSITIONS_NS), tables_file=path.name,
+                   tables_sha256=digest, tables_bytes=size, committed=size < TABLES_BYTES_LIMIT,
+                   table_runs=[result["key"] for result in results], design_run=design["key"],
+                   heldout_runs=[result["key"] for result in references],
+                   transients=sum(result["transients"] for result in results),
+                   interpolation_check=dict(interpolation, transition_ns=CHECK_TRANSITION_NS), heldout_check=heldout)
+    models.write_section(corner_name, cell, "current_source", section,
+                         f"knetra fit-csm --cell {cell} --corner {corner_name} (knetra/characterise/csm.py)", root)
+    return path, section
+
+
+def plan(cell: str) -> int:
+    """Transient runs of the current-source tables per corner, stated before they run: every arc's deck at
+    each table transition and level, and the first arc's check deck at CHECK_TRANSITION_NS."""
+    return len(LEVELS_VDD) * (len(TABLE_TRANSITIONS_NS) * len(launches(cell)) + 1)

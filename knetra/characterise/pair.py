@@ -1,0 +1,121 @@
+"""The coupled pair of the current-source bench: two instances of one cell on one clock, each driving one
+line of a Metal3 pair at minimum width and spacing, 1 mm, in ten RC sections with a 2 fF receiver at each
+far end. Line a is the victim; line b's data pin makes the mode. Per mode one transient holds three clock
+edges E0, E1, E2 (E_k = t1 + k windows): a stores 0, 1, 0, so it rises at E1 and falls at E2.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..kit.corners import Corner
+from ..pul import copper
+from . import driver
+
+LAYER, WIDTH_UM, SPACING_UM, LENGTH_UM = "Metal3", 0.2, 0.21, 1000.0
+SEGMENTS = 10
+RECEIVER_F = 2e-15
+TRANSITION_S = 50e-12  # the clock's 20-80% transition, a held-out one
+# line b's data before E0, E1 and E2; line a's is always (0, 1, 0)
+MODES = {"in_phase": (0, 1, 0), "out_of_phase": (1, 0, 1), "quiet_low": (0, 0, 0), "quiet_high": (1, 1, 1)}
+VICTIM_DATA = (0, 1, 0)
+EVENTS = (("rise", 1), ("fall", 2))  # (victim edge, clock edge k)
+
+
+class PairError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Line:
+    r_ohm: float
+    c_g_f: float
+    c_c_f: float
+
+
+def line_values(corner: Corner) -> Line:
+    p = copper.parameters(LAYER, WIDTH_UM, SPACING_UM, 2, corner)
+    return Line(p["r_ohm_per_um"] * LENGTH_UM, p["c_g_ff_per_um"][0] * LENGTH_UM * 1e-15, p["c_c_ff_per_um"] * LENGTH_UM * 1e-15)
+
+
+def window_s(line: Line) -> float:
+    """Time between clock edges: enough for an out-of-phase line to settle (it sees C_g + 2 C_c)."""
+    return 1e-9 + 30e-9 / 1e-12 * (line.c_g_f + 2 * line.c_c_f + RECEIVER_F) + 5 * line.r_ohm * (line.c_g_f + 2 * line.c_c_f)
+
+
+def ladder_cards(line: Line, pins: tuple[str, str] = ("a0", "b0")) -> list[str]:
+    """Two lines in SEGMENTS L-sections (R/n, then C_g/n to ground and C_c/n between the lines), the far
+    ends a{n} and b{n} with a receiver each."""
+    cards = [f"* pair: {LENGTH_UM:g} um of {LAYER} at W {WIDTH_UM} um, S {SPACING_UM} um, {SEGMENTS} sections"]
+    for side, pin in zip("ab", pins):
+        previous = pin
+        for k in range(1, SEGMENTS + 1):
+            cards += [f"r{side}{k} {previous} {side}{k} {driver._num(line.r_ohm / SEGMENTS)}",
+                      f"cg{side}{k} {side}{k} 0 {driver._num(line.c_g_f / SEGMENTS)}"]
+            previous = f"{side}{k}"
+        cards.append(f"crx{side} {side}{SEGMENTS} 0 {driver._num(RECEIVER_F)}")
+    cards += [f"cc{k} a{k} b{k} {driver._num(line.c_c_f / SEGMENTS)}" for k in range(1, SEGMENTS + 1)]
+    return cards
+
+
+def far(side: str) -> str:
+    return f"{side}{SEGMENTS}"
+
+
+def clock_edge_s(k: int, window: float) -> float:
+    return 0.8e-9 + TRANSITION_S / 0.6 + k * window
+
+
+def _pwl(levels_at: list[tuple[float, int]], vdd_v: float, ramp_s: float) -> str:
+    words, level = ["0", driver._num(levels_at[0][1] * vdd_v)], levels_at[0][1]
+    for at, new in levels_at[1:]:
+        if new == level:
+            continue
+        words += [driver._num(at - ramp_s / 2), driver._num(level * vdd_v), driver._num(at + ramp_s / 2), driver._num(new * vdd_v)]
+        level = new
+    return " ".join(words)
+
+
+def stimulus_cards(mode: str, window: float, vdd_v: float, clock: str, data: str, clear: str, clock_active: bool) -> list[str]:
+    """Sources: the clear asserted until 0.3 ns; the shared clock's edges at E0, E1, E2 (and back halfway
+    between); each line's data pin set a quarter window before each storing edge."""
+    if mode not in MODES:
+        raise PairError(f"unknown mode {mode!r}")
+    quick = driver.QUICK_SLEW_S / 0.6
+    active, idle = (1, 0) if clock_active else (0, 1)
+    clock_at = [(0.0, idle)]
+    for k in range(3):
+        clock_at += [(clock_edge_s(k, window), active), (clock_edge_s(k, window) + window / 2, idle)]
+    clock_words = ["0", driver._num(idle * vdd_v)]
+    for at, level in clock_at[1:]:
+        before = 1 - level
+        clock_words += [driver._num(at - TRANSITION_S / 1.2), driver._num(before * vdd_v), driver._num(at + TRANSITION_S / 1.2),
+                        driver._num(level * vdd_v)]
+    cards = [f"v{clock.lower()} {clock} 0 pwl({' '.join(clock_words)})",
+             f"v{clear.lower()} {clear} 0 pwl({_pwl([(0.0, 0), (0.3e-9, 1)], vdd_v, quick)})"]
+    for side, levels in (("a", VICTIM_DATA), ("b", MODES[mode])):
+        changes = [(0.0, levels[0])] + [(clock_edge_s(k, window) - window / 4, levels[k]) for k in (1, 2)]
+        cards.append(f"v{data.lower()}{side} {data}_{side} 0 pwl({_pwl(changes, vdd_v, quick)})")
+    return cards
+
+
+def measure_cards(prefix: str, vdd_v: float, window: float, nodes: dict[str, str]) -> tuple[list[str], list[str]]:
+    """Two transients: the first stops before E2 and measures the victim's rise at E1 (last crossings), the
+    second runs to E2 + one window and measures its fall at E2 (last crossings)."""
+    lines, names = [], []
+    for edge, k in EVENTS:
+        stop = clock_edge_s(2, window) - window / 4 if edge == "rise" else clock_edge_s(2, window) + window
+        lines += ["reset", f"tran 16p {driver._num(stop)} 0 16p"]
+        for where, node in nodes.items():
+            more = driver._measure_lines(f"{prefix}_{edge}_{where}", node, edge, vdd_v, clock_edge_s(k, window), f"{edge}=last")
+            lines, names = lines + more[0], names + more[1]
+    return lines, names
+
+
+def pin_names(ports: tuple[str, ...], clock: str, data: str, clear: str, output: str) -> dict[str, dict[str, str]]:
+    """Both instances' port maps: clock, clear and supplies shared; data and every output its own."""
+    found = {}
+    for side in "ab":
+        nodes = {data: f"{data}_{side}", output: f"{side}0"}
+        nodes.update({port: f"{port}_{side}" for port in ports if port not in (clock, data, clear, output, "VDD", "VSS")})
+        found[f"x{side}"] = nodes
+    return found

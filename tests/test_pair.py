@@ -1,0 +1,61 @@
+"""The coupled pair of the current-source bench (knetra/characterise/pair.py, knetra/bench/driver_csm.py): the
+ladder's values, each mode's data and neighbour table, and the decoupled line the paper's model gets."""
+import re
+
+import pytest
+
+from knetra.bench import driver_csm
+from knetra.characterise import csm, pair
+from knetra.kit.corners import LIMITS, corner_by_name
+
+TYP = corner_by_name(LIMITS, "typ_1p20V_25C")
+
+
+def test_the_ladder_holds_the_line_once_on_each_side():
+    line = pair.line_values(TYP)
+    # Metal3 at W 0.2 um, S 0.21 um, typ: 0.44 ohm/um, C_g 0.035 fF/um (an edge line), C_c 0.228 fF/um, 1 mm
+    assert (line.r_ohm, line.c_g_f * 1e15, line.c_c_f * 1e15) == pytest.approx((440.0, 34.97, 228.36), rel=1e-3)
+    cards = pair.ladder_cards(line)
+    values = {card.split()[0]: float(card.split()[-1]) for card in cards if not card.startswith("*")}
+    assert sum(v for k, v in values.items() if k.startswith("ra")) == pytest.approx(line.r_ohm)
+    assert sum(v for k, v in values.items() if k.startswith("cga")) == pytest.approx(line.c_g_f)
+    assert sum(v for k, v in values.items() if re.fullmatch(r"cc\d+", k)) == pytest.approx(line.c_c_f)
+    assert values["crxa"] == values["crxb"] == pair.RECEIVER_F
+    circuit = driver_csm.pair_circuit(line, 2.5e-15, "pair")
+    # total capacitance to ground of line a: C_out + C_g + receiver (the coupling adds none to ground)
+    a = [circuit.index(f"a{k}") for k in range(pair.SEGMENTS + 1)]
+    b = [circuit.index(f"b{k}") for k in range(pair.SEGMENTS + 1)]
+    assert circuit.c_f[a][:, a].sum() + circuit.c_f[a][:, b].sum() == pytest.approx(2.5e-15 + line.c_g_f + pair.RECEIVER_F)
+
+
+def test_each_mode_sets_the_neighbours_data_and_the_victim_stores_0_1_0():
+    window = 2e-9
+    for mode, levels in pair.MODES.items():
+        cards = pair.stimulus_cards(mode, window, 1.2, "CLK", "D", "RESET_B", True)
+        victim = next(card for card in cards if card.startswith("vda "))
+        neighbour = next(card for card in cards if card.startswith("vdb "))
+        assert victim.startswith("vda D_a 0 pwl(0 0 ") and victim.count(" 1.2 ") == 2
+        assert re.match(rf"vdb D_b 0 pwl\(0 {levels[0] * 1.2:.9g}[ )]", neighbour)
+        assert neighbour.count(" ") == 4 + 4 * sum(a != b for a, b in zip(levels, levels[1:]))
+    with pytest.raises(pair.PairError):
+        pair.stimulus_cards("sideways", window, 1.2, "CLK", "D", "RESET_B", True)
+
+
+def test_each_mode_picks_the_neighbours_table():
+    model = csm.load("typ_1p20V_25C", "sg13g2_dfrbp_1")
+    rise, fall = (model.tables("CLK", edge).at(pair.TRANSITION_S) for edge in ("rise", "fall"))
+    assert driver_csm.pair_tables(model, "CLK", "in_phase", "rise")[1] == rise
+    assert driver_csm.pair_tables(model, "CLK", "out_of_phase", "rise")[1] == fall
+    assert driver_csm.pair_tables(model, "CLK", "out_of_phase", "fall")[1] == rise
+    low = driver_csm.pair_tables(model, "CLK", "quiet_low", "fall")[1]
+    high = driver_csm.pair_tables(model, "CLK", "quiet_high", "rise")[1]
+    # held low: the rising table before its edge, no current at 0 V and a pull-down at VDD/2; held high the mirror
+    assert abs(low.at(5e-9, 0.0)[0]) < 1e-6 and low.at(5e-9, 0.6)[0] < -50e-6
+    assert abs(high.at(5e-9, 1.2)[0]) < 1e-6 and high.at(5e-9, 0.6)[0] > 50e-6
+
+
+def test_the_papers_decoupled_line_takes_c_g_plus_1_minus_k_c_c():
+    line = pair.Line(440.0, 35e-15, 228e-15)
+    section = {"edges": {}}
+    assert driver_csm.thevenin_pair(section, line, "CLK", "in_phase", "rise") is None
+    assert driver_csm.K_OF_MODE == {"in_phase": 1, "out_of_phase": -1, "quiet_low": 0, "quiet_high": 0}

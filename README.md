@@ -60,6 +60,7 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
     knetra layers-report                                               # reports/layers.md, with the Magic check
     knetra fit-driver --corner typ_1p20V_25C                           # sg13g2_dfrbp_1's driver into models/
     knetra fit-receiver --corner typ_1p20V_25C                         # its input pins' C_L into models/
+    knetra fit-csm --corner typ_1p20V_25C                              # its current-source driver into models/
     knetra compare-models --built build/refit --cells sg13g2_dfrbp_1   # fresh fits against the committed ones
     knetra drivers-report                                              # reports/drivers.md
 
@@ -118,6 +119,34 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
 - Sign-off benches per cell: `driver_<cell>` (closed form and ngspice playback against the transistor
   netlist on the held-out loads, per quantity and edge, over the arcs) and `receiver_<cell>` (each pin
   through 20 kohm), with the faults `rd_swapped_dfrbp_1` and `cl_times_1000`.
+
+### Current-source driver
+
+sg13g2_dfrbp_1 has a second driver model for coupled lines, where the paper's linear source cannot follow the
+output stage (`knetra fit-csm`, `make fit`): a table I(t, V) of the current its output Q delivers into its pin
+held at a DC level, per delay arc (CLK to Q both edges, RESET_B to Q) and output edge, and one output
+capacitance C_out per corner.
+
+| part | what it is |
+|---|---|
+| table decks | Q held by `vhold` at 13 levels (-0.5, -0.2, 0, 0.15, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1, 1.2, 1.5 VDD), one deck per arc and related-pin transition (0.02, 0.2, 0.9, 2.5 ns), both clock edges in one deck, Q_N open; `i(vhold)` written with `wrdata` |
+| table | current from 100 ps before the related pin's 50% point (or its ramp's start) until every level has settled, on times kept only where a line between neighbours misses by over 0.2% of the largest current |
+| voltage | the 13 measured levels refined by a monotone cubic into 4 steps each, linear between those and outside them |
+| transition | between two tabulated transitions, time-shift interpolation anchored where the current at the starting level makes half its change; checked against a run at 0.45 ns |
+| C_out | lmfit on the lumped design loads of the Thevenin fit at the four table transitions |
+| solver | `knetra/line/network.py`: G and C matrices, trapezoidal steps of 1 ps with Newton on the pins while a current moves, exact propagation on the settled characteristic's pieces after, stop at settling |
+| playback | XSPICE `table2D` fed by a PWL time input clamped to the table (`knetra/characterise/playback.py`) |
+| run count | 117 transients per corner (`knetra runcount`), counted with the cell's |
+
+Where the tables live: `models/<corner>/sg13g2_dfrbp_1.csm.json`, about 30 kB per corner, committed (the
+limit is 200 kB per cell and corner); the model file's `current_source` section holds C_out, the span, the
+tables' SHA-256 and size and the digests of the runs, and a tables file whose digest differs is refused.
+
+The bench `driver_csm_dfrbp_1` (every corner) plays the committed model through the solver and through
+`table2D` against the transistor netlist on the held-out loads of every arc and on a coupled pair (two
+instances, 1 mm of Metal3 at W 0.2 um and S 0.21 um, in phase, out of phase, neighbour held low and held
+high, the victim rising and falling), with the fault `c_out_times_10_dfrbp_1`. `reports/drivers.md` puts it
+beside the Thevenin model, with the solver's time per case against the transistor run's.
 
 ## CI
 
