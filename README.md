@@ -156,9 +156,9 @@ tables of D, its pin capacitances) into `build/rebuilt/`, re-fits sg13g2_dfrbp_1
 afresh at the three corners into `build/refit/` and compares them with `models/` (`knetra compare-models`,
 1%), runs `signoff run signoff/knetra.toml` whole, prints `signoff/pending` and runs the pending check.
 
-CI time at commit ce27150, measured with `time bash .ci/run` in a fresh clone with `../shared` beside it
-and an empty HOME: 679 s on this 8-core machine (the fresh re-fit of sg13g2_dfrbp_1's driver and receivers
-at the three corners 439 s of it, each corner's fit deck one ngspice run of 171 transients; `signoff run` 85 s,
-with the eight driver and receiver benches and both faults), and 1321 s on two cores (the same under
-`taskset -c 0,1`; the re-fit 703 s, `signoff run` 287 s). Earlier figures: 177 s on 8 cores and 429 s on two
-at commit 4ebcc7c, before the fits.
+CI time at commit 865a7ad, measured with `time bash .ci/run` in a fresh clone with `../shared` beside it and
+an empty HOME: 1071 s on this 8-core machine (the fresh re-fit of sg13g2_dfrbp_1's driver and receivers at
+the three corners 516 s of it, its current-source tables at typ_1p20V_25C 214 s, `signoff run` 156 s with
+the nine driver, current-source and receiver benches and three faults), and 1725 s on two cores (the same
+under `taskset -c 0,1`, the other six cores busy with fits meanwhile). Earlier figures: 679 s and 1321 s at
+commit ce27150, before the current-source driver; 177 s and 429 s at commit 4ebcc7c, before the fits.
