@@ -29,8 +29,8 @@ characterise: $(VENV)/.installed extract
 library: $(VENV)/.installed
 	for corner in $(CORNERS); do $(KNETRA) library-join --corner $$corner || exit 1; done
 
-FITTED = sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1
-CURRENT_SOURCES = sg13g2_dfrbp_1
+FITTED = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1
+CURRENT_SOURCES = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1
 
 fit: $(VENV)/.installed extract
 	for cell in $(FITTED); do for corner in $(CORNERS); do \

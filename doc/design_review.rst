@@ -129,8 +129,12 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
      - A (t0, tau) table for every Liberty delay arc by related pin and edge, sharing the edge's R_D and
        C_D; playback rows for those launches
      - the driver benches ``driver_dlhq_1``, ``driver_dllrq_1`` and ``driver_slgcp_1`` (every arc of the
-       latches and the clock gate); the flip-flops' clear and preset launches and the route rows: pending
-       ``brief:review:DR-17``
+       latches and the clock gate); the flip-flops' clear and preset launches: ``knetra fit-driver`` and
+       ``knetra fit-csm`` of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, played in ``driver_<cell>``
+       where the model is kept and in ``driver_csm_<cell>`` at every corner (``signoff run``);
+       ``tests/test_driver.py`` (the launches and each model file's arcs equal the Liberty's delay arcs of Q;
+       a planted missing preset launch fails); the latches' and clock gate's current-source launches and the
+       route rows: pending ``brief:review:DR-17``
    * - DR-18
      - The last crossing jumps with millivolts of model error: a dip at 48.9% against 51.3% moves the max
        arrival 7.8 times the bound
@@ -172,12 +176,13 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
        times the bound, quiet-held 2.2 to 8.3 times
      - high
      - A current-source driver I(t, V) per delay arc, C_out fitted, the network stepped with Newton on the
-       driver pins; built for sg13g2_dfrbp_1 (CLK to Q, RESET_B to Q) at the three corners
-     - the bench ``driver_csm_dfrbp_1`` (``signoff run``: held-out loads and a coupled 1 mm Metal3 pair in four
-       modes, solver and ``table2D`` playback against the transistor netlist); the paper's decoupled line on
-       the same pair at slow_1p08V_125C, 8.5 to 16.9 times the bound out of phase and quiet-held
-       (``reports/drivers.md``); ``tests/test_csm.py``, ``tests/test_network.py``; the other cells' current
-       sources and the coupled model of build step 4: pending ``brief:review:DR-23``
+       driver pins; built for the three flip-flops (CLK, RESET_B and SET_B to Q) at the three corners
+     - the benches ``driver_csm_dfrbp_1``, ``driver_csm_dfrbp_2`` and ``driver_csm_sdfbbp_1`` (``signoff run``:
+       held-out loads and a coupled 1 mm Metal3 pair beside sg13g2_dfrbp_1 in four modes, solver and
+       ``table2D`` playback against the transistor netlist); the paper's decoupled line on the same pair at
+       slow_1p08V_125C, 8.5 to 16.9 times the bound out of phase and quiet-held (``reports/drivers.md``);
+       ``tests/test_csm.py``, ``tests/test_network.py``; the latches' and clock gate's current sources and
+       the coupled model of build step 4: pending ``brief:review:DR-23``
    * - DR-24
      - Modes launched at one instant are not the extremes: in phase 27% late with the neighbour 160 ps
        early, out of phase 34% early with it 400 ps late
@@ -202,8 +207,9 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
      - Route-driving arcs only, 13 levels, 4 transitions with time-shift interpolation, both clock edges in
        one deck, times kept only where the current moves, committed while under 200 kB per cell and corner,
        counted in the run count
-     - sg13g2_dfrbp_1: 117 transients and about 30 kB per corner (``knetra fit-csm``, ``knetra runcount``,
-       ``tests/test_runcount.py``, ``tests/test_csm.py``); the other cells: pending ``brief:review:DR-26``
+     - the flip-flops: 117, 117 and 173 transients and 28 to 40 kB per cell and corner (``knetra fit-csm``,
+       ``knetra runcount``, ``tests/test_runcount.py``, ``tests/test_csm.py``); the latches and clock gate:
+       pending ``brief:review:DR-26``
    * - DR-27
      - A fixed-step coupled solve misses its time budget: 0.6 to 3 s per route-mode against 50 ms
      - medium
@@ -218,8 +224,10 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
        saturation: on the 1 mm pair at typ_1p20V_25C the out-of-phase victim's far-end slew came out 5.2% slow
        (1.04 of the bound), with levels at 0.25, 0.5 and 0.75 VDD (found while building the current source)
      - high
-     - Levels denser between 0.3 and 0.7 VDD, and the measured levels refined by a monotone cubic into four
-       steps each before use, in the solver and in the ``table2D`` file alike; with 25 measured levels the
-       pair's worst was 0.26 of the bound, with 13 refined 0.27
+     - Levels denser between 0.3 and 0.7 VDD, and the measured levels refined by a monotone cubic onto a
+       uniform grid of 0.05 VDD before use, in the solver and in the ``table2D`` file alike; in a probe at
+       typ_1p20V_25C the pair's worst was 0.26 of the bound with 25 measured levels and 0.27 with 13 refined
+       (into four steps per interval then; the uniform grid followed when ``table2D`` ran away on uneven
+       levels)
      - the bench ``driver_csm_dfrbp_1`` at the three corners (``signoff run``); ``tests/test_csm.py`` (the
        refinement keeps the measured points, a line and the sense)

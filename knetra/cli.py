@@ -101,9 +101,18 @@ def cmd_fit_csm(args) -> int:
         for label, found in checks.items():
             print(f"{edge}: time shift at {section['interpolation_check']['transition_ns']} ns, {label}: "
                   f"{found['worst_over_bound']:.3f} of the bound at {found['point']}")
-    for edge, quantities in section["heldout_check"].items():
-        for quantity, found in quantities.items():
-            print(f"{edge}: held out {quantity}: {found['worst_over_bound']:.3f} of the bound at {found['point']}")
+    for arc, edges in section["heldout_check"].items():
+        for edge, quantities in edges.items():
+            for quantity, found in quantities.items():
+                print(f"{arc}, {edge}: held out {quantity}: {found['worst_over_bound']:.3f} of the bound at {found['point']}")
+    for arc, edges in section["left_out"].items():
+        for edge, quantities in edges.items():
+            print(f"{arc}, {edge}: left out: " + "; ".join(f"{quantity} {found['worst_over_bound']:.3f} of the bound at {found['point']}"
+                                                          for quantity, found in quantities.items()))
+    for mode, edges in section["pair_check"].items():
+        for edge, found in edges.items():
+            kept = "left out of its use" if edge in section["pair_left_out"].get(mode, {}) else "kept"
+            print(f"pair {mode}, victim {edge}: {found['worst_over_bound']:.3f} of the bound at {found['point']} ({kept})")
     print(f"wrote {path} ({section['tables_bytes']} bytes) and its summary: {section['transients']} table transients")
     return 0
 
@@ -232,7 +241,8 @@ def main(argv=None) -> int:
     compare.add_argument("--corners", nargs="+", help="compare only these corners' files")
     compare.set_defaults(run=cmd_compare_models)
     drivers = sub.add_parser("drivers-report", help="write reports/drivers.md")
-    drivers.add_argument("--cells", nargs="+", default=["sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"])
+    drivers.add_argument("--cells", nargs="+", default=["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1",
+                                                         "sg13g2_dllrq_1", "sg13g2_slgcp_1"])
     drivers.add_argument("--corners", nargs="+", default=["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"])
     drivers.add_argument("--out", default="reports/drivers.md")
     drivers.set_defaults(run=cmd_drivers_report)

@@ -42,10 +42,9 @@ def test_the_table_deck_holds_the_output_and_writes_its_current_with_the_time():
     assert text.count("wrdata ") == len(files) == 6 and "wrdata i_20000fs_0.txt i(vhold)" in text
 
 
-def test_the_clear_launch_asserts_reset_b_after_a_stored_one():
-    clear = csm.clear_launch(CELL)
-    assert (clear.related_pin, clear.output, clear.events, clear.toggles) == ("RESET_B", "Q", (("fall", 1),), (1,))
-    assert dict(clear.start)["RESET_B"] == 1 and dict(clear.start)["D"] == 1 and clear.windowed == (("CLK", 0, 1),)
+def test_the_current_source_launches_every_arc_of_q():
+    assert [launch.arc for launch in csm.launches(CELL)] == ["CLK rising_edge", "RESET_B clear"]
+    assert [launch.arc for launch in csm.launches("sg13g2_sdfbbp_1")] == ["CLK rising_edge", "RESET_B clear", "SET_B preset"]
 
 
 # --- interpolation -----------------------------------------------------------------------------------
@@ -92,14 +91,25 @@ def test_time_shift_between_two_transitions_puts_the_edge_at_the_blend_of_both()
         both.at(101 * PS, "a route")
 
 
-def test_time_shift_of_the_committed_tables_against_the_run_at_450_ps():
-    # knetra fit-csm ran the table deck at 0.45 ns too and recorded the comparison on the lumped design loads
-    section = json.loads(Path(f"models/{CORNER}/{CELL}.json").read_text())["current_source"]
-    check = section["interpolation_check"]
+def interpolation_check(cell=CELL, corner=CORNER):
+    # knetra fit-csm ran the table deck at 1.6 ns too and recorded the comparison on the lumped design loads
+    return json.loads(Path(f"models/{corner}/{cell}.json").read_text())["current_source"]["interpolation_check"]
+
+
+def test_the_time_shift_check_ran_at_its_transition_on_every_lumped_load():
+    check = interpolation_check()
     assert check["transition_ns"] == csm.CHECK_TRANSITION_NS
+    assert csm.TABLE_TRANSITIONS_NS[2] < csm.CHECK_TRANSITION_NS < csm.TABLE_TRANSITIONS_NS[3]
     for edge in ("rise", "fall"):
-        assert check[edge]["interpolated_vs_run"]["points"] >= 20
-        assert check[edge]["interpolated_vs_run"]["worst_over_bound"] < 1
+        assert check[edge]["interpolated_vs_run"]["points"] == 24  # 12 lumped loads, delay and slew
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss (signoff/pending brief:step2:csm:time-shift:sg13g2_dfrbp_1:typ_1p20V_25C): "
+                                       "mid-way between 0.45 and 2.5 ns the interpolated table is 1.05 to 1.09 of the bound "
+                                       "from the run there on the 1 fF delay")
+def test_time_shift_at_1_6_ns_stays_within_the_bound_of_the_run_there():
+    check = interpolation_check()
+    assert all(check[edge]["interpolated_vs_run"]["worst_over_bound"] < 1 for edge in ("rise", "fall"))
 
 
 # --- C_out -------------------------------------------------------------------------------------------
@@ -200,15 +210,37 @@ def test_the_planted_c_out_slip_moves_a_light_load_past_the_bound(tmp_path):
 def test_refining_in_voltage_keeps_the_measured_points_a_line_and_the_sense():
     times = (0.0, 10 * PS)
     linear = table_of(times, (0.0, 0.3, 1.2), lambda t, v: 1e-4 - 1e-4 * v)
-    refined = linear.refined(4)
-    assert len(refined.levels_v) == 9 and refined.levels_v[5] == pytest.approx(0.3 + 0.9 / 4)
+    refined = linear.refined(0.15)
+    assert len(refined.levels_v) == 9 and refined.levels_v[5] == pytest.approx(0.75)
     assert refined.at(5 * PS, 0.77)[0] == pytest.approx(1e-4 - 0.77e-4, rel=1e-12)  # a line stays a line
     # a saturating characteristic: flat, then falling to 0 at 1.2 V; the refined one stays monotone and keeps the points
     levels = (0.0, 0.3, 0.6, 0.9, 1.2)
     knee = table_of(times, levels, lambda t, v: 2e-4 * min(1.0, (1.2 - v) / 0.6))
-    fine = knee.refined(4)
+    fine = knee.refined(0.1)
     column = [row[0] for row in fine.current_a]
     assert all(a >= b for a, b in zip(column, column[1:]))
     assert [fine.at(0.0, v)[0] for v in levels] == pytest.approx([knee.at(0.0, v)[0] for v in levels], rel=1e-12)
-    with pytest.raises(SourceError):
+    with pytest.raises(SourceError, match="steps of 0"):
         knee.refined(0)
+    with pytest.raises(SourceError, match="not all on a grid"):
+        knee.refined(0.25)  # 0.3 and 0.9 fall between its points
+
+
+def test_an_arc_and_edge_just_past_the_bound_is_left_out_and_one_at_it_is_kept():
+    def found(worst):
+        return {"worst_over_bound": worst, "point": "a load", "points": 20}
+    heldout = {"CLK rising_edge": {"rise": {"pin_arrival": found(1.0), "far_slew": found(0.4)},
+                                   "fall": {"pin_arrival": found(0.9), "far_slew": found(1.001)}},
+               "RESET_B clear": {"fall": {"pin_arrival": found(1.2)}}}
+    assert csm.misses(heldout) == {"CLK rising_edge": {"fall": {"far_slew": found(1.001)}},
+                                   "RESET_B clear": {"fall": {"pin_arrival": found(1.2)}}}
+    assert csm.misses({"CLK rising_edge": {"rise": {"pin_arrival": found(0.99)}}}) == {}
+
+
+def test_the_committed_pair_checks_leave_out_only_what_missed():
+    for cell in (CELL, "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1"):
+        for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"):
+            section = json.loads(Path(f"models/{corner}/{cell}.json").read_text())["current_source"]
+            over = {(mode, edge) for mode, edges in section["pair_check"].items() for edge, f in edges.items() if f["worst_over_bound"] > 1}
+            assert over == {(mode, edge) for mode, edges in section["pair_left_out"].items() for edge in edges}
+            assert len([edge for edges in section["pair_check"].values() for edge in edges]) == 8

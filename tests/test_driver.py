@@ -157,7 +157,7 @@ def test_the_planted_r_d_swap_reaches_the_bench_model_with_no_fit_exception(tmp_
     done = subprocess.run(["patch", "-p1", "-i", str(patch.resolve())], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     points = driver_fit.heldout_points()
-    (launch,) = driver_fit.launches("sg13g2_dfrbp_1")
+    launch = driver_fit.launches("sg13g2_dfrbp_1")[0]
     clean = models.section("slow_1p08V_125C", "sg13g2_dfrbp_1", "driver")
     swapped = models.section("slow_1p08V_125C", "sg13g2_dfrbp_1", "driver", tmp_path / "models")
     assert swapped["edges"]["rise"]["r_driver_ohm"] == clean["edges"]["fall"]["r_driver_ohm"]
@@ -171,10 +171,15 @@ def test_each_arc_is_launched_from_the_cell_function():
     """The launching sequence of every arc whose output drives a route: which pin moves, from which level,
     and which of its edges launches each output edge."""
     table = {cell: [(l.related_pin, l.output, dict(l.start)[l.related_pin], l.toggles, l.events) for l in driver_fit.launches(cell)]
-             for cell in ("sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1")}
+             for cell in ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1")}
     assert table == {
-        # CLK rises (Q rises, D = 1), falls, rises again after D fell (Q falls)
-        "sg13g2_dfrbp_1": [("CLK", "Q", 0, (0, 1, 2), (("rise", 0), ("fall", 2)))],
+        # CLK rises (Q rises, D = 1), falls, rises again after D fell (Q falls); RESET_B asserted a window
+        # after a clock edge stored 1 (Q falls)
+        "sg13g2_dfrbp_1": [("CLK", "Q", 0, (0, 1, 2), (("rise", 0), ("fall", 2))), ("RESET_B", "Q", 1, (1,), (("fall", 1),))],
+        "sg13g2_dfrbp_2": [("CLK", "Q", 0, (0, 1, 2), (("rise", 0), ("fall", 2))), ("RESET_B", "Q", 1, (1,), (("fall", 1),))],
+        # and SET_B asserted a window after a clock edge stored 0 (Q rises)
+        "sg13g2_sdfbbp_1": [("CLK", "Q", 0, (0, 1, 2), (("rise", 0), ("fall", 2))), ("RESET_B", "Q", 1, (1,), (("fall", 1),)),
+                            ("SET_B", "Q", 1, (1,), (("rise", 1),))],
         # GATE: open at 0, closed at 0.3 ns, opens with D = 1 (Q rises), closes, opens with D = 0 (Q falls);
         # D through the open latch: Q follows it
         "sg13g2_dlhq_1": [("GATE", "Q", 1, (0, 1, 2), (("rise", 0), ("fall", 2))),
@@ -187,3 +192,70 @@ def test_each_arc_is_launched_from_the_cell_function():
         "sg13g2_slgcp_1": [("CLK", "GCLK", 0, (0, 1), (("rise", 0), ("fall", 1)))]}
     dlhq_open = driver_fit.launches("sg13g2_dlhq_1")[0]
     assert dlhq_open.fixed == (("GATE", 0.3e-9, 0), ("D", 0.6e-9, 1)) and dlhq_open.windowed == (("D", 1.5, 0),)
+
+
+def test_the_asynchronous_launches_store_the_opposite_value_first():
+    clear, preset = driver_fit.launches("sg13g2_sdfbbp_1")[1:]
+    assert clear.windowed == preset.windowed == (("CLK", 0, 1),)
+    # clear: next_state 1 (SCE = SCD = 1), SET_B inactive; preset: next_state 0, RESET_B inactive
+    assert dict(clear.start) == {"RESET_B": 1, "SET_B": 1, "SCE": 1, "SCD": 1, "D": 1, "CLK": 0}
+    assert dict(preset.start) == {"RESET_B": 1, "SET_B": 1, "SCE": 1, "SCD": 0, "D": 1, "CLK": 0}
+    with pytest.raises(DriverError, match="side state 4"):
+        driver_fit.launches("sg13g2_sdfbbp_1", 4)
+    assert len({tuple(driver_fit.launches("sg13g2_sdfbbp_1", side)[0].start) for side in range(4)}) == 4
+
+
+def test_the_slowest_side_state_is_picked_in_either_order():
+    a, b = {"rise": 300e-12, "fall": 250e-12}, {"rise": 280e-12, "fall": 290e-12}
+    assert driver_fit.slowest({0: a, 1: b}) == 1 and driver_fit.slowest({0: b, 1: a}) == 0
+    assert driver_fit.slowest({0: a, 1: dict(a)}) == 0
+    with pytest.raises(DriverError, match="no side state"):
+        driver_fit.slowest({})
+
+
+FLOPS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1")
+
+
+@pytest.mark.parametrize("cell", FLOPS)
+def test_the_launches_are_the_liberty_delay_arcs_of_q(cell):
+    from pathlib import Path
+    from knetra.characterise import models
+    arcs = [launch.arc for launch in driver_fit.launches(cell)]
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"):
+        lib = Path(f"lib/{corner}/{cell}.lib")
+        assert driver_fit.arc_mismatch(cell, arcs, lib) == []
+        # the arcs each model file was fitted on: the Thevenin fit's and the current source's
+        for section in ("driver", "current_source"):
+            assert driver_fit.arc_mismatch(cell, models.section(corner, cell, section)["arcs"], lib) == [], (corner, section)
+
+
+def test_a_planted_missing_arc_fails_the_comparison_with_the_liberty(tmp_path):
+    import shutil
+    import subprocess
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    patch = root / "tests" / "cases" / "patches" / "preset_launch_dropped.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    shutil.copytree(root / "knetra", tmp_path / "knetra", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    script = ("import sys; from pathlib import Path; from knetra.characterise import driver_fit as d; "
+              "arcs = [l.arc for l in d.launches('sg13g2_sdfbbp_1')]; "
+              f"print(d.arc_mismatch('sg13g2_sdfbbp_1', arcs, Path('{root}/lib/typ_1p20V_25C/sg13g2_sdfbbp_1.lib')))")
+    found = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True, env={"PYTHONPATH": str(tmp_path)})
+    assert found.returncode == 0, found.stderr
+    assert "SET_B preset: in " in found.stdout and "not in the model" in found.stdout
+
+
+def test_the_shared_r_d_cap_is_the_least_over_the_arcs_in_either_order():
+    # cap = slew / (ln 4 (C + C_D)): 100 ps over 10 fF gives 7.21 kohm, 60 ps over 10 fF 4.33 kohm
+    def arc(slew_s):
+        return driver.EdgeData("fall", [20e-12], [10e-15], [[200e-12]], [[slew_s]], [])
+    slow, fast = arc(100e-12), arc(60e-12)
+    expected = 60e-12 / (math.log(4) * 10e-15)
+    assert driver.shared_cap({"CLK": slow, "RESET_B": fast}, 0.0) == pytest.approx(expected)
+    assert driver.shared_cap({"CLK": fast, "RESET_B": slow}, 0.0) == pytest.approx(expected)
+    assert driver.shared_cap({"CLK": slow}, 0.0) == pytest.approx(100e-12 / (math.log(4) * 10e-15))
+    with pytest.raises(DriverError, match="no arc"):
+        driver.shared_cap({}, 0.0)

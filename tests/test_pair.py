@@ -21,7 +21,7 @@ def test_the_ladder_holds_the_line_once_on_each_side():
     assert sum(v for k, v in values.items() if k.startswith("cga")) == pytest.approx(line.c_g_f)
     assert sum(v for k, v in values.items() if re.fullmatch(r"cc\d+", k)) == pytest.approx(line.c_c_f)
     assert values["crxa"] == values["crxb"] == pair.RECEIVER_F
-    circuit = driver_csm.pair_circuit(line, 2.5e-15, "pair")
+    circuit = driver_csm.pair_circuit(line, 2.5e-15, 3e-15, "pair")
     # total capacitance to ground of line a: C_out + C_g + receiver (the coupling adds none to ground)
     a = [circuit.index(f"a{k}") for k in range(pair.SEGMENTS + 1)]
     b = [circuit.index(f"b{k}") for k in range(pair.SEGMENTS + 1)]
@@ -30,25 +30,38 @@ def test_the_ladder_holds_the_line_once_on_each_side():
 
 def test_each_mode_sets_the_neighbours_data_and_the_victim_stores_0_1_0():
     window = 2e-9
+    victim = neighbour = pair.driver_of("sg13g2_dfrbp_1")
     for mode, levels in pair.MODES.items():
-        cards = pair.stimulus_cards(mode, window, 1.2, "CLK", "D", "RESET_B", True)
-        victim = next(card for card in cards if card.startswith("vda "))
-        neighbour = next(card for card in cards if card.startswith("vdb "))
-        assert victim.startswith("vda D_a 0 pwl(0 0 ") and victim.count(" 1.2 ") == 2
-        assert re.match(rf"vdb D_b 0 pwl\(0 {levels[0] * 1.2:.9g}[ )]", neighbour)
-        assert neighbour.count(" ") == 4 + 4 * sum(a != b for a, b in zip(levels, levels[1:]))
+        cards = pair.stimulus_cards(mode, window, 1.2, victim, neighbour)
+        data_a = next(card for card in cards if card.startswith("vda "))
+        data_b = next(card for card in cards if card.startswith("vdb "))
+        assert data_a.startswith("vda D_a 0 pwl(0 0 ") and data_a.count(" 1.2 ") == 2
+        assert re.match(rf"vdb D_b 0 pwl\(0 {levels[0] * 1.2:.9g}[ )]", data_b)
+        assert data_b.count(" ") == 4 + 4 * sum(a != b for a, b in zip(levels, levels[1:]))
     with pytest.raises(pair.PairError):
-        pair.stimulus_cards("sideways", window, 1.2, "CLK", "D", "RESET_B", True)
+        pair.stimulus_cards("sideways", window, 1.2, victim, neighbour)
+
+
+def test_an_unlike_neighbour_gets_its_own_data_pins_and_its_preset_held_off():
+    # sg13g2_sdfbbp_1 in its side state 2 (SCE = 0: D stores, SCD = 1) beside sg13g2_dfrbp_1, out of phase
+    scan = pair.driver_of("sg13g2_sdfbbp_1", 2)
+    cards = pair.stimulus_cards("out_of_phase", 2e-9, 1.2, scan, pair.driver_of("sg13g2_dfrbp_1"))
+    names = [card.split()[0] for card in cards]
+    assert names == ["vclk", "vreset_b", "vscea", "vscda", "vda", "vset_ba", "vdb"]
+    assert cards[names.index("vscea")] == "vscea SCE_a 0 pwl(0 0)" and cards[names.index("vscda")] == "vscda SCD_a 0 pwl(0 1.2)"
+    assert cards[names.index("vset_ba")] == "vset_ba SET_B_a 0 1.2"
+    assert pair.pin_names(("Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"), scan, "a") == {
+        "Q": "a0", "Q_N": "Q_N_a", "D": "D_a", "SCD": "SCD_a", "SCE": "SCE_a", "SET_B": "SET_B_a"}
 
 
 def test_each_mode_picks_the_neighbours_table():
     model = csm.load("typ_1p20V_25C", "sg13g2_dfrbp_1")
     rise, fall = (model.tables("CLK", edge).at(pair.TRANSITION_S) for edge in ("rise", "fall"))
-    assert driver_csm.pair_tables(model, "CLK", "in_phase", "rise")[1] == rise
-    assert driver_csm.pair_tables(model, "CLK", "out_of_phase", "rise")[1] == fall
-    assert driver_csm.pair_tables(model, "CLK", "out_of_phase", "fall")[1] == rise
-    low = driver_csm.pair_tables(model, "CLK", "quiet_low", "fall")[1]
-    high = driver_csm.pair_tables(model, "CLK", "quiet_high", "rise")[1]
+    assert driver_csm.pair_tables(model, model, "in_phase", "rise")[1] == rise
+    assert driver_csm.pair_tables(model, model, "out_of_phase", "rise")[1] == fall
+    assert driver_csm.pair_tables(model, model, "out_of_phase", "fall")[1] == rise
+    low = driver_csm.pair_tables(model, model, "quiet_low", "fall")[1]
+    high = driver_csm.pair_tables(model, model, "quiet_high", "rise")[1]
     # held low: the rising table before its edge, no current at 0 V and a pull-down at VDD/2; held high the mirror
     assert abs(low.at(5e-9, 0.0)[0]) < 1e-6 and low.at(5e-9, 0.6)[0] < -50e-6
     assert abs(high.at(5e-9, 1.2)[0]) < 1e-6 and high.at(5e-9, 0.6)[0] > 50e-6

@@ -18,10 +18,12 @@ from knetra.spice.runner import RunError, parse_log
 PS, FF = 1e-12, 1e-15
 CELL = "sg13g2_dfrbp_1"
 LATCHES = ("sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1")
-CELLS = (CELL,) + LATCHES
+CELLS = (CELL, "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1") + LATCHES
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 PINS = {
     "sg13g2_dfrbp_1": {"CLK", "D", "RESET_B"},
+    "sg13g2_dfrbp_2": {"CLK", "D", "RESET_B"},
+    "sg13g2_sdfbbp_1": {"CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"},
     "sg13g2_dlhq_1": {"D", "GATE"},
     "sg13g2_dllrq_1": {"D", "GATE_N", "RESET_B"},
     "sg13g2_slgcp_1": {"CLK", "GATE", "SCE"},
@@ -166,12 +168,17 @@ RECEIVER_RUNS = {
     "sg13g2_dlhq_1": {"typ_1p20V_25C": 15, "slow_1p08V_125C": 15, "fast_1p32V_m40C": 20},
     "sg13g2_dllrq_1": {"typ_1p20V_25C": 15, "slow_1p08V_125C": 10, "fast_1p32V_m40C": 20},
     "sg13g2_slgcp_1": {"typ_1p20V_25C": 15, "slow_1p08V_125C": 15, "fast_1p32V_m40C": 10},
+    "sg13g2_dfrbp_2": {"typ_1p20V_25C": 10, "slow_1p08V_125C": 15, "fast_1p32V_m40C": 20},
+    # the preset's own sequence adds one deck of 5 transients at the accepted step
+    "sg13g2_sdfbbp_1": {"typ_1p20V_25C": 20, "slow_1p08V_125C": 20, "fast_1p32V_m40C": 15},
 }
+SEQUENCES = {"sg13g2_sdfbbp_1": 2}
 
 
 def test_the_run_count_per_corner():
     assert len(receiver.RESISTORS_OHM) == 5
     assert [receiver.run_count(tests) for tests in (1, 2, 3)] == [10, 15, 20]
+    assert receiver.run_count(1, sequences=2) == 15
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -179,8 +186,9 @@ def test_the_run_count_per_corner():
 def test_each_committed_model_states_its_runs(cell, corner):
     section = models.section(corner, cell, "receiver")
     assert section["generator"] == f"knetra fit-receiver --cell {cell} --corner {corner}"
-    assert section["transients"] == receiver.run_count(len(section["timestep_history"])) == RECEIVER_RUNS[cell][corner]
-    assert sum(run["fit"] for run in section["runs"]) == 1
+    sequences = SEQUENCES.get(cell, 1)
+    assert section["transients"] == receiver.run_count(len(section["timestep_history"]), sequences=sequences) == RECEIVER_RUNS[cell][corner]
+    assert sum(run["fit"] for run in section["runs"]) == sequences
     assert all(len(run["key"]) == 64 for run in section["runs"])
     assert set(section["pins"]) == PINS[cell]
     for edges in section["pins"].values():
@@ -355,3 +363,16 @@ def test_c_l_off_by_1000_fails_the_bench(cell, tmp_path, monkeypatch):
     models.write_section("typ_1p20V_25C", cell, "receiver", section, "a test", tmp_path)
     monkeypatch.setattr(bench, "MODELS", tmp_path)
     assert bench.run(cell, signoff_environment(tmp_path, cell=cell))["receiver_worst_over_bound"] > 100
+
+
+def test_the_preset_moves_in_its_own_sequence_with_q_already_high():
+    from knetra.characterise.bench import CellBench
+    bench = CellBench(cell_function("sg13g2_sdfbbp_1"), None, None, 0.0)
+    assert receiver.parts(bench) == ("main", "preset")
+    main, preset = receiver.sequence(bench), receiver.sequence(bench, part="preset")
+    assert "SET_B" not in {event.pin for event in main.events} and main.start["SET_B"] == 1 and main.held["Q"] == 0
+    assert [event.name for event in preset.events] == ["fall_SET_B", "rise_SET_B"] and preset.held == {"Q": 1, "Q_N": 0}
+    assert preset.start["RESET_B"] == 1 and preset.start["SET_B"] == 0
+    assert receiver.parts(CellBench(cell_function("sg13g2_dfrbp_1"), None, None, 0.0)) == ("main",)
+    with pytest.raises(receiver.ReceiverError, match="no receiver sequence"):
+        receiver.sequence(CellBench(cell_function("sg13g2_dfrbp_1"), None, None, 0.0), part="preset")

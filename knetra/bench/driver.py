@@ -55,7 +55,7 @@ def main(cell: str) -> int:
         print(f"# {edge} edge left out of the model at {corner.name}: " + "; ".join(
             f"{quantity} {found['worst_over_bound']:.3f} of the bound at {found['point']}" for quantity, found in missed.items()))
     decks, plan = [], []
-    for launch in driver_fit.launches(cell):
+    for launch in driver_fit.launches(cell, driver_fit.side_of(section)):
         arc_edges = tuple(edge for edge in launch.edges if edge in edges)
         if not arc_edges:
             continue

@@ -11,9 +11,8 @@ from __future__ import annotations
 import math
 import time
 
-from ..characterise import csm, driver, driver_fit, flop, models, pair, playback
-from ..characterise.bench import CellBench
-from ..kit.cells import cell_function
+from ..characterise import csm, driver, driver_fit, models, pair, playback
+from ..characterise.bench import Netlist, extracted_netlist
 from ..line import network
 from ..line.response import Load
 from ..line.sources import CurrentTable, TableSource
@@ -22,7 +21,6 @@ from .environment import from_environment, print_figures
 
 QUANTITIES = {"pin_arrival": "pin_delay_s", "far_arrival": "far_delay_s", "far_slew": "far_slew_s"}
 FORMS = ("solver", "playback")
-PLAYBACK_OPTIONS = ".option reltol=1e-6"  # table2D's ENO slope on uneven levels needs it (0.2% of a delay at 1e-3)
 K_OF_MODE = {"in_phase": 1, "out_of_phase": -1, "quiet_low": 0, "quiet_high": 0}
 
 
@@ -39,7 +37,7 @@ def playback_load_body(points, table: CurrentTable, c_out_f: float, edge: str, v
     """One table (one arc, edge and transition) played back into each load in turn: table2D with its clamped
     time input, C_out, the load; last crossings, and the pin's extremes against the span."""
     event = 0.2e-9 - table.times_s[0]
-    lines = [PLAYBACK_OPTIONS, ".param cpin=1f rser=1m rseg=1m cseg=0 cfar=0",
+    lines = [".param cpin=1f rser=1m rseg=1m cseg=0 cfar=0",
              *playback.source_cards("drv", "pin", table_file, event, table), f"cout pin 0 {driver._num(c_out_f)}",
              *driver.load_cards("pin"), "", ".control", "set noaskquit"]
     names = []
@@ -58,49 +56,59 @@ def playback_load_body(points, table: CurrentTable, c_out_f: float, edge: str, v
 
 # --- the pair ----------------------------------------------------------------------------------------
 
-def pair_circuit(line: pair.Line, c_out_f: float, name: str):
+NEIGHBOUR = "sg13g2_dfrbp_1"  # every cell's pair has this cell on the other line: unlike drivers but for itself
+
+
+def pair_circuit(line: pair.Line, c_out_a_f: float, c_out_b_f: float, name: str):
     nodes = [f"{side}{k}" for side in "ab" for k in range(pair.SEGMENTS + 1)]
     resistors = [(f"{side}{k - 1}", f"{side}{k}", line.r_ohm / pair.SEGMENTS) for side in "ab" for k in range(1, pair.SEGMENTS + 1)]
-    capacitors = [(f"{side}0", "0", c_out_f) for side in "ab"]
+    capacitors = [("a0", "0", c_out_a_f), ("b0", "0", c_out_b_f)]
     capacitors += [(f"{side}{k}", "0", line.c_g_f / pair.SEGMENTS) for side in "ab" for k in range(1, pair.SEGMENTS + 1)]
     capacitors += [(f"a{k}", f"b{k}", line.c_c_f / pair.SEGMENTS) for k in range(1, pair.SEGMENTS + 1)]
     capacitors += [(pair.far(side), "0", pair.RECEIVER_F) for side in "ab"]
     return network.build(name, nodes, resistors, capacitors)
 
 
-def pair_tables(model: csm.Model, related_pin: str, mode: str, edge: str) -> tuple[CurrentTable, CurrentTable]:
-    """(victim's table, neighbour's table) at the pair's transition: the neighbour switches with the victim,
-    against it, or is held low (a rising table's holding current) or high (a falling table's)."""
+def clock_pin(model: csm.Model) -> str:
+    return csm.launches(model.cell, model.side)[0].related_pin
+
+
+def pair_tables(model: csm.Model, neighbour: csm.Model, mode: str, edge: str) -> tuple[CurrentTable, CurrentTable]:
+    """(victim's table, neighbour's table) at the pair's transition, each cell's clock arc: the neighbour
+    switches with the victim, against it, or is held low (a rising table's holding current) or high (a
+    falling table's)."""
     other = "fall" if edge == "rise" else "rise"
-    victim = model.tables(related_pin, edge).at(pair.TRANSITION_S)
+    victim = model.tables(clock_pin(model), edge).at(pair.TRANSITION_S)
+    tables = neighbour.tables
     if mode == "in_phase":
-        return victim, victim
+        return victim, tables(clock_pin(neighbour), edge).at(pair.TRANSITION_S)
     if mode == "out_of_phase":
-        return victim, model.tables(related_pin, other).at(pair.TRANSITION_S)
+        return victim, tables(clock_pin(neighbour), other).at(pair.TRANSITION_S)
     held = "rise" if mode == "quiet_low" else "fall"
-    return victim, holding(model.tables(related_pin, held).at(pair.TRANSITION_S))
+    return victim, holding(tables(clock_pin(neighbour), held).at(pair.TRANSITION_S))
 
 
-def pair_solve(model: csm.Model, line: pair.Line, related_pin: str, mode: str, edge: str, vdd_v: float) -> dict[str, float]:
-    victim, neighbour = pair_tables(model, related_pin, mode, edge)
+def pair_solve(model: csm.Model, neighbour: csm.Model, line: pair.Line, mode: str, edge: str, vdd_v: float) -> dict[str, float]:
+    victim, other = pair_tables(model, neighbour, mode, edge)
     name = f"pair {mode}, victim {edge}"
-    solution = network.solve(pair_circuit(line, model.c_out_f, name), [TableSource("a0", victim, 0.0), TableSource("b0", neighbour, 0.0)])
+    solution = network.solve(pair_circuit(line, model.c_out_f, neighbour.c_out_f, name),
+                             [TableSource("a0", victim, 0.0), TableSource("b0", other, 0.0)])
     pin = solution.delay_and_slew("a0", edge, vdd_v, 0.0)
     far = solution.delay_and_slew(pair.far("a"), edge, vdd_v, 0.0)
     return {"pin_delay_s": pin[0], "pin_slew_s": pin[1], "far_delay_s": far[0], "far_slew_s": far[1]}
 
 
-def pair_playback_body(model: csm.Model, line: pair.Line, related_pin: str, mode: str, edge: str, vdd_v: float,
+def pair_playback_body(model: csm.Model, neighbour: csm.Model, line: pair.Line, mode: str, edge: str, vdd_v: float,
                        prefix: str) -> tuple[list[str], list[str], dict[str, str]]:
-    victim, neighbour = pair_tables(model, related_pin, mode, edge)
-    event = 0.2e-9 - min(victim.times_s[0], neighbour.times_s[0])
+    victim, other = pair_tables(model, neighbour, mode, edge)
+    event = 0.2e-9 - min(victim.times_s[0], other.times_s[0])
     files = {"victim.tab": playback.table2d_text(victim, f"victim {edge}"),
-             "neighbour.tab": playback.table2d_text(neighbour, f"neighbour, {mode}")}
-    lines = [PLAYBACK_OPTIONS, *playback.source_cards("va", "a0", "victim.tab", event, victim),
-             *playback.source_cards("vb", "b0", "neighbour.tab", event, neighbour),
-             f"couta a0 0 {driver._num(model.c_out_f)}", f"coutb b0 0 {driver._num(model.c_out_f)}", *pair.ladder_cards(line),
+             "neighbour.tab": playback.table2d_text(other, f"neighbour, {mode}")}
+    lines = [*playback.source_cards("va", "a0", "victim.tab", event, victim),
+             *playback.source_cards("vb", "b0", "neighbour.tab", event, other),
+             f"couta a0 0 {driver._num(model.c_out_f)}", f"coutb b0 0 {driver._num(neighbour.c_out_f)}", *pair.ladder_cards(line),
              "", ".control", "set noaskquit"]
-    stop = event + max(victim.times_s[-1], neighbour.times_s[-1]) + pair.window_s(line)
+    stop = event + max(victim.times_s[-1], other.times_s[-1]) + pair.window_s(line)
     lines += [f"tran {driver._num(driver_fit.TMAX_S)} {driver._num(stop)} 0 {driver._num(driver_fit.TMAX_S)}"]
     names = []
     for where, node in (("pin", "a0"), ("far", pair.far("a"))):
@@ -112,16 +120,18 @@ def pair_playback_body(model: csm.Model, line: pair.Line, related_pin: str, mode
     return lines + ["quit", ".endc"], names, files
 
 
-def pair_reference_body(setting, mode: str, line: pair.Line) -> tuple[list[str], list[str], dict]:
-    """The transistor pair: both instances, the shared clock and clear, each data pin, the coupled lines."""
-    function = cell_function(setting.cell)
-    p = flop.pins_of(CellBench(function, None, None, 0.0))
+def pair_reference_body(setting, model: csm.Model, neighbour: csm.Model, neighbour_netlist: Netlist, mode: str,
+                        line: pair.Line) -> tuple[list[str], list[str], dict, dict]:
+    """The transistor pair: the bench's cell on line a, the neighbour cell on line b, the shared clock and
+    clear, each line's next_state pins, the coupled lines."""
+    victim, other = pair.driver_of(setting.cell, model.side), pair.driver_of(neighbour.cell, neighbour.side)
     window = pair.window_s(line)
-    body = [*pair.stimulus_cards(mode, window, setting.corner.vdd_v, p.clock, p.data, p.clear, p.clock_active),
-            *pair.ladder_cards(line), "", ".control", "set noaskquit"]
+    body = [*pair.stimulus_cards(mode, window, setting.corner.vdd_v, victim, other), *pair.ladder_cards(line), "", ".control",
+            "set noaskquit"]
     more, names = pair.measure_cards(f"p_{mode}", setting.corner.vdd_v, window, {"pin": "a0", "far": pair.far("a")})
-    instances = pair.pin_names(setting.ports, p.clock, p.data, p.clear, p.q)
-    return body + more + ["quit", ".endc"], names, instances
+    instances = {"xa": pair.pin_names(setting.ports, victim, "a")}
+    others = {"xb": (neighbour_netlist, pair.pin_names(neighbour_netlist.ports, other, "b"))}
+    return body + more + ["quit", ".endc"], names, instances, others
 
 
 def thevenin_pair(section: dict, line: pair.Line, related_pin: str, mode: str, edge: str) -> dict[str, float] | None:
@@ -143,11 +153,30 @@ def main(cell: str) -> int:
     setting = from_environment(cell)
     corner = setting.corner
     model = csm.load(corner.name, cell)
-    arcs = csm.launches(cell)
+    neighbour = model if cell == NEIGHBOUR else csm.load(corner.name, NEIGHBOUR)
+    # the neighbour's netlist: the sign-off's own where it is the bench's cell, else signoff extract's
+    neighbour_netlist = (Netlist(cell, setting.netlist_text, setting.ports) if cell == NEIGHBOUR
+                         else extracted_netlist(NEIGHBOUR))
+    arcs = csm.launches(cell, model.side)
     points = driver_fit.heldout_points()
     line = pair.line_values(corner)
     vdd = corner.vdd_v
-    span = (model.arcs[arcs[0].related_pin][arcs[0].edges[0]].tables[0].span_v)
+    span = next(iter(next(iter(model.arcs.values())).values())).tables[0].span_v
+    kept = {launch.arc: [edge for edge in launch.edges if model.has(launch.related_pin, edge)] for launch in arcs}
+    section = models.section(corner.name, cell, "current_source")
+    for arc, edges in section.get("left_out", {}).items():
+        for edge, quantities in edges.items():
+            print(f"# {arc}, {edge} edge left out of the current source at {corner.name}: " + "; ".join(
+                f"{quantity} {found['worst_over_bound']:.3f} of the bound at {found['point']}" for quantity, found in quantities.items()))
+    # a pair mode and victim edge that missed in fit-csm's own pair check is left out of the model's use there
+    pair_left_out = section.get("pair_left_out", {})
+    for mode, edges in pair_left_out.items():
+        for edge, found in edges.items():
+            print(f"# pair {mode}, victim {edge} left out of the current source's use at {corner.name}: "
+                  f"{found['worst_over_bound']:.3f} of the bound at {found['point']} in knetra fit-csm's pair check; not judged here")
+    paired = all(m.has(clock_pin(m), edge) for m in (model, neighbour) for edge in ("rise", "fall"))
+    if not paired:
+        print(f"# the pair is not played at {corner.name}: a clock edge of {cell} or {NEIGHBOUR} is left out")
 
     # decks: transistor references, playback
     decks, plan = [], []
@@ -156,7 +185,7 @@ def main(cell: str) -> int:
         decks.append(setting.deck(f"{cell} {launch.output} on the held-out loads, {launch.arc}", body, names,
                                   f"{cell} csm bench {launch.arc} {corner.name}", len(points)))
         plan.append(("reference", launch, None, None))
-        for edge in launch.edges:
+        for edge in kept[launch.arc]:
             for transition in sorted({point.transition_s for point in points}):
                 table = model.tables(launch.related_pin, edge).at(transition, f"{launch.arc} {edge}")
                 chosen = [point for point in points if point.transition_s == transition]
@@ -166,12 +195,13 @@ def main(cell: str) -> int:
                                           files={"drv.tab": playback.table2d_text(table, f"{cell} {launch.arc} {edge} {transition * 1e12:g} ps")}))
                 plan.append(("playback", launch, edge, chosen))
     clock = arcs[0]
-    for mode in pair.MODES:
-        body, names, instances = pair_reference_body(setting, mode, line)
-        decks.append(setting.deck(f"{cell} pair, {mode}", body, names, f"{cell} csm pair {mode} {corner.name}", 2, instances=instances))
+    for mode in pair.MODES if paired else ():
+        body, names, instances, others = pair_reference_body(setting, model, neighbour, neighbour_netlist, mode, line)
+        decks.append(setting.deck(f"{cell} pair, {mode}", body, names, f"{cell} csm pair {mode} {corner.name}", 2,
+                                  instances=instances, others=others))
         plan.append(("pair reference", clock, mode, None))
         for edge, _ in pair.EVENTS:
-            body, names, files = pair_playback_body(model, line, clock.related_pin, mode, edge, vdd, f"q_{mode}_{edge}")
+            body, names, files = pair_playback_body(model, neighbour, line, mode, edge, vdd, f"q_{mode}_{edge}")
             decks.append(setting.deck(f"{cell} pair played back, {mode}, victim {edge}", body, names,
                                       f"{cell} csm pair playback {mode} {edge} {corner.name}", 1, cell=False, files=files))
             plan.append(("pair playback", clock, (mode, edge), None))
@@ -187,7 +217,7 @@ def main(cell: str) -> int:
         if kind == "reference":
             reference_cpu_s += result.get("cpu_s", math.nan)
             reference_cases += len(points)
-            for edge in launch.edges:
+            for edge in kept[launch.arc]:
                 for point in points:
                     label = f"{launch.related_pin}: {point.name} ({point.load.name}, {point.transition_s * 1e12:g} ps)"
                     table = model.tables(launch.related_pin, edge).at(point.transition_s, label)
@@ -212,16 +242,18 @@ def main(cell: str) -> int:
             for edge, _ in pair.EVENTS:
                 measured = {key: values[f"p_{mode}_{edge}_{key}"] for key in ("pin_delay_s", "far_delay_s", "far_slew_s")}
                 label = f"pair {mode}, victim {edge}"
+                paper = thevenin_pair(thevenin, line, launch.related_pin, mode, edge) if thevenin else None
+                if paper:
+                    thevenin_rows.setdefault(mode, []).extend((f"{label} {quantity}", paper[key], measured[key]) for quantity, key in QUANTITIES.items())
+                if edge in pair_left_out.get(mode, {}):
+                    continue
                 started = time.process_time()
-                solved = pair_solve(model, line, launch.related_pin, mode, edge, vdd)
+                solved = pair_solve(model, neighbour, line, mode, edge, vdd)
                 solver_s += time.process_time() - started
                 solver_cases += 1
                 for quantity, key in QUANTITIES.items():
                     rows[("solver", quantity, edge)].append((label, solved[key], measured[key]))
                     pair_rows.setdefault(mode, []).append((f"{label} {quantity}", solved[key], measured[key]))
-                paper = thevenin_pair(thevenin, line, launch.related_pin, mode, edge) if thevenin else None
-                if paper:
-                    thevenin_rows.setdefault(mode, []).extend((f"{label} {quantity}", paper[key], measured[key]) for quantity, key in QUANTITIES.items())
                 pair_reference = measured
                 for entry, found in zip(plan, results):
                     if entry[0] == "pair playback" and entry[2] == (mode, edge):

@@ -37,9 +37,10 @@ def worst_over_bound(points: dict[str, tuple[float, float]]) -> tuple[float, str
     return ratios[worst], worst
 
 
-def deck(setting: BenchSetting):
-    """One transient: every receiving pin's rise and fall behind RESISTOR_OHM, in the fit's states."""
-    seq = receiver.sequence(CellBench(cell_function(setting.cell), setting.corner, None, TMAX_S), SOURCE_SLEW_S)
+def deck(setting: BenchSetting, part: str = "main"):
+    """One transient: every receiving pin of the sequence `part` rising and falling behind RESISTOR_OHM, in
+    the fit's states."""
+    seq = receiver.sequence(CellBench(cell_function(setting.cell), setting.corner, None, TMAX_S), SOURCE_SLEW_S, part)
     body = ["* inputs: ideal ramps (event time = 50% of the ramp), each behind its series resistor"]
     for card in seq.cards(setting.corner.vdd_v):
         pin = card["pin"]
@@ -55,7 +56,7 @@ def deck(setting: BenchSetting):
         quiet.append(name)
         body.append(f".meas tran {name} {kind} v({pin}) from={start_s:.9g} to={seq.tstop_s:.9g}")
     title = f"receiver C_L of {setting.cell} through {RESISTOR_OHM / 1e3:g} kohm, corner {setting.corner.name}"
-    return setting.deck(title, body, names + quiet, f"{setting.cell} receiver bench"), seq
+    return setting.deck(title, body, names + quiet, f"{setting.cell} receiver bench" + ("" if part == "main" else f", {part}")), seq
 
 
 def switched(seq: receiver.Sequence, values: dict[str, float], vdd_v: float) -> list[str]:
@@ -71,20 +72,22 @@ def switched(seq: receiver.Sequence, values: dict[str, float], vdd_v: float) -> 
 
 def run(cell: str, environ=None) -> dict[str, float]:
     setting = from_environment(cell, os.environ if environ is None else environ)
-    made, seq = deck(setting)
+    made = [deck(setting, part) for part in receiver.parts(CellBench(cell_function(cell), setting.corner, None, TMAX_S))]
     # model first: a missing or garbled model file fails before any simulation
-    model_s = {event.name: receiver.predicted_delay_s(receiver.load_f(setting.corner.name, cell, event.pin, event.edge, MODELS),
-                                                      RESISTOR_OHM, SOURCE_SLEW_S) for event in seq.events}
-    result = run_decks([made])[0]
-    values, vdd_v = result["values"], setting.corner.vdd_v
-    moved = switched(seq, values, vdd_v)
-    if moved:
-        raise RunError(f"{result['folder']}: an output switched during the receiver edges ({'; '.join(moved)})")
-    points = {name: (model_s[name], values[f"delay_{name}"]) for name in model_s}
+    model_s = [{event.name: receiver.predicted_delay_s(receiver.load_f(setting.corner.name, cell, event.pin, event.edge, MODELS),
+                                                       RESISTOR_OHM, SOURCE_SLEW_S) for event in seq.events} for _, seq in made]
+    results = run_decks([one for one, _ in made])
+    vdd_v, points = setting.corner.vdd_v, {}
+    for result, (_, seq), model in zip(results, made, model_s):
+        values = result["values"]
+        moved = switched(seq, values, vdd_v)
+        if moved:
+            raise RunError(f"{result['folder']}: an output switched during the receiver edges ({'; '.join(moved)})")
+        points.update({name: (model[name], values[f"delay_{name}"]) for name in model})
     worst, name = worst_over_bound(points)
     for point, (model, ngspice) in points.items():
         print(f"# {point}: model {model / PS:.4g} ps, ngspice {ngspice / PS:.4g} ps, bound {bound_s(ngspice) / PS:.3g} ps")
-    print(f"# worst point: {name} (run {result['folder']})")
+    print(f"# worst point: {name} (runs {', '.join(result['folder'] for result in results)})")
     figures = {"receiver_worst_over_bound": worst, "receiver_points": float(len(points))}
     print_figures(figures)
     return figures

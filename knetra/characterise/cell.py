@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from ..kit.cells import CellFunction, constraint_arcs, delay_arcs
 from ..kit.corners import Corner
 from ..kit.lef import cell_area_um2
-from ..liberty.model import Cell, Library, Pin, Table, Timing
+from ..liberty.model import Cell, Library, Pin, Table, Timing, test_cell_of
 from ..spice.runner import Deck, RunError, run_decks
 from . import flop, grid, latch, timestep
 from .bench import CellBench, Netlist
@@ -271,7 +271,8 @@ def _library(function, corner, grids, timings, caps, clock, counter, tmax_s, his
             pins.append(Pin(pin, "output", fn, False, max_capacitance_pf=grids.clock_load_pf[-1], timings=timings[pin]))
     if gate:
         pins.insert(0, Pin(function.latch.iq, "internal", internal_node=function.latch.iq))
-    cell = Cell(function.name, cell_area_um2(function.name), function.ff, pins, latch=function.latch, clock_gate=gate)
+    cell = Cell(function.name, cell_area_um2(function.name), function.ff, pins, latch=function.latch, clock_gate=gate,
+                test_cell=test_cell_of(function))
     library = Library(f"{function.name}_{corner.name}", corner.name, corner.process, corner.vdd_v, corner.temp_c, [cell])
     cpu_s, untimed = counter.cpu
     summary = {"tmax_s": tmax_s, "timestep_history": history, "transients": counter.transients,

@@ -26,14 +26,16 @@ from ..kit.corners import LIMITS, Corner, corner_by_name
 from ..line import network
 from ..line.sources import CurrentTable, SourceError, TableSource, TransitionTables
 from ..spice.runner import Deck, run_decks
-from . import driver, driver_fit, flop, models
+from . import driver, driver_fit, flop, models, pair
 from .bench import CellBench, extracted_netlist
 
 # pin levels in VDD: 0, 1/2 and 1 exact, denser between 0.3 and 0.7 VDD where the output transistors leave saturation
 LEVELS_VDD = (-0.5, -0.2, 0.0, 0.15, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1.0, 1.2, 1.5)
-LEVEL_PARTS = 4  # the measured levels refined by a monotone cubic into this many steps each (sources.CurrentTable.refined)
-TABLE_TRANSITIONS_NS = (0.02, 0.2, 0.9, 2.5)  # from the Liberty's index_1, spanning it
-CHECK_TRANSITION_NS = 0.45  # between two table transitions: the time-shift interpolation's check run
+# the measured levels refined by a monotone cubic onto a uniform grid of this share of VDD, which holds every
+# level: uniform, so that table2D's slope (for Newton) is the table's own (sources.CurrentTable.refined)
+LEVEL_STEP_VDD = 0.05
+TABLE_TRANSITIONS_NS = (0.02, 0.08, 0.45, 2.5)  # in every cell's and corner's index_1, spanning it about evenly in log
+CHECK_TRANSITION_NS = 1.6  # inside the widest interval, in every index_1: the time-shift interpolation's check run
 TMAX_S = 2e-12  # the table decks' largest time step
 BEFORE_S = 100e-12  # kept before the related pin's 50% point
 GRID_S = 0.25e-12  # the uniform grid the raw currents are resampled on before the dense-where-moving pick
@@ -57,27 +59,9 @@ def table_window_s(transition_s: float) -> float:
     return WINDOW_BASE_S + transition_s / 0.6
 
 
-def clear_launch(cell: str) -> driver.Launch | None:
-    """A flip-flop's clear arc: a 1 stored by a quick clock edge at t1, then the clear pin asserted one window
-    later (the related pin's only edge), which makes the output fall. None for a cell without a clear."""
-    function = cell_function(cell)
-    if not function.ff or not function.ff.clear:
-        return None
-    p = flop.pins_of(CellBench(function, None, None, 0.0))
-    ones, _ = flop.clock_sides(p)[0]
-    idle, active = (0, 1) if p.clock_active else (1, 0)
-    start = {p.clear: p.off(p.clear), **({p.preset: p.off(p.preset)} if p.preset else {}), **ones, p.clock: idle}
-    return driver.Launch(f"{p.clear} clear", p.clear, p.q, tuple(start.items()), windowed=((p.clock, 0, active),),
-                         toggles=(1,), events=(("fall", 1),))
-
-
-def launches(cell: str) -> list[driver.Launch]:
-    """Every delay arc of the route-driving output: the Thevenin fit's launches and the clear arc."""
-    found = driver_fit.launches(cell)
-    clear = clear_launch(cell)
-    if clear and not any(launch.related_pin == clear.related_pin for launch in found):
-        found.append(clear)
-    return found
+def launches(cell: str, side: int = 0) -> list[driver.Launch]:
+    """Every delay arc of the route-driving output, as the Thevenin fit launches them."""
+    return driver_fit.launches(cell, side)
 
 
 def data_file(transition_s: float, level: int) -> str:
@@ -239,11 +223,15 @@ class Model:
     output: str
     c_out_f: float
     arcs: dict  # related pin -> {edge: TransitionTables}
+    side: int = 0  # the clock side state of the launches (driver_fit.launches)
 
     def tables(self, related_pin: str, edge: str) -> TransitionTables:
-        if related_pin not in self.arcs or edge not in self.arcs[related_pin]:
+        if not self.has(related_pin, edge):
             raise CsmError(f"{self.cell} at {self.corner}: no current table of the {edge} edge from {related_pin}")
         return self.arcs[related_pin][edge]
+
+    def has(self, related_pin: str, edge: str) -> bool:
+        return related_pin in self.arcs and edge in self.arcs[related_pin]
 
     def source(self, node: str, related_pin: str, edge: str, transition_s: float, event_s: float, where: str = "") -> TableSource:
         return TableSource(node, self.tables(related_pin, edge).at(transition_s, where), event_s)
@@ -258,7 +246,8 @@ def parse_tables(data: dict, where: str) -> tuple[tuple[float, ...], dict]:
         for arc in data["arcs"].values():
             edges = {}
             for edge, found in arc["edges"].items():
-                tables = tuple(table_of(t, levels, f"{where}: {arc['related_pin']} {edge}").refined(LEVEL_PARTS) for t in found["tables"])
+                step = LEVEL_STEP_VDD * float(data["vdd_v"])
+                tables = tuple(table_of(t, levels, f"{where}: {arc['related_pin']} {edge}").refined(step) for t in found["tables"])
                 transitions = tuple(t * 1e-9 for t in found["transitions_ns"])
                 if len(tables) != len(transitions) or len(tables) < 2 or list(transitions) != sorted(set(transitions)):
                     raise CsmError(f"{where}: {arc['related_pin']} {edge}: {len(tables)} tables at transitions {transitions}")
@@ -287,7 +276,7 @@ def load(corner: str, cell: str, root: Path = models.MODELS) -> Model:
     c_out = section.get("c_out_f")
     if not (isinstance(c_out, (int, float)) and math.isfinite(c_out) and c_out >= 0):
         raise CsmError(f"{models.path_of(corner, cell, root)}: C_out {c_out!r}")
-    return Model(cell, corner, section["output"], float(c_out), arcs)
+    return Model(cell, corner, section["output"], float(c_out), arcs, driver_fit.side_of(section))
 
 
 # --- the tables from their decks ---------------------------------------------------------------------
@@ -296,17 +285,17 @@ def start_level(edge: str, vdd_v: float) -> float:
     return 0.0 if edge == "rise" else vdd_v
 
 
-def build_tables(cell: str, corner: Corner) -> tuple[dict, list[dict], dict]:
+def build_tables(cell: str, corner: Corner, side: int = 0) -> tuple[dict, list[dict], dict]:
     """(tables file content, the runs, the check run's tables): one deck per launch and table transition
     (every level, both output edges of the arc), and the first launch's deck at CHECK_TRANSITION_NS (the
     time-shift interpolation's check). The decks run on the pool, cached by content."""
-    arcs = launches(cell)
+    arcs = launches(cell, side)
     transitions = [t * 1e-9 for t in TABLE_TRANSITIONS_NS]
     levels = levels_v(corner)
     plan = [(launch, transition) for launch in arcs for transition in transitions] + [(arcs[0], CHECK_TRANSITION_NS * 1e-9)]
     results = run_decks([table_deck(cell, corner, launch, [transition]) for launch, transition in plan])
     folder = {(launch.arc, transition): Path(result["folder"]) for (launch, transition), result in zip(plan, results)}
-    content = {"cell": cell, "corner": corner.name, "output": arcs[0].output, "levels_v": list(levels),
+    content = {"cell": cell, "corner": corner.name, "output": arcs[0].output, "vdd_v": corner.vdd_v, "levels_v": list(levels),
                "comment": f"Generated by `knetra fit-csm --cell {cell} --corner {corner.name}` (knetra/characterise/csm.py) "
                           "from Knetra's own ngspice runs; do not edit.", "arcs": {}}
     for launch in arcs:
@@ -318,7 +307,7 @@ def build_tables(cell: str, corner: Corner) -> tuple[dict, list[dict], dict]:
         content["arcs"][launch.arc] = {"related_pin": launch.related_pin, "edges": edges}
     check_folder = folder[(arcs[0].arc, CHECK_TRANSITION_NS * 1e-9)]
     check = {edge: table_of(table_json(table_from_runs(check_folder, arcs[0], edge, CHECK_TRANSITION_NS * 1e-9, levels)),
-                            levels, "check run").refined(LEVEL_PARTS) for edge in arcs[0].edges}
+                            levels, "check run").refined(LEVEL_STEP_VDD * corner.vdd_v) for edge in arcs[0].edges}
     return content, results, check
 
 
@@ -449,23 +438,70 @@ def heldout_references(cell: str, corner: Corner, arcs: list[driver.Launch]) -> 
 
 
 def heldout_check(model: Model, corner: Corner, arcs: list[driver.Launch], references: list[dict]) -> dict:
-    """Per edge and quantity, the worst error over the bound of Knetra's solver against the transistor netlist
-    on the held-out points of every arc, with its point."""
+    """Per arc (by its name), edge and quantity, the worst error over the bound of Knetra's solver against the
+    transistor netlist on the held-out points, with its point."""
     points = driver_fit.heldout_points()
     found = {}
-    for edge in ("rise", "fall"):
-        rows = {quantity: [] for quantity in QUANTITIES}
-        for launch, reference in zip(arcs, references):
-            if edge not in launch.edges:
-                continue
+    for launch, reference in zip(arcs, references):
+        found[launch.arc] = {}
+        for edge in launch.edges:
+            rows = {quantity: [] for quantity in QUANTITIES}
             for point in points:
                 label = f"{launch.related_pin}: {point.load.name}, {point.transition_s * 1e12:g} ps"
                 table = model.tables(launch.related_pin, edge).at(point.transition_s, label)
                 figures = predict(table, model.c_out_f, point.load, corner.vdd_v, edge, label)
                 for quantity, key in QUANTITIES.items():
                     rows[quantity].append((label, getattr(figures, key), reference["values"][f"{point.name}_{edge}_{key}"]))
-        found[edge] = {quantity: dict(zip(("worst_over_bound", "point", "points"), driver.worst_over_bound(values)))
-                       for quantity, values in rows.items()}
+            found[launch.arc][edge] = {quantity: dict(zip(("worst_over_bound", "point", "points"), driver.worst_over_bound(values)))
+                                       for quantity, values in rows.items()}
+    return found
+
+
+def misses(heldout: dict) -> dict:
+    """The arcs and edges of a held-out check with a quantity over the bound: {arc: {edge: {quantity: found}}}."""
+    found = {}
+    for arc, edges in heldout.items():
+        for edge, quantities in edges.items():
+            over = {quantity: q for quantity, q in quantities.items() if q["worst_over_bound"] > 1}
+            if over:
+                found.setdefault(arc, {})[edge] = over
+    return found
+
+
+PAIR_NEIGHBOUR = "sg13g2_dfrbp_1"
+
+
+def pair_check(cell: str, corner: Corner, model: Model, root: Path) -> dict:
+    """The coupled pair of the sign-off's bench (the cell beside sg13g2_dfrbp_1, four modes, the victim
+    rising and falling) through Knetra's solver against the transistor pair with the kit's model cards: per
+    mode and victim edge the worst quantity over the bound, with its point. The neighbour's model is the
+    committed one, or this one for sg13g2_dfrbp_1 itself."""
+    from ..bench import driver_csm
+    from ..bench.environment import BenchSetting
+    from ..kit.corners import header_lines
+    netlist = extracted_netlist(cell)
+    header = "\n".join([f"* {corner.name}", *header_lines(corner), ".option seed=1", f".temp {corner.temp_c:g}",
+                        f".param vdd={corner.vdd_v:g}"]) + "\n"
+    setting = BenchSetting(Path("."), corner, header, netlist.text, cell, netlist.ports)
+    neighbour = model if cell == PAIR_NEIGHBOUR else load(corner.name, PAIR_NEIGHBOUR, root)
+    neighbour_netlist = netlist if cell == PAIR_NEIGHBOUR else extracted_netlist(PAIR_NEIGHBOUR)
+    line = pair.line_values(corner)
+    if not all(m.has(driver_csm.clock_pin(m), edge) for m in (model, neighbour) for edge in ("rise", "fall")):
+        return {}
+    decks = []
+    for mode in pair.MODES:
+        body, names, instances, others = driver_csm.pair_reference_body(setting, model, neighbour, neighbour_netlist, mode, line)
+        decks.append(setting.deck(f"{cell} pair, {mode}", body, names, f"{cell} csm pair check {mode} {corner.name}", 2,
+                                  instances=instances, others=others))
+    found = {}
+    for mode, result in zip(pair.MODES, run_decks(decks)):
+        for edge, _ in pair.EVENTS:
+            solved = driver_csm.pair_solve(model, neighbour, line, mode, edge, corner.vdd_v)
+            rows = [(f"pair {mode}, victim {edge}, {quantity}", solved[key], result["values"][f"p_{mode}_{edge}_{key}"])
+                    for quantity, key in QUANTITIES.items()]
+            worst, point, count = driver.worst_over_bound(rows)
+            found.setdefault(mode, {})[edge] = {"worst_over_bound": worst, "point": point, "points": count,
+                                                "run": result["key"]}
     return found
 
 
@@ -473,27 +509,39 @@ def write(cell: str, corner_name: str, root: Path = models.MODELS) -> tuple[Path
     """Build the tables, fit C_out, check the interpolation and the held-out loads, and write the tables file
     and the model file's current_source section (C_out, the span, the tables' digest and size, the runs)."""
     corner = corner_by_name(LIMITS, corner_name)
-    content, results, check = build_tables(cell, corner)
+    side, probe = driver_fit.slowest_side(cell, corner)
+    content, results, check = build_tables(cell, corner, side)
     _, arcs = parse_tables(content, "the built tables")
-    launch_list = launches(cell)
+    launch_list = launches(cell, side)
     first = launch_list[0]
     points, design = design_measures(cell, corner, first)
     transitions = [t * 1e-9 for t in TABLE_TRANSITIONS_NS]
     fitted = fit_c_out(arcs[first.related_pin], c_out_points(points, design["values"], transitions), corner.vdd_v)
     check_points = c_out_points(points, design["values"], [CHECK_TRANSITION_NS * 1e-9])
     interpolation = interpolation_check(arcs[first.related_pin], check, check_points, corner.vdd_v)
-    model = Model(cell, corner_name, content["output"], fitted["c_out_f"], arcs)
+    model = Model(cell, corner_name, content["output"], fitted["c_out_f"], arcs, side)
     references = heldout_references(cell, corner, launch_list)
     heldout = heldout_check(model, corner, launch_list, references)
+    left_out = misses(heldout)
+    for arc, edges in left_out.items():
+        for edge in edges:
+            del content["arcs"][arc]["edges"][edge]
+    _, kept = parse_tables(content, "the kept tables")
+    pairs = pair_check(cell, corner, Model(cell, corner_name, content["output"], fitted["c_out_f"], kept, side), root)
+    pair_left_out = {mode: {edge: found for edge, found in edges.items() if found["worst_over_bound"] > 1}
+                     for mode, edges in pairs.items()}
+    pair_left_out = {mode: edges for mode, edges in pair_left_out.items() if edges}
     path, digest, size = write_tables(corner_name, cell, content, root)
     levels = content["levels_v"]
     section = dict(fitted, output=content["output"], arcs=[launch.arc for launch in launch_list], span_v=[levels[0], levels[-1]],
+                   clock_side=driver_fit.side_note(cell, side, probe),
                    levels=len(levels), table_transitions_ns=list(TABLE_TRANSITIONS_NS), tables_file=path.name,
                    tables_sha256=digest, tables_bytes=size, committed=size < TABLES_BYTES_LIMIT,
                    table_runs=[result["key"] for result in results], design_run=design["key"],
                    heldout_runs=[result["key"] for result in references],
                    transients=sum(result["transients"] for result in results),
-                   interpolation_check=dict(interpolation, transition_ns=CHECK_TRANSITION_NS), heldout_check=heldout)
+                   interpolation_check=dict(interpolation, transition_ns=CHECK_TRANSITION_NS), heldout_check=heldout,
+                   left_out=left_out, pair_check=pairs, pair_left_out=pair_left_out, pair_neighbour=PAIR_NEIGHBOUR)
     models.write_section(corner_name, cell, "current_source", section,
                          f"knetra fit-csm --cell {cell} --corner {corner_name} (knetra/characterise/csm.py)", root)
     return path, section
@@ -502,4 +550,14 @@ def write(cell: str, corner_name: str, root: Path = models.MODELS) -> tuple[Path
 def plan(cell: str) -> int:
     """Transient runs of the current-source tables per corner, stated before they run: every arc's deck at
     each table transition and level, and the first arc's check deck at CHECK_TRANSITION_NS."""
-    return len(LEVELS_VDD) * (len(TABLE_TRANSITIONS_NS) * len(launches(cell)) + 1)
+    return len(LEVELS_VDD) * (len(TABLE_TRANSITIONS_NS) * len(launches(cell)) + 1) + probe_runs(cell)
+
+
+def probe_runs(cell: str) -> int:
+    """The clock side-state probe's transients (driver_fit.slowest_side): one per side state, where there are
+    several."""
+    function = cell_function(cell)
+    if not function.ff:
+        return 0
+    sides = len(flop.clock_sides(flop.pins_of(CellBench(function, None, None, 0.0))))
+    return sides if sides > 1 else 0

@@ -204,12 +204,19 @@ def residuals(r_driver_ohm: float, c_driver_f: float, arcs: dict[str, EdgeData])
     return np.array(found), tables
 
 
+def shared_cap(arcs: dict[str, EdgeData], c_driver_f: float) -> float:
+    """The cap on the R_D that every arc of one output edge shares: the least of the arcs' own caps."""
+    if not arcs:
+        raise DriverError("no arc to share an R_D")
+    return min(r_cap_ohm(c_driver_f, data.transitions_s, data.loads_f, data.slews_s) for data in arcs.values())
+
+
 def fit_edge(arcs: dict[str, EdgeData], c_driver_start_f: float = 5e-15, share_start: float = 0.9) -> dict:
     """R_D and C_D of one output edge, shared by every arc that launches it (`arcs`, by related pin), by
     lmfit (least squares, bounded, fixed start values, max_nfev a count) on the RC design loads; R_D = share
     x its cap at the trial C_D, the cap being the least over the arcs, so every trial has every table."""
     def cap(c_driver_f):
-        return min(r_cap_ohm(c_driver_f, data.transitions_s, data.loads_f, data.slews_s) for data in arcs.values())
+        return shared_cap(arcs, c_driver_f)
 
     params = lmfit.Parameters()  # C_D in fF, so that both parameters are of order 1
     params.add("c_driver_ff", value=c_driver_start_f * 1e15, min=0.0, max=C_D_MAX_F * 1e15)

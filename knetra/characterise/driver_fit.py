@@ -65,22 +65,33 @@ def heldout_loads() -> list[Load]:
     return [Load(f"lumped {ff:g} fF", c_pin_f=ff * 1e-15) for ff in HELDOUT_LUMPED_FF] + HELDOUT_RC
 
 
-def launches(cell: str) -> list[driver.Launch]:
+def launches(cell: str, side: int = 0) -> list[driver.Launch]:
     """How the transistor decks launch each delay arc of the output that drives a route, from the cell's
-    function: a flip-flop's clock edge (Q; the other output open); a latch's opening edge, each data pin
-    through the open latch and its clear asserting then releasing while open (Q); a clock gate's CLK with the
-    latch holding 1 (GCLK)."""
+    function: a flip-flop's clock edge in the side state `side` of flop.clock_sides (Q; the other output
+    open), its clear and its preset; a latch's opening edge, each data pin through the open latch and its
+    clear asserting then releasing while open (Q); a clock gate's CLK with the latch holding 1 (GCLK)."""
     function = cell_function(cell)
     bench = CellBench(function, None, None, 0.0)
     arcs = {(arc.related_pin, arc.pin): arc.timing_type for arc in delay_arcs(function)}
     if function.ff:
         p = flop.pins_of(bench)
-        ones, zeros = flop.clock_sides(p)[0]
-        idle = 0 if p.clock_active else 1
+        sides = flop.clock_sides(p)
+        if not 0 <= side < len(sides):
+            raise driver.DriverError(f"{cell}: no clock side state {side} (it has {len(sides)})")
+        ones, zeros = sides[side]
+        idle, active = (0, 1) if p.clock_active else (1, 0)
         start = {p.clear: p.on(p.clear), **({p.preset: p.off(p.preset)} if p.preset else {}), **ones, p.clock: idle}
-        return [driver.Launch(f"{p.clock} {arcs[(p.clock, p.q)]}", p.clock, p.q, tuple(start.items()),
-                              ((p.clear, 0.3e-9, p.off(p.clear)),),
-                              tuple((pin, 1.5, level) for pin, level in zeros.items() if level != ones[pin]))]
+        found = [driver.Launch(f"{p.clock} {arcs[(p.clock, p.q)]}", p.clock, p.q, tuple(start.items()),
+                               ((p.clear, 0.3e-9, p.off(p.clear)),),
+                               tuple((pin, 1.5, level) for pin, level in zeros.items() if level != ones[pin]))]
+        # the asynchronous arcs: a value stored by a quick clock edge at t1, then the pin asserted a window later
+        for pin, stored, edge in ((p.clear, ones, "fall"), (p.preset, zeros, "rise")):
+            if not pin or (pin, p.q) not in arcs:
+                continue
+            levels = {p.clear: p.off(p.clear), **({p.preset: p.off(p.preset)} if p.preset else {}), **stored, p.clock: idle}
+            found.append(driver.Launch(f"{pin} {arcs[(pin, p.q)]}", pin, p.q, tuple(levels.items()),
+                                       windowed=((p.clock, 0, active),), toggles=(1,), events=((edge, 1),)))
+        return found
     p = latch.pins_of(bench)
     (output,) = p.outputs
     inactive = {p.clear: 1 - p.clear_active} if p.clear else {}
@@ -108,6 +119,71 @@ def launches(cell: str) -> list[driver.Launch]:
                                    tuple({p.clear: 1 - p.clear_active, **ones, p.enable: p.open_level}.items()),
                                    toggles=(0, 1), events=(("fall", 0), ("rise", 1))))
     return found
+
+
+def liberty_arcs(lib_cell, output: str) -> list[str]:
+    """The delay arcs of an output in a Liberty cell, named as the launches name them ("CLK rising_edge")."""
+    return [f"{timing.related_pin} {timing.timing_type}" for timing in lib_cell.pin(output).timings
+            if "cell_rise" in timing.tables or "cell_fall" in timing.tables]
+
+
+def arc_mismatch(cell: str, arcs: list[str], lib_path: Path) -> list[str]:
+    """Where a flip-flop's model arcs and its Liberty's delay arcs of the same output differ: each arc in one
+    only, named with the side it is missing from."""
+    output = launches(cell)[0].output
+    written = liberty_arcs(read(lib_path).cells[0], output)
+    return ([f"{arc}: in {lib_path}, not in the model" for arc in written if arc not in arcs]
+            + [f"{arc}: in the model, not in {lib_path}" for arc in arcs if arc not in written])
+
+
+PROBE_LOAD_F = 30e-15
+
+
+def slowest_side(cell: str, corner: Corner) -> tuple[int, dict]:
+    """(index into flop.clock_sides, the probe's delays): the clock side state whose rise plus fall delay is
+    the largest at one point (lumped 30 fF at the middle transition of the Liberty's index_1), as the Liberty
+    keeps the slowest side state. A cell with one side state needs no run."""
+    function = cell_function(cell)
+    if not function.ff:
+        return 0, {}
+    sides = flop.clock_sides(flop.pins_of(CellBench(function, None, None, 0.0)))
+    if len(sides) == 1:
+        return 0, {}
+    bench = CellBench(function, corner, extracted_netlist(cell), TMAX_S)
+    transitions = transitions_s(cell, corner, flop.pins_of(bench).clock)
+    point = driver.Point("p0", transitions[len(transitions) // 2], Load(f"lumped {PROBE_LOAD_F * 1e15:g} fF", c_pin_f=PROBE_LOAD_F))
+    decks = []
+    for side in range(len(sides)):
+        launch = launches(cell, side)[0]
+        body, names = driver.cell_body([point], launch, corner.vdd_v, TMAX_S)
+        decks.append(bench.deck("lines.sp.j2", names, f"{cell} clock side state {side} at {corner.name}", transients=1,
+                                title=f"clock side state {side} of {cell}: {dict(launch.start)}", notes=[], body=body))
+    found = {}
+    for side, result in enumerate(run_decks(decks)):
+        found[side] = {edge: result["values"][f"p0_{edge}_pin_delay_s"] for edge in ("rise", "fall")}
+    return slowest(found), found
+
+
+def slowest(delays: dict[int, dict[str, float]]) -> int:
+    """The side state whose rise plus fall delay is the largest (the first of equal ones); none is an error."""
+    if not delays:
+        raise driver.DriverError("no side state to choose from")
+    return max(delays, key=lambda side: (delays[side]["rise"] + delays[side]["fall"], -side))
+
+
+def side_note(cell: str, side: int, probe: dict) -> dict:
+    """What a model file records of its clock side state: the index, the levels and the probe's delays."""
+    function = cell_function(cell)
+    if not function.ff:
+        return {"index": 0}
+    ones, zeros = flop.clock_sides(flop.pins_of(CellBench(function, None, None, 0.0)))[side]
+    return {"index": side, "stores_1": ones, "stores_0": zeros,
+            "probe_delay_ps": {str(k): {edge: round(v * 1e12, 3) for edge, v in found.items()} for k, found in probe.items()}}
+
+
+def side_of(section: dict) -> int:
+    """The clock side state a model was fitted in (0 for a model written before it was recorded)."""
+    return int(section.get("clock_side", {}).get("index", 0))
 
 
 def transitions_s(cell: str, corner: Corner, related_pin: str) -> list[float]:
@@ -179,7 +255,8 @@ def fit(cell: str, corner_name: str) -> dict:
     """The driver of the cell's route-driving output: one fit deck per arc, all run on the pool; per output
     edge one R_D and C_D over every arc that launches it, and each arc's (t0, tau) table."""
     corner = corner_by_name(LIMITS, corner_name)
-    arcs = launches(cell)
+    side, probe = slowest_side(cell, corner)
+    arcs = launches(cell, side)
     built = [fit_deck(cell, corner, launch) for launch in arcs]
     results = run_decks([deck for deck, _ in built])
     edges = {}
@@ -191,6 +268,7 @@ def fit(cell: str, corner_name: str) -> dict:
         edges[edge] = dict(found, tables={pin: table_json(table) for pin, table in tables.items()})
     _, top_note = design_top_f(corner)
     return {"output": arcs[0].output, "arcs": [launch.arc for launch in arcs], "edges": edges, "design_top": top_note,
+            "clock_side": side_note(cell, side, probe),
             "fit_runs": [result["key"] for result in results], "transients": sum(result["transients"] for result in results),
             "design_loads": [load.name for load in design_lumped(corner)] + [load.name for load in DESIGN_RC],
             "heldout_loads": [load.name for load in heldout_loads()],
@@ -202,7 +280,7 @@ def heldout_check(cell: str, corner: Corner, section: dict) -> dict[str, dict]:
     held-out points of every arc, per quantity, with its point: the test that decides which edges the model
     file keeps. The sign-off's driver bench repeats it on its own runs, with the playback beside it."""
     bench = CellBench(cell_function(cell), corner, extracted_netlist(cell), TMAX_S)
-    points, arcs = heldout_points(), launches(cell)
+    points, arcs = heldout_points(), launches(cell, side_of(section))
     decks = []
     for launch in arcs:
         body, names = driver.cell_body(points, launch, corner.vdd_v, TMAX_S)

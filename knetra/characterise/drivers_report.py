@@ -134,7 +134,7 @@ def csm_report(cell: str, corners: list[str], root: Path = SIGNOFF) -> list[str]
              "the held-out loads of every arc and the coupled pair (1 mm Metal3, W 0.2 um, S 0.21 um, clock 50 ps);",
              "the Thevenin columns are the driver bench's on the same held-out loads and the paper's decoupled line",
              "(k = +1, -1, 0) on the pair, where the Thevenin model has the edge.", "",
-             "| corner | C_out fF | fit worst / bound | time shift at 0.45 ns, worst / bound (against the run there) | table transients | tables bytes |",
+             "| corner | C_out fF | fit worst / bound | time shift at 1.6 ns, worst / bound (against the run there) | table transients | tables bytes |",
              "|---|---|---|---|---|---|"]
     for corner in corners:
         section = models.section(corner, cell, "current_source")
@@ -162,15 +162,21 @@ def csm_report(cell: str, corners: list[str], root: Path = SIGNOFF) -> list[str]
                              f"{figures[f'playback_{quantity}_{edge}_worst_over_bound']:.3f} | {closed} | {played} |")
         speed.append(f"| {corner} | {figures['solver_ms_per_case']:.1f} | {figures['ngspice_cpu_s_per_case']:.2f} | "
                      f"{figures['ngspice_cpu_s_per_case'] / (figures['solver_ms_per_case'] * 1e-3):.0f} |")
-    lines += ["", "The coupled pair, worst error over the bound over pin arrival, far arrival and far slew, victim rising and",
-              "falling. The Thevenin model is the paper's decoupled line with C_eff; where it misses (above 1) it is not",
-              "used for that mode and stands on signoff/pending by name:", "",
+    lines += ["", f"The coupled pair (the other line driven by sg13g2_dfrbp_1), worst error over the bound over pin arrival,",
+              "far arrival and far slew, victim rising and falling. The Thevenin model is the paper's decoupled line with",
+              "C_eff; where a model misses (above 1) it is not used for that mode and stands on signoff/pending by name:", "",
               "| corner | mode | current source, solver | Thevenin, decoupled line |", "|---|---|---|---|"]
     for corner in corners:
         figures, _ = bench_figures(f"driver_csm_{short}", corner, root)
+        left = models.section(corner, cell, "current_source").get("pair_left_out", {})
         for mode in ("in_phase", "out_of_phase", "quiet_low", "quiet_high"):
             thevenin = figures.get(f"pair_{mode}_thevenin_worst_over_bound")
-            lines.append(f"| {corner} | {mode.replace('_', ' ')} | {figures[f'pair_{mode}_solver_worst_over_bound']:.3f} | "
+            solver = figures.get(f"pair_{mode}_solver_worst_over_bound")
+            shown = f"{solver:.3f}" if solver is not None else "not judged"
+            if mode in left:
+                shown += "; left out: " + ", ".join(f"victim {edge} {found['worst_over_bound']:.3f} in fit-csm's pair check"
+                                                    for edge, found in left[mode].items())
+            lines.append(f"| {corner} | {mode.replace('_', ' ')} | {shown} | "
                          f"{f'{thevenin:.3f}' if thevenin is not None else 'no model at this corner'} |")
     lines += ["", "Speed (a benchmark, not judged): CPU time of Knetra's solver per case against the transistor run's CPU",
               "time per case in the same bench (its decks' CPU over their transients):", "",

@@ -7,9 +7,11 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from ..kit.cells import cell_function
 from ..kit.corners import Corner
 from ..pul import copper
-from . import driver
+from . import driver, flop
+from .bench import CellBench
 
 LAYER, WIDTH_UM, SPACING_UM, LENGTH_UM = "Metal3", 0.2, 0.21, 1000.0
 SEGMENTS = 10
@@ -75,13 +77,33 @@ def _pwl(levels_at: list[tuple[float, int]], vdd_v: float, ramp_s: float) -> str
     return " ".join(words)
 
 
-def stimulus_cards(mode: str, window: float, vdd_v: float, clock: str, data: str, clear: str, clock_active: bool) -> list[str]:
-    """Sources: the clear asserted until 0.3 ns; the shared clock's edges at E0, E1, E2 (and back halfway
-    between); each line's data pin set a quarter window before each storing edge."""
+@dataclass(frozen=True)
+class Driver:
+    """The cell on one line of the pair: its pins, and the levels of its next_state pins that store 1 and 0
+    (its model's clock side state)."""
+
+    cell: str
+    pins: flop.Pins
+    stores: tuple[dict, dict]
+
+
+def driver_of(cell: str, side: int = 0) -> Driver:
+    p = flop.pins_of(CellBench(cell_function(cell), None, None, 0.0))
+    return Driver(cell, p, flop.clock_sides(p)[side])
+
+
+def stimulus_cards(mode: str, window: float, vdd_v: float, victim: Driver, neighbour: Driver) -> list[str]:
+    """Sources: the shared clear asserted until 0.3 ns; the shared clock's edges at E0, E1, E2 (and back
+    halfway between); each line's next_state pins set a quarter window before each storing edge to the
+    levels that store its value, and its preset, if any, inactive."""
     if mode not in MODES:
         raise PairError(f"unknown mode {mode!r}")
+    p = victim.pins
+    if (neighbour.pins.clock, neighbour.pins.clear, neighbour.pins.clock_active, neighbour.pins.clear_active) != (
+            p.clock, p.clear, p.clock_active, p.clear_active):
+        raise PairError(f"{victim.cell} and {neighbour.cell} do not share a clock and a clear")
     quick = driver.QUICK_SLEW_S / 0.6
-    active, idle = (1, 0) if clock_active else (0, 1)
+    active, idle = (1, 0) if p.clock_active else (0, 1)
     clock_at = [(0.0, idle)]
     for k in range(3):
         clock_at += [(clock_edge_s(k, window), active), (clock_edge_s(k, window) + window / 2, idle)]
@@ -90,11 +112,17 @@ def stimulus_cards(mode: str, window: float, vdd_v: float, clock: str, data: str
         before = 1 - level
         clock_words += [driver._num(at - TRANSITION_S / 1.2), driver._num(before * vdd_v), driver._num(at + TRANSITION_S / 1.2),
                         driver._num(level * vdd_v)]
-    cards = [f"v{clock.lower()} {clock} 0 pwl({' '.join(clock_words)})",
-             f"v{clear.lower()} {clear} 0 pwl({_pwl([(0.0, 0), (0.3e-9, 1)], vdd_v, quick)})"]
-    for side, levels in (("a", VICTIM_DATA), ("b", MODES[mode])):
-        changes = [(0.0, levels[0])] + [(clock_edge_s(k, window) - window / 4, levels[k]) for k in (1, 2)]
-        cards.append(f"v{data.lower()}{side} {data}_{side} 0 pwl({_pwl(changes, vdd_v, quick)})")
+    cards = [f"v{p.clock.lower()} {p.clock} 0 pwl({' '.join(clock_words)})",
+             f"v{p.clear.lower()} {p.clear} 0 pwl({_pwl([(0.0, p.on(p.clear)), (0.3e-9, p.off(p.clear))], vdd_v, quick)})"]
+    for side, line_driver, values in (("a", victim, VICTIM_DATA), ("b", neighbour, MODES[mode])):
+        ones, zeros = line_driver.stores
+        for pin in line_driver.pins.data_pins:
+            level = lambda value: (ones if value else zeros)[pin]
+            changes = [(0.0, level(values[0]))] + [(clock_edge_s(k, window) - window / 4, level(values[k])) for k in (1, 2)]
+            cards.append(f"v{pin.lower()}{side} {pin}_{side} 0 pwl({_pwl(changes, vdd_v, quick)})")
+        preset = line_driver.pins.preset
+        if preset:
+            cards.append(f"v{preset.lower()}{side} {preset}_{side} 0 {driver._num(line_driver.pins.off(preset) * vdd_v)}")
     return cards
 
 
@@ -111,11 +139,10 @@ def measure_cards(prefix: str, vdd_v: float, window: float, nodes: dict[str, str
     return lines, names
 
 
-def pin_names(ports: tuple[str, ...], clock: str, data: str, clear: str, output: str) -> dict[str, dict[str, str]]:
-    """Both instances' port maps: clock, clear and supplies shared; data and every output its own."""
-    found = {}
-    for side in "ab":
-        nodes = {data: f"{data}_{side}", output: f"{side}0"}
-        nodes.update({port: f"{port}_{side}" for port in ports if port not in (clock, data, clear, output, "VDD", "VSS")})
-        found[f"x{side}"] = nodes
-    return found
+def pin_names(ports: tuple[str, ...], line_driver: Driver, side: str) -> dict[str, str]:
+    """An instance's port map: clock, clear and supplies shared; its output on the line's pin; every other
+    port its own node."""
+    p = line_driver.pins
+    nodes = {p.q: f"{side}0"}
+    nodes.update({port: f"{port}_{side}" for port in ports if port not in (p.clock, p.clear, p.q, "VDD", "VSS")})
+    return nodes

@@ -5,8 +5,10 @@ import re
 
 from ..line.sources import CurrentTable
 
-# Keep table2D's ENO order at 2: table2D hands ENO its offsets in seconds and volts rather than in table steps,
-# and only the linear stencil of order 2 gives a slope that does not depend on them.
+# Keep table2D's ENO order at 2 and the table's levels uniform: table2D hands ENO its offsets in seconds and
+# volts rather than in table steps, and only the linear stencil of order 2 gives a slope that does not depend
+# on them. Order 2 on uneven levels with reltol 1e-6 ran away to 7e5 V on a coupled pair at fast_1p32V_m40C;
+# order 3 crashed ngspice on a two-column table.
 ORDER = 2
 _NAME = re.compile(r"[a-z][a-z0-9_]*")
 _NODE = re.compile(r"\w+")

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import lmfit
 import numpy as np
 
-from ..kit.cells import cell_function, evaluate
+from ..kit.cells import cell_function, evaluate, levels_making
 from ..kit.corners import LIMITS, Corner, corner_by_name
 from ..line.response import single_pole_crossing
 from ..spice import measures
@@ -59,10 +59,22 @@ class Sequence:
         return [{"pin": pin, "pwl": pwl(self.start[pin], self.edges[pin], vdd_v)} for pin in self.start]
 
 
-def sequence(bench: CellBench, slew_s: float = SOURCE_SLEW_S) -> Sequence:
+def parts(bench: CellBench) -> tuple[str, ...]:
+    """The receiver sequences of a cell: one, and a second for a flip-flop's preset, which can only move
+    without switching an output while the output already holds the preset value."""
+    if bench.function.ff and flop.pins_of(bench).preset:
+        return ("main", "preset")
+    return ("main",)
+
+
+def sequence(bench: CellBench, slew_s: float = SOURCE_SLEW_S, part: str = "main") -> Sequence:
     """The cell's receiver sequence, from its `ff` or `latch` function."""
     cell = bench.function.name
+    if part not in parts(bench):
+        raise ReceiverError(f"{cell}: no receiver sequence {part!r}")
     if bench.function.ff:
+        if part == "preset":
+            return preset_sequence(flop.pins_of(bench), cell, slew_s)
         return flop_sequence(flop.pins_of(bench), cell, slew_s)
     try:
         p = latch.pins_of(bench)
@@ -84,14 +96,12 @@ def _place(steps: list[tuple[str, int]], edges: dict[str, list[Edge]], slew_s: f
 def flop_sequence(p: flop.Pins, cell: str, slew_s: float = SOURCE_SLEW_S) -> Sequence:
     """Every receiving pin's rise and fall in turn, in the states of flop.pin_charge, where no output
     switches: the clock stores the value already held, the next_state pins move with the clock idle, the
-    clear asserts with Q already at its cleared value."""
-    if p.preset:
-        raise ReceiverError(f"{cell}: a preset pin has no receiver sequence here")
+    clear asserts with Q already at its cleared value; a preset stays inactive (preset_sequence moves it)."""
     active, idle = (1, 0) if p.clock_active else (0, 1)
     held = {pin: 0 for pin in p.data_pins}
     if evaluate(p.next_state, held) != p.forced(p.clear):
         raise ReceiverError(f"{cell}: next_state {p.next_state} at {held} does not store the cleared value")
-    start = {p.clear: p.on(p.clear), p.clock: idle, **held}
+    start = {p.clear: p.on(p.clear), **({p.preset: p.off(p.preset)} if p.preset else {}), p.clock: idle, **held}
     edges = {pin: [] for pin in start}
     edges[p.clear].append(Edge(CLEAR_RELEASE_S, p.off(p.clear), slew_s))
     steps = [(p.clock, active), (p.clock, idle)]
@@ -104,6 +114,23 @@ def flop_sequence(p: flop.Pins, cell: str, slew_s: float = SOURCE_SLEW_S) -> Seq
               f"{p.clock} stores the value already held, next_state pins ({', '.join(p.data_pins)}) move with {p.clock} idle, "
               f"{p.clear} asserts with {p.q} already {cleared}")
     return Sequence(start, edges, events, tstop_s, {p.q: cleared, p.qn: 1 - cleared}, states)
+
+
+def preset_sequence(p: flop.Pins, cell: str, slew_s: float = SOURCE_SLEW_S) -> Sequence:
+    """The preset's rise and fall with the output already at the preset value: the preset asserted from time
+    0 until CLEAR_RELEASE_S, the clear inactive, next_state storing the preset value, the clock idle."""
+    if not p.preset:
+        raise ReceiverError(f"{cell}: no preset pin")
+    _, idle = (1, 0) if p.clock_active else (0, 1)
+    preset_value = p.forced(p.preset)
+    held = levels_making(p.next_state, p.data_pins, preset_value)[0]
+    start = {p.preset: p.on(p.preset), p.clear: p.off(p.clear), p.clock: idle, **held}
+    edges = {pin: [] for pin in start}
+    edges[p.preset].append(Edge(CLEAR_RELEASE_S, p.off(p.preset), slew_s))
+    events, tstop_s = _place([(p.preset, p.on(p.preset)), (p.preset, p.off(p.preset))], edges, slew_s)
+    states = (f"no output switches (each stays within {QUIET_SHARE:g} VDD of its rail throughout): {p.preset} asserts "
+              f"with {p.q} already {preset_value}, {p.clear} inactive, {p.clock} idle")
+    return Sequence(start, edges, events, tstop_s, {p.q: preset_value, p.qn: 1 - preset_value}, states)
 
 
 def latch_steps(p: latch.LatchPins) -> list[tuple[str, int]]:
@@ -193,15 +220,16 @@ def check_quiet(seq: Sequence, values: dict[str, float], vdd_v: float, suffix: s
                            f"{margin:.3g} V of the other rail)")
 
 
-def fit_deck(bench: CellBench, resistors_ohm=RESISTORS_OHM, slew_s: float = SOURCE_SLEW_S) -> Deck:
-    seq = sequence(bench, slew_s)
+def fit_deck(bench: CellBench, resistors_ohm=RESISTORS_OHM, slew_s: float = SOURCE_SLEW_S, part: str = "main") -> Deck:
+    seq = sequence(bench, slew_s, part)
     names, lines = [], []
     for at, _ in enumerate(resistors_ohm):
         delays = delay_measures(seq.events, bench.vdd_v, slew_s, f"_r{at}")
         quiet = quiet_measures(seq, bench.vdd_v, f"_r{at}")
         names += delays[0] + quiet[0]
         lines.append(delays[1] + quiet[1])
-    return bench.deck(TEMPLATE, names, f"{bench.netlist.cell} receiver fit", transients=len(resistors_ohm),
+    return bench.deck(TEMPLATE, names, f"{bench.netlist.cell} receiver fit" + ("" if part == "main" else f", {part}"),
+                      transients=len(resistors_ohm),
                       title="receiver fit: each input pin's 50% delay behind series resistors, no output switching",
                       notes=[f"source 20-80% slew {slew_s / PS:.6g} ps; resistors "
                              + ", ".join(f"{ohm / 1e3:g}" for ohm in resistors_ohm) + " kohm"],
@@ -248,10 +276,11 @@ def fit_c_l(resistors_ohm, delays_s, slew_s: float = SOURCE_SLEW_S, label: str =
     return Fit(c_l_ff, tuple(float(v) * 100 for v in misfit(result.params)), result.nfev)
 
 
-def run_count(halving_tests: int = 1, resistors_ohm=RESISTORS_OHM) -> int:
+def run_count(halving_tests: int = 1, resistors_ohm=RESISTORS_OHM, sequences: int = 1) -> int:
     """Transients per corner: the halving test's decks (halving_tests + 1 distinct steps; the fit reuses
-    the accepted one), each holding one transient per resistor."""
-    return (halving_tests + 1) * len(resistors_ohm)
+    the accepted one), each holding one transient per resistor, and one deck at the accepted step for each
+    further sequence (a preset's)."""
+    return (halving_tests + sequences) * len(resistors_ohm)
 
 
 def characterise(cell: str, corner: Corner, netlist: Netlist) -> dict:
@@ -265,39 +294,43 @@ def characterise(cell: str, corner: Corner, netlist: Netlist) -> dict:
 
     tmax_s, history = timestep.choose(make, start_s=TIMESTEP_START_S)
     steps = sorted(tried, reverse=True)
-    results = run_decks([tried[step] for step in steps])
-    fit_result = results[steps.index(tmax_s)]
-    seq = sequence(CellBench(function, corner, netlist, tmax_s))
-    for at, _ in enumerate(RESISTORS_OHM):
-        check_quiet(seq, fit_result["values"], corner.vdd_v, f"_r{at}", fit_result["folder"])
+    accepted = CellBench(function, corner, netlist, tmax_s)
+    more = [fit_deck(accepted, part=part) for part in parts(accepted)[1:]]
+    results = run_decks([tried[step] for step in steps] + more)
+    fitted = [(results[steps.index(tmax_s)], sequence(accepted))]
+    fitted += [(result, sequence(accepted, part=part)) for result, part in zip(results[len(steps):], parts(accepted)[1:])]
     pins: dict[str, dict] = {}
-    for event in seq.events:
-        delays = [fit_result["values"][f"delay_{event.name}_r{at}"] for at in range(len(RESISTORS_OHM))]
-        found = fit_c_l(RESISTORS_OHM, delays, SOURCE_SLEW_S, f"{cell} {corner.name} {event.name} ({fit_result['folder']})")
-        pins.setdefault(event.pin, {})[event.edge] = {
-            "c_l_ff": round(found.c_l_ff, 6),
-            "delay_ps": [round(d / PS, 5) for d in delays],
-            "residual_pct": [round(r, 4) for r in found.residual_pct],
-            "worst_residual_pct": round(found.worst_residual_pct, 4),
-            "fit_evaluations": found.evaluations,
-        }
+    for fit_result, seq in fitted:
+        for at, _ in enumerate(RESISTORS_OHM):
+            check_quiet(seq, fit_result["values"], corner.vdd_v, f"_r{at}", fit_result["folder"])
+        for event in seq.events:
+            delays = [fit_result["values"][f"delay_{event.name}_r{at}"] for at in range(len(RESISTORS_OHM))]
+            found = fit_c_l(RESISTORS_OHM, delays, SOURCE_SLEW_S, f"{cell} {corner.name} {event.name} ({fit_result['folder']})")
+            pins.setdefault(event.pin, {})[event.edge] = {
+                "c_l_ff": round(found.c_l_ff, 6),
+                "delay_ps": [round(d / PS, 5) for d in delays],
+                "residual_pct": [round(r, 4) for r in found.residual_pct],
+                "worst_residual_pct": round(found.worst_residual_pct, 4),
+                "fit_evaluations": found.evaluations,
+            }
     transients = sum(r["transients"] for r in results)
-    if transients != run_count(len(history)):
-        raise ReceiverError(f"{cell} {corner.name}: {transients} transients ran, the plan states {run_count(len(history))}")
+    planned = run_count(len(history), sequences=len(parts(accepted)))
+    if transients != planned:
+        raise ReceiverError(f"{cell} {corner.name}: {transients} transients ran, the plan states {planned}")
     return {
         "definition": "c_l_ff: the pin's 50% delay behind series resistor R, from the source's 50% point, fitted by "
                       "least squares to the single-pole response 1 / (1 + s R C_L) of the source's ramp; residual_pct: "
                       "(model - ngspice) / ngspice at each resistor",
         "source_slew_ps": SOURCE_SLEW_S / PS,
         "resistors_kohm": [ohm / 1e3 for ohm in RESISTORS_OHM],
-        "states": seq.states,
+        "states": "; ".join(seq.states for _, seq in fitted),
         "pins": pins,
         "tmax_ps": tmax_s / PS,
         "timestep_history": [[step / PS, change] for step, change in history],
         "transients": transients,
         "netlist_sha256": hashlib.sha256(netlist.text.encode()).hexdigest(),
         "runs": [{"key": r["key"], "label": r["label"], "tmax_ps": step / PS, "fit": step == tmax_s}
-                 for r, step in zip(results, steps)],
+                 for r, step in zip(results, steps + [tmax_s] * len(more))],
     }
 
 

@@ -164,6 +164,34 @@ def storing_pairs(expression: str, pins: tuple[str, ...]) -> list[tuple[dict, di
     return pairs
 
 
+@dataclass(frozen=True)
+class ScanMux:
+    """A next_state that selects between two pins: `enable` picks `scan_in` when 1 and `data` when 0."""
+
+    enable: str
+    scan_in: str
+    data: str
+
+
+def scan_mux(expression: str) -> ScanMux | None:
+    """The scan mux of a next_state, if it is one: a pin E such that the expression equals one pin S at
+    E = 1 and another pin D at E = 0, at every level of the others; None for any other expression."""
+    pins = pins_in(expression)
+    for enable in pins:
+        found = {}
+        for level in (0, 1):
+            others = [pin for pin in pins if pin != enable]
+            followed = [pin for pin in others
+                        if all(evaluate(expression, dict(zip(others, bits), **{enable: level})) == dict(zip(others, bits))[pin]
+                               for bits in itertools.product((0, 1), repeat=len(others)))]
+            if len(followed) != 1:
+                break
+            found[level] = followed[0]
+        if len(found) == 2 and found[0] != found[1]:
+            return ScanMux(enable, found[1], found[0])
+    return None
+
+
 def unateness(expression: str, pin: str, levels: list[dict[str, int]] | None = None) -> str | None:
     """positive_unate, negative_unate or non_unate of `expression` in `pin` over the given levels of its other
     names (default: every combination); None where `pin` never changes it."""

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from ..kit.cells import ClockGate, Latch  # the latch group (enable, data_in, clear), a clock gate's roles
+from ..kit.cells import CellFunction, ClockGate, Latch, scan_mux  # the latch group (enable, data_in, clear), a clock gate's roles
 from ..kit.cells import FlipFlop as FF  # the ff group: clocked_on, next_state, clear, preset
 
 
@@ -56,12 +56,30 @@ class Cell:
     pins: list[Pin]
     latch: Latch | None = None
     clock_gate: ClockGate | None = None  # the latch is then written as a statetable on its iq
+    test_cell: TestCell | None = None
 
     def pin(self, name: str) -> Pin:
         for pin in self.pins:
             if pin.name == name:
                 return pin
         raise KeyError(f"cell {self.name} has no pin {name}")
+
+
+@dataclass
+class TestPin:
+    name: str
+    direction: str
+    function: str | None = None
+    signal_type: str | None = None  # test_scan_in, test_scan_enable, test_scan_out, test_scan_out_inverted
+
+
+@dataclass
+class TestCell:
+    """A scan cell's `test_cell` group: its non-scan function (the ff with the scan mux's data pin as
+    next_state) and each pin with its signal_type."""
+
+    ff: FF
+    pins: list[TestPin]
 
 
 @dataclass
@@ -73,3 +91,17 @@ class Library:
     temp_c: float
     cells: list[Cell]
     comment: list[str] = field(default_factory=list)  # header lines: generator, runs, what was rebuilt
+
+
+def test_cell_of(function: CellFunction) -> TestCell | None:
+    """The test_cell of a flip-flop whose next_state is a scan mux; None for any other cell."""
+    mux = scan_mux(function.ff.next_state) if function.ff else None
+    if mux is None:
+        return None
+    ff = function.ff
+    plain = FF(ff.iq, ff.iqn, ff.clocked_on, mux.data, ff.clear, ff.preset, ff.clear_preset_var1, ff.clear_preset_var2)
+    types = {mux.enable: "test_scan_enable", mux.scan_in: "test_scan_in"}
+    pins = [TestPin(pin, "input", signal_type=types.get(pin)) for pin in function.inputs]
+    outputs = {ff.iq: "test_scan_out", ff.iqn: "test_scan_out_inverted"}
+    pins += [TestPin(pin, "output", state, outputs.get(state)) for pin, state in function.outputs.items()]
+    return TestCell(plain, pins)

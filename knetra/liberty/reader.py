@@ -7,7 +7,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .model import FF, Cell, Latch, Library, Pin, Table, Timing
+from .model import FF, Cell, Latch, Library, Pin, Table, TestCell, TestPin, Timing, test_cell_of
 
 
 class LibertyError(Exception):
@@ -57,9 +57,7 @@ def _state(group, path) -> tuple:
     if len(ffs) + len(latches) + len(tables) != 1:
         raise LibertyError(f"{path}: cell {name} has not exactly one ff, latch or statetable group")
     if ffs:
-        f = ffs[0]
-        return FF(str(f.args[0]), str(f.args[1]), _attr(f, "clocked_on"), _attr(f, "next_state"), _attr(f, "clear"),
-                  _attr(f, "preset"), _attr(f, "clear_preset_var1"), _attr(f, "clear_preset_var2")), None, None
+        return _ff(ffs[0]), None, None
     if latches:
         f = latches[0]
         latch = Latch(str(f.args[0]), str(f.args[1]) if len(f.args) > 1 else None, _attr(f, "enable"), _attr(f, "data_in"),
@@ -82,6 +80,33 @@ def _state(group, path) -> tuple:
     if kind != function.clock_gate.kind:
         raise LibertyError(f"{path}: cell {name} is clock_gating_integrated_cell {kind!r}, its function {function.clock_gate.kind!r}")
     return None, function.latch, function.clock_gate
+
+
+def _ff(f) -> FF:
+    return FF(str(f.args[0]), str(f.args[1]), _attr(f, "clocked_on"), _attr(f, "next_state"), _attr(f, "clear"),
+              _attr(f, "preset"), _attr(f, "clear_preset_var1"), _attr(f, "clear_preset_var2"))
+
+
+def _test_cell(group, path) -> TestCell | None:
+    """A cell's test_cell group, which must be the one of its function (knetra/liberty/model.py test_cell_of)."""
+    name = str(group.args[0])
+    found = group.get_groups("test_cell")
+    if not found:
+        return None
+    ffs = found[0].get_groups("ff") if len(found) == 1 else []
+    if len(ffs) != 1:
+        raise LibertyError(f"{path}: cell {name} has not exactly one test_cell with one ff group")
+    pins = [TestPin(str(p.args[0]), _attr(p, "direction"), _attr(p, "function"), _attr(p, "signal_type"))
+            for p in found[0].get_groups("pin")]
+    test = TestCell(_ff(ffs[0]), pins)
+    from ..kit.cells import FunctionError, cell_function
+    try:
+        expected = test_cell_of(cell_function(name))
+    except FunctionError as error:
+        raise LibertyError(f"{path}: cell {name} has a test_cell and {error}") from None
+    if test != expected:
+        raise LibertyError(f"{path}: cell {name}'s test_cell is not the one of its function")
+    return test
 
 
 def read(path: Path) -> Library:
@@ -125,7 +150,8 @@ def read(path: Path) -> Library:
             pins.append(pin)
         if group.get("area") is None:
             raise LibertyError(f"{path}: cell {group.args[0]} has no area")
-        cells.append(Cell(str(group.args[0]), float(group["area"]), ff, pins, latch=latch, clock_gate=gate))
+        cells.append(Cell(str(group.args[0]), float(group["area"]), ff, pins, latch=latch, clock_gate=gate,
+                          test_cell=_test_cell(group, path)))
     if not cells:
         raise LibertyError(f"{path}: no cell")
     return Library(str(top.args[0]), str(oc.args[0]), process, float(oc["voltage"]), float(oc["temperature"]), cells, comment)

@@ -18,7 +18,7 @@ from pathlib import Path
 import itertools
 
 from ..kit.cells import Latch, evaluate, literal, pins_in
-from .model import Cell, Library, Pin, Table, Timing
+from .model import Cell, Library, Pin, Table, TestCell, Timing
 
 TEMPLATES = {
     "delay_template": ("input_net_transition", "total_output_net_capacitance"),
@@ -106,31 +106,54 @@ def _cell(cell: Cell, pad: str) -> list[str]:
              f"{pad}  pg_pin (VSS) {{", f"{pad}    voltage_name : VSS;", f"{pad}    pg_type : primary_ground;", f"{pad}  }}"]
     ff, latch = cell.ff, cell.latch
     if ff:
-        lines += [f'{pad}  ff ({ff.iq},{ff.iqn}) {{', f'{pad}    clocked_on : "{ff.clocked_on}";', f'{pad}    next_state : "{ff.next_state}";']
+        lines += _ff(ff, pad + "  ")
     elif cell.clock_gate:
         names, rows = statetable(latch)
         lines += [f'{pad}  clock_gating_integrated_cell : "{cell.clock_gate.kind}";',
                   f'{pad}  statetable ("{" ".join(names)}", "{latch.iq}") {{', f'{pad}    table : "{rows[0]}, \\']
         lines += [f"{pad}             {row}{', ' if at < len(rows) - 1 else ''}\\" for at, row in enumerate(rows[1:], 1)]
         lines[-1] = lines[-1].removesuffix("\\") + '";'
+        lines.append(f"{pad}  }}")
     elif latch:
         lines += [f'{pad}  latch ({latch.iq},{latch.iqn}) {{', f'{pad}    enable : "{latch.enable}";', f'{pad}    data_in : "{latch.data_in}";']
+        if latch.clear:
+            lines.append(f'{pad}    clear : "{latch.clear}";')
+        if latch.preset:
+            lines.append(f'{pad}    preset : "{latch.preset}";')
+        lines.append(f"{pad}  }}")
     else:
         raise ValueError(f"cell {cell.name} has neither an ff nor a latch")
-    state = ff or (None if cell.clock_gate else latch)
-    if state and state.clear:
-        lines.append(f'{pad}    clear : "{state.clear}";')
-    if state and state.preset:
-        lines.append(f'{pad}    preset : "{state.preset}";')
-    if ff and ff.clear_preset_var1:
-        lines.append(f'{pad}    clear_preset_var1 : {ff.clear_preset_var1};')
-    if ff and ff.clear_preset_var2:
-        lines.append(f'{pad}    clear_preset_var2 : {ff.clear_preset_var2};')
-    lines.append(f"{pad}  }}")
     for pin in cell.pins:
         lines += _pin(pin, pad + "  ")
+    if cell.test_cell:
+        lines += _test_cell(cell.test_cell, pad + "  ")
     lines.append(f"{pad}}}")
     return lines
+
+
+def _ff(ff, pad: str) -> list[str]:
+    lines = [f'{pad}ff ({ff.iq},{ff.iqn}) {{', f'{pad}  clocked_on : "{ff.clocked_on}";', f'{pad}  next_state : "{ff.next_state}";']
+    if ff.clear:
+        lines.append(f'{pad}  clear : "{ff.clear}";')
+    if ff.preset:
+        lines.append(f'{pad}  preset : "{ff.preset}";')
+    if ff.clear_preset_var1:
+        lines.append(f'{pad}  clear_preset_var1 : {ff.clear_preset_var1};')
+    if ff.clear_preset_var2:
+        lines.append(f'{pad}  clear_preset_var2 : {ff.clear_preset_var2};')
+    return lines + [f"{pad}}}"]
+
+
+def _test_cell(test: TestCell, pad: str) -> list[str]:
+    lines = [f"{pad}test_cell () {{", *_ff(test.ff, pad + "  ")]
+    for pin in test.pins:
+        lines += [f"{pad}  pin ({pin.name}) {{", f"{pad}    direction : {pin.direction};"]
+        if pin.function:
+            lines.append(f'{pad}    function : "{pin.function}";')
+        if pin.signal_type:
+            lines.append(f"{pad}    signal_type : {pin.signal_type};")
+        lines.append(f"{pad}  }}")
+    return lines + [f"{pad}}}"]
 
 
 def text(library: Library) -> str:

@@ -6,8 +6,8 @@ A table's times count from the related pin's 50% point. Outside the table the cu
 value in time (before the first time the holding current, after the last the settled characteristic) and
 extrapolated linearly in voltage from the edge interval; the network fails a route whose pin leaves the
 voltage span. Between two tabulated related-pin transitions a table is interpolated by time shift. In
-voltage a measured table is refined by a monotone cubic (PCHIP) before use, so that the knee where an output
-transistor leaves saturation is not cut by a chord.
+voltage a measured table is refined by a monotone cubic (PCHIP) onto a uniform grid before use, so that the
+knee where an output transistor leaves saturation is not cut by a chord.
 """
 from __future__ import annotations
 
@@ -74,16 +74,20 @@ class CurrentTable:
         current, slope, _ = self.piece(self.column(t_s), v)
         return current, slope
 
-    def refined(self, parts: int) -> "CurrentTable":
-        """The table on `parts` equal steps inside every level interval, each time's currents interpolated by
-        a monotone cubic through the measured levels (the measured points unchanged)."""
-        if parts < 1:
-            raise SourceError(f"refining a table into {parts} parts per interval")
+    def refined(self, step_v: float) -> "CurrentTable":
+        """The table on a uniform grid of step_v that holds every measured level, each time's currents
+        interpolated by a monotone cubic through the measured levels (the measured points unchanged)."""
         levels = self._levels
-        fine = np.concatenate([np.linspace(levels[k], levels[k + 1], parts, endpoint=False) for k in range(len(levels) - 1)]
-                              + [levels[-1:]])
+        count = (levels[-1] - levels[0]) / step_v if step_v > 0 else math.nan
+        if not (math.isfinite(count) and count >= 1):
+            raise SourceError(f"refining a table of span {levels[0]:.4g} to {levels[-1]:.4g} V on steps of {step_v} V")
+        fine = levels[0] + step_v * np.arange(round(count) + 1)
+        at = np.round((levels - levels[0]) / step_v).astype(int)
+        if abs(fine[-1] - levels[-1]) > 1e-9 or np.any(np.abs(fine[at] - levels) > 1e-9):
+            raise SourceError(f"the measured levels are not all on a grid of {step_v:.4g} V")
         current = PchipInterpolator(levels, self._current, axis=0)(fine)
-        current[::parts] = self._current
+        current[at] = self._current
+        fine[at] = levels
         return CurrentTable(self.times_s, tuple(float(v) for v in fine), tuple(tuple(float(i) for i in row) for row in current))
 
     def reference_s(self, level_v: float) -> float:
