@@ -1,11 +1,12 @@
 """The current-source driver bench of the sign-off: at its corner, the transistor netlist on the Thevenin
-bench's held-out points of every arc of the model and on a coupled pair (two instances of the cell, 1 mm of
-Metal3 at minimum spacing, in phase, out of phase and quiet-held low and high, the victim rising and
-falling), each case given twice by the committed current-source model: through Knetra's network solver and
-played back in ngspice with XSPICE table2D. Per quantity (driver-pin arrival, far-end arrival, far-end
-slew) and edge the worst error over max(5% of ngspice, 2 ps) of each form is printed, and the larger of the
-two as the judged figure. The paper's Thevenin model is played on the pair as decoupled lines (k = +1, -1,
-0) where its edge is in the model, as a figure beside, never judged here."""
+bench's held-out points of every arc of the model and on a coupled pair (the cell on one line and
+sg13g2_dfrbp_1 on the other, 1 mm of Metal3 at minimum spacing, in phase, out of phase and quiet-held low and
+high, the victim rising and falling), each case given twice by the committed current-source model: through
+Knetra's network solver and played back in ngspice with XSPICE table2D. Per quantity (driver-pin arrival,
+far-end arrival, far-end slew) and edge the worst error over max(5% of ngspice, 2 ps) of each form is
+printed, and the larger of the two as the judged figure; an arc, edge or pair mode that knetra fit-csm left
+out is printed and not judged. The paper's Thevenin model is played on the pair as decoupled lines (k = +1,
+-1, 0) where its edge is in the model, as a figure beside, never judged here."""
 from __future__ import annotations
 
 import math
