@@ -210,3 +210,32 @@ def test_run_decks_raises_the_failure_after_the_other_runs(tmp_path, monkeypatch
     with pytest.raises(RunError, match=deck_key(bad, spiceinit_text())):
         run_decks([bad, rc_deck()], tmp_path / "runs")
     assert (tmp_path / "runs" / deck_key(rc_deck(), spiceinit_text()) / "results.json").is_file()
+
+
+# --- data files a deck writes ----------------------------------------------------------------------
+
+WRDATA_DECK = """* step into R = 1k, C = 1p, v(b) written with its time
+va a 0 pwl 0 0 1n 0 1.001n 1
+r1 a b 1k
+c1 b 0 1p
+.control
+tran 1p 5n
+wrdata {name} v(b)
+meas tran d trig at=1n targ v(b) val=0.5 rise=1
+echo "d = $&d"
+.endc
+.end
+"""
+
+
+@pytest.mark.ngspice
+def test_a_data_file_the_deck_writes_is_kept_and_a_missing_one_fails(tmp_path):
+    deck = Deck(WRDATA_DECK.format(name="vb.txt"), {}, ["d"], "rc", outputs=("vb.txt",))
+    first = run_deck(deck, tmp_path / "runs")
+    assert (Path(first["folder"]) / "vb.txt").is_file() and first["outputs"] == ["vb.txt"]
+    assert run_deck(deck, tmp_path / "runs")["cached"] is True
+    (Path(first["folder"]) / "vb.txt").unlink()  # a hit needs its data files
+    assert run_deck(deck, tmp_path / "runs")["cached"] is False
+    wrong = Deck(WRDATA_DECK.format(name="other.txt"), {}, ["d"], "rc", outputs=("vb.txt",))
+    with pytest.raises(RunError, match="wrote no vb.txt"):
+        run_deck(wrong, tmp_path / "runs")
