@@ -168,8 +168,8 @@ CI time at commit 07603a5, measured with `time bash .ci/run` in a fresh clone wi
 an empty HOME: 1131 s on this 8-core machine (the fresh re-fit of sg13g2_dfrbp_1's driver, now with its
 RESET_B arc, and receivers at the three corners 489 s of it, its current-source tables at typ_1p20V_25C
 148 s, `signoff run` 325 s with the fifteen driver, current-source and receiver benches and three faults).
-Its fresh characterisation is 1830 transients (the sample 621, the refits 1209), over the architecture's
-1,500; signoff/pending holds that. On two cores the last measured time is 1725 s at commit 865a7ad (under
+A second run, at commit 058b776, took 1205 s, over the 20 min of the architecture. Its fresh characterisation is 1830 transients (the sample 621, the refits 1209), over the architecture's
+1,500; signoff/pending holds both. On two cores the last measured time is 1725 s at commit 865a7ad (under
 `taskset -c 0,1`, before the two new cells' benches and the RESET_B refit). Earlier figures: 1071 s on 8
 cores at 865a7ad; 679 s and 1321 s at ce27150, before the current-source driver; 177 s and 429 s at
 4ebcc7c, before the fits.
