@@ -213,6 +213,9 @@ def main(cell: str) -> int:
     solver_s, solver_cases, reference_cpu_s, reference_cases = 0.0, 0, 0.0, 0
     pair_rows, thevenin_rows = {}, {}
     thevenin = models.section(corner.name, cell, "driver") if "driver" in models.read(corner.name, cell) else {}
+    # each arc's transistor values, and each pair playback's, by what they belong to
+    references = {launch.arc: result["values"] for (kind, launch, _, _), result in zip(plan, results) if kind == "reference"}
+    pair_played = {which: result["values"] for (kind, _, which, _), result in zip(plan, results) if kind == "pair playback"}
     for (kind, launch, which, chosen), result in zip(plan, results):
         values = result["values"]
         if kind == "reference":
@@ -230,7 +233,7 @@ def main(cell: str) -> int:
                         rows[("solver", quantity, edge)].append((label, getattr(figures, key), values[f"{point.name}_{edge}_{key}"]))
         elif kind == "playback":
             edge = which
-            reference = results[[i for i, entry in enumerate(plan) if entry[0] == "reference" and entry[1] is launch][0]]["values"]
+            reference = references[launch.arc]
             for point in chosen:
                 label = f"{launch.related_pin}: {point.name} ({point.load.name}, {point.transition_s * 1e12:g} ps)"
                 playback.check_span(values, f"{point.name}_{edge}_span", span, label)
@@ -255,14 +258,11 @@ def main(cell: str) -> int:
                 for quantity, key in QUANTITIES.items():
                     rows[("solver", quantity, edge)].append((label, solved[key], measured[key]))
                     pair_rows.setdefault(mode, []).append((f"{label} {quantity}", solved[key], measured[key]))
-                pair_reference = measured
-                for entry, found in zip(plan, results):
-                    if entry[0] == "pair playback" and entry[2] == (mode, edge):
-                        played = found["values"]
-                        for pin in ("a0", "b0"):
-                            playback.check_span(played, f"q_{mode}_{edge}_{pin}_span", span, label)
-                        for quantity, key in QUANTITIES.items():
-                            rows[("playback", quantity, edge)].append((label, played[f"q_{mode}_{edge}_{key}"], pair_reference[key]))
+                played = pair_played[(mode, edge)]
+                for pin in ("a0", "b0"):
+                    playback.check_span(played, f"q_{mode}_{edge}_{pin}_span", span, label)
+                for quantity, key in QUANTITIES.items():
+                    rows[("playback", quantity, edge)].append((label, played[f"q_{mode}_{edge}_{key}"], measured[key]))
 
     # figures
     figures, notes = {}, []

@@ -233,9 +233,6 @@ class Model:
     def has(self, related_pin: str, edge: str) -> bool:
         return related_pin in self.arcs and edge in self.arcs[related_pin]
 
-    def source(self, node: str, related_pin: str, edge: str, transition_s: float, event_s: float, where: str = "") -> TableSource:
-        return TableSource(node, self.tables(related_pin, edge).at(transition_s, where), event_s)
-
 
 def parse_tables(data: dict, where: str) -> tuple[tuple[float, ...], dict]:
     """(levels, {related pin: {edge: TransitionTables}}) of a tables file's content; anything missing or
