@@ -7,9 +7,9 @@ KNETRA = $(VENV)/bin/knetra
 CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1
 CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: all typ test extract characterise library fit drivers-report layers sample signoff pending-check runcount cells-report clean
+.PHONY: all typ test extract characterise library fit drivers-report layers sample signoff pending-check runcount cells-report constraint-proof clean
 
-all: layers characterise library fit
+all: layers characterise library fit constraint-proof
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -60,6 +60,11 @@ runcount: $(VENV)/.installed
 
 cells-report: $(VENV)/.installed
 	$(KNETRA) cells-report --out reports/cells.md --cells $(CELLS)
+
+# the three flip-flops' constraint tables against direct searches between their points; reports/constraints.md
+constraint-proof: $(VENV)/.installed extract
+	$(KNETRA) constraint-proof --cell sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 --corner $(CORNERS)
+	$(KNETRA) constraints-report --out reports/constraints.md
 
 pending-check: $(VENV)/.installed
 	$(KNETRA) pending-check signoff/pending

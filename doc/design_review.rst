@@ -2,7 +2,7 @@ Design review: findings and what covers them
 ============================================
 
 One row per finding of "Design review of the architecture" (the first round, DR-1 to DR-13; the driver
-model's change and the second review, DR-14 to DR-22; the current-source driver, DR-23 to DR-27; DR-28 was found while building it). The
+model's change and the second review, DR-14 to DR-22; the current-source driver, DR-23 to DR-27; DR-28 was found while building it; DR-29 and DR-30 while proving the constraint tables). The
 failing case is the review's, shortened. Severity: *high* where the fault would put a wrong figure in a
 written view or pass a gate that should fail, *medium* where it breaks a budget or a bench, *low* where it
 costs time or clarity only. A finding whose fix has no test or run yet stands on ``signoff/pending`` under
@@ -231,3 +231,24 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
        levels)
      - the bench ``driver_csm_dfrbp_1`` at the three corners (``signoff run``); ``tests/test_csm.py`` (the
        refinement keeps the measured points, a line and the sense)
+   * - DR-29
+     - A constraint depends on the cell's lead-up to the race: where a clock pulse first stores the other
+       value, sg13g2_sdfbbp_1's D setup (rising, 0.02 ns on both axes, typ_1p20V_25C) is about 3.7 ps later
+       than after the clear alone, which the searches use, and sg13g2_dfrbp_1's about 2.4 ps (found while
+       building the definition check)
+     - medium
+     - None yet: the searches keep one lead-up (the clear released, a storing clock pulse only where Q must
+       start at 1), and the definition check follows it; searching every lead-up and keeping the largest
+       would re-run every search deck
+     - ``tests/test_definition.py`` (the clocked lead-up of sg13g2_sdfbbp_1, a strict expected failure);
+       pending: ``brief:review:DR-29``
+   * - DR-30
+     - Constraint tables of 4 x 4 never checked between their points: the first grid cell's centre of
+       sg13g2_dfrbp_1's tables at typ_1p20V_25C missed by up to 5.8 times the bound (hold_rising
+       rise_constraint) and the clock's low pulse width by 4.9 (found by the first proof of the centres)
+     - high
+     - A grid cell whose centre misses the bound gains points halfway on both axes, at most 3 rounds; every
+       table proven at each centre and at a point inside the last interval of both axes, and left out where
+       it misses; bisection to 0.5 ps or finer
+     - ``knetra constraint-proof`` (``reports/constraints.md``; in CI on sg13g2_dfrbp_1 at typ_1p20V_25C);
+       ``tests/test_constraints.py``

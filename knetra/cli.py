@@ -165,6 +165,37 @@ def cmd_drivers_report(args) -> int:
     return 0
 
 
+def cmd_constraint_proof(args) -> int:
+    from .characterise import constraint_proof as proof
+    cells = args.cell or proof.CELLS
+    corners = args.corner or proof.CORNERS
+    missed = []
+    for corner in corners:
+        for cell in cells:
+            record = proof.prove_cell(cell, corner, args.library, args.tables, not args.no_definitions)
+            path = proof.write_record(record, args.out_dir)
+            for table in record["tables"]:
+                print(f"{cell} {corner} {table['key']}: worst {table['worst_over_bound']:.3f} x the bound at {table['worst_where']} "
+                      f"{table['worst_point_ns']} ns, {table['rounds']} rounds, resolution {table['resolution_ps']:.3f} ps")
+            for key in record["absent"]:
+                print(f"{cell} {corner} {key}: not in the library (left out)")
+            for check in record["definition_checks"]:
+                print(f"{cell} {corner} {check['key']}: definition check at {check['point_ns']} ns "
+                      f"{'passes' if check['passed'] else 'FAILS'}")
+            missed += proof.failures(record)
+            print(f"wrote {path}: {record['transients']} transients ({record['cached_runs']} cached runs)", flush=True)
+    for line in missed:
+        print(f"MISS {line}")
+    print(f"constraint proof: {'FAIL' if missed else 'pass'} ({len(missed)} misses)")
+    return 1 if missed else 0
+
+
+def cmd_constraints_report(args) -> int:
+    from .characterise import constraints_report
+    print(f"wrote {constraints_report.write(args.out, args.records)}")
+    return 0
+
+
 def cmd_pending(args) -> int:
     from . import pending
     return pending.main([args.path])
@@ -210,6 +241,18 @@ def main(argv=None) -> int:
     eight.add_argument("--corner", required=True)
     eight.add_argument("--out", help="default build/lib/<corner>/knetra_<corner>.lib")
     eight.set_defaults(run=cmd_library_join)
+    proof = sub.add_parser("constraint-proof", help="prove committed constraint tables between their grid points")
+    proof.add_argument("--cell", nargs="+", help="default: the three flip-flops")
+    proof.add_argument("--corner", nargs="+", help="default: the three corners")
+    proof.add_argument("--tables", nargs="+", metavar="PIN:KIND", help="only these tables (KIND: setup, hold, recovery, removal, min_pulse_width)")
+    proof.add_argument("--library", help="the Liberty file (one cell and corner); default lib/<corner>/<cell>.lib")
+    proof.add_argument("--no-definitions", action="store_true", help="leave out the definition checks")
+    proof.add_argument("--out-dir", default="build/constraint-proof")
+    proof.set_defaults(run=cmd_constraint_proof)
+    proof_report = sub.add_parser("constraints-report", help="write reports/constraints.md from the proof records")
+    proof_report.add_argument("--out", default="reports/constraints.md")
+    proof_report.add_argument("--records", default="build/constraint-proof")
+    proof_report.set_defaults(run=cmd_constraints_report)
     four = sub.add_parser("pending-check", help="fail on an accuracy row or a garbled row in the pending list")
     four.add_argument("path", nargs="?", default="signoff/pending")
     four.set_defaults(run=cmd_pending)
@@ -265,8 +308,9 @@ def main(argv=None) -> int:
         from .line.response import ResponseError
         from .pul.magic_check import MagicError
         from .spice.runner import RunError
+        from .characterise.constraint_proof import ProofError
         if isinstance(error, (KitError, RunError, GridError, FunctionError, LibertyError, MagicError, BenchError, DriverError,
-                              ModelError, ReceiverError, ReportError, ResponseError)):
+                              ModelError, ReceiverError, ReportError, ResponseError, ProofError)):
             print(f"knetra: error: {error}", file=sys.stderr)
             return 2
         raise

@@ -8,25 +8,38 @@ from knetra.characterise import cell, flop
 from knetra.kit.cells import cell_function
 from knetra.spice.runner import RunError
 
-# sg13g2_dfrbp_1 on the starting Grids(), one time-step test, SEARCH_STEPS = 14:
+# Steps of a search (flop.search_steps): the bracket halves until it is 0.5 ps wide or less, at least 14 times.
+# A setup, hold, recovery or removal bracket is +/- (0.5 ns + both full ramps), ramp = transition / 0.6, so its
+# width is 1 ns + 2 (x + y) / 0.6; 14 steps reach 0.5 ps up to 8.192 ns, 15 up to 16.384 ns, 16 up to 32.768 ns:
+#   grid points (0.02, 0.3, 1, 2.5 ns on each axis): 9 points with no 2.5 ns (widest (1, 1): 7.67 ns) take 14,
+#   the 6 with one 2.5 ns take 15 ((0.02, 2.5): 9.40 ns ... (1, 2.5): 12.67 ns), (2.5, 2.5) (17.67 ns) takes 16:
+#   9 x 16 + 6 x 17 + 1 x 18                                            = 264 runs a table
+#   proof points: centres at 0.16, 0.65, 1.75 ns; the 3 with 0.65 and 1.75 or 1.75 twice take 15 (9.00 to
+#   12.67 ns), the other 6 take 14 (widest (0.16, 1.75): 7.37 ns); the point in the last interval
+#   (1.45, 2.05) ns (12.67 ns) takes 15: 6 x 16 + 3 x 17 + 17           = 164 runs a table
+# A pulse width's bracket is from its ramp to 0.5 ns + 3 ramps, width 0.5 ns + 2 x / 0.6: 2.5 ns (8.83 ns)
+# takes 15, every other point 14: grid 3 x 16 + 17 = 65, proof (0.16, 0.65, 1.75, 1.45 ns) 4 x 16 = 64 a side.
+#
+# sg13g2_dfrbp_1 on the starting Grids(), one time-step test:
 #   time step:      timestep_tests + 1                                   = 1 + 1             =    2
 #   clock family:   7 x 7 grid points + 6 x 6 grid-cell centres           = 49 + 36           =   85
 #   clear family:   4 side states x (49 + 36)                             = 4 x 85            =  340
 #   constraints:    6 two-axis tables (setup rise/fall, hold rise/fall, recovery rise, removal rise)
-#                   x 4 x 4 points x (2 end runs + 14 bisection steps)    = 6 x 16 x 16       = 1536
+#                   x (264 grid + 164 proof)                              = 6 x 428           = 2568
 #   pulse widths:   CLK rise and fall, each in 2 side states (storing 1, storing 0),
 #                   RESET_B fall in 4 side states (CLK, D each 0 or 1)
-#                   x 4 points x (2 + 14)                        = (2 x 2 + 1 x 4) x 4 x 16 =  512
+#                   x (65 grid + 64 proof)                                = 8 x 129           = 1032
 #   pin charges:    one deck per input pin (CLK, D, RESET_B)                                  =    3
-#   total                                                   2 + 85 + 340 + 1536 + 512 + 3    = 2478
-DFRBP_1_RUNS = 2478
-# Without centres: clock 49, clear 4 x 49 = 196; 2 + 49 + 196 + 1536 + 512 + 3 = 2298
-DFRBP_1_RUNS_NO_CENTRES = 2298
+#   total                                                   2 + 85 + 340 + 2568 + 1032 + 3   = 4030
+DFRBP_1_RUNS = 4030
+# Without centres (and no proof points): clock 49, clear 4 x 49 = 196, constraints 6 x 264 = 1584,
+# pulses 8 x 65 = 520; 2 + 49 + 196 + 1584 + 520 + 3 = 2354
+DFRBP_1_RUNS_NO_CENTRES = 2354
 
 
 def test_the_counts_rest_on_these_grids_and_steps():
     grids = cell.Grids()
-    assert flop.SEARCH_STEPS == 14
+    assert flop.SEARCH_STEPS == 14 and flop.RESOLUTION_S == 0.5e-12
     assert (len(grids.clock_slew_ns), len(grids.clock_load_pf)) == (7, 7)
     assert (len(grids.clear_slew_ns), len(grids.clear_load_pf)) == (7, 7)
     assert len(grids.constraint_ns) == 4
@@ -38,14 +51,14 @@ def test_the_counts_rest_on_these_grids_and_steps():
 def test_dfrbp_1_plan_on_the_starting_grids():
     plan = cell.plan(cell_function("sg13g2_dfrbp_1"), cell.Grids())
     assert (plan.timestep_runs, plan.clock_runs, plan.clear_runs, plan.constraint_runs, plan.pulse_runs,
-            plan.charge_runs) == (2, 85, 340, 1536, 512, 3)
+            plan.charge_runs) == (2, 85, 340, 2568, 1032, 3)
     assert plan.total == DFRBP_1_RUNS
 
 
 def test_dfrbp_1_plan_without_centres():
     plan = cell.plan(cell_function("sg13g2_dfrbp_1"), cell.Grids(), centres=False)
     assert (plan.timestep_runs, plan.clock_runs, plan.clear_runs, plan.constraint_runs, plan.pulse_runs,
-            plan.charge_runs) == (2, 49, 196, 1536, 512, 3)
+            plan.charge_runs) == (2, 49, 196, 1584, 520, 3)
     assert plan.total == DFRBP_1_RUNS_NO_CENTRES
 
 
@@ -84,11 +97,11 @@ def test_ci_sample_is_under_its_budget():
     refined to 13 x 8, as the committed typ_1p20V_25C library has."""
     from knetra.characterise import sample
     function = cell_function("sg13g2_dfrbp_1")
-    # 2 (time step) + 49 clock points + 2 tables x 16 points x 16 runs + 3 pin charges = 566
-    assert sample.sample_plan(function, cell.Grids()) == 566
+    # 2 (time step) + 49 clock points + 2 tables (setup and hold rise_constraint) x 264 runs + 3 pin charges = 582
+    assert sample.sample_plan(function, cell.Grids()) == 582
     refined = cell.Grids(clock_slew_ns=[0.02 + 0.1 * i for i in range(13)], clock_load_pf=[0.001 * (i + 1) for i in range(8)])
-    # 2 + 104 + 512 + 3 = 621
-    assert sample.sample_plan(function, refined) == 621 < 1500
+    # 2 + 104 + 528 + 3 = 637
+    assert sample.sample_plan(function, refined) == 637 < 1500
 
 
 def test_dfrbp_2_and_sdfbbp_1_plans_on_the_starting_grids():
@@ -97,14 +110,14 @@ def test_dfrbp_2_and_sdfbbp_1_plans_on_the_starting_grids():
     # sg13g2_sdfbbp_1, per corner:
     #   time step 2; clock: 4 ways of storing 1 through the mux x 85 = 340
     #   clear and preset: 2 pins x 16 side states (CLK, SCE, SCD, D) x 85 = 2720
-    #   constraints: D, SCD, SCE setup and hold, rise and fall, 2 side states each: 3 x 2 x 2 x 2 = 24 tables,
-    #                recovery and removal of RESET_B and SET_B: 4 tables; 28 x 16 points x 16 runs = 7168
-    #   pulses: CLK rise and fall x 2 (storing 1, 0) + RESET_B and SET_B low x 16 sides = 36 x 4 x 16 = 2304
-    #   pin charges 6; total 2 + 340 + 2720 + 7168 + 2304 + 6 = 12540
+    #   constraints: D, SCD, SCE setup and hold, rise and fall, 2 side states each: 3 x 2 x 2 x 2 = 24 table
+    #                side states, recovery and removal of RESET_B and SET_B: 4 tables; 28 x 428 = 11984
+    #   pulses: CLK rise and fall x 2 (storing 1, 0) + RESET_B and SET_B low x 16 sides = 36 x 129 = 4644
+    #   pin charges 6; total 2 + 340 + 2720 + 11984 + 4644 + 6 = 19696
     plan = cell.plan(cell_function("sg13g2_sdfbbp_1"), cell.Grids())
     assert (plan.timestep_runs, plan.clock_runs, plan.clear_runs, plan.constraint_runs, plan.pulse_runs,
-            plan.charge_runs) == (2, 340, 2720, 7168, 2304, 6)
-    assert plan.total == 12540
+            plan.charge_runs) == (2, 340, 2720, 11984, 4644, 6)
+    assert plan.total == 19696
 
 
 def test_grids_of_a_committed_library_reads_each_family_by_its_related_pin():

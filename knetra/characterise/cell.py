@@ -15,7 +15,7 @@ from ..kit.corners import Corner
 from ..kit.lef import cell_area_um2
 from ..liberty.model import Cell, Library, Pin, Table, Timing, test_cell_of
 from ..spice.runner import Deck, RunError, run_decks
-from . import flop, grid, latch, timestep
+from . import constraints, flop, grid, latch, timestep
 from .bench import CellBench, Netlist
 
 NS, PF = 1e-9, 1e-12
@@ -34,6 +34,8 @@ class Grids:
     clear_slew_ns: list[float] = field(default_factory=lambda: list(SLEW_NS))
     clear_load_pf: list[float] = field(default_factory=lambda: list(LOAD_PF))
     constraint_ns: list[float] = field(default_factory=lambda: list(CONSTRAINT_NS))
+    # a constraint table refined off constraint_ns: "pin:timing_type:edge" -> [index_1, index_2] ([index_1] for a pulse width)
+    constraint_tables: dict[str, list[list[float]]] = field(default_factory=dict)
     preset_slew_ns: list[float] = field(default_factory=lambda: list(SLEW_NS))
     preset_load_pf: list[float] = field(default_factory=lambda: list(LOAD_PF))
     data_slew_ns: list[float] = field(default_factory=lambda: list(SLEW_NS))  # a latch's data pins through the open latch
@@ -60,48 +62,60 @@ class Plan:
 
 def plan(function: CellFunction, grids: Grids, timestep_tests: int = 1, centres: bool = True) -> Plan:
     """The count of transient runs for these grids: grid points and (when refining) grid-cell centres of
-    the NLDM tables, every constraint grid point's search (2 end runs + the bisection steps), pin charges."""
+    the NLDM tables; every constraint table's searches (2 end runs + the bisection steps of each point's
+    bracket, flop.search_steps) at its grid points and, for a flip-flop when refining, at its proof points
+    (every grid-cell centre and the point in the last interval); pin charges."""
     n = lambda a, b: len(a) * len(b) + centres * (len(a) - 1) * (len(b) - 1)
     if function.latch:
         return _latch_plan(function, grids, timestep_tests, n)
-    p = flop.pins_of(CellBench(function, None, None, 0.0))
-    sides = lambda arc: len(flop.race_sides(p, arc.pin)) if arc.timing_type.startswith(("setup", "hold")) else 1
-    searches = sum(len(arc.constraint_edges) * sides(arc) for arc in constraint_arcs(function)
-                   if arc.timing_type != "min_pulse_width")
-    pulses = sum(len(arc.constraint_edges) * (2 if arc.pin == p.clock else len(flop.async_sides(p)))  # as flop.pulse_sides
-                 for arc in constraint_arcs(function) if arc.timing_type == "min_pulse_width")
-    per_search = 2 + flop.SEARCH_STEPS
+    bench = CellBench(function, None, None, 0.0)
+    p = flop.pins_of(bench)
+    searches, pulses = _constraint_runs(bench, flop, p, grids, proof=centres)
     clears = len(flop.async_sides(p)) * n(grids.clear_slew_ns, grids.clear_load_pf)
     if p.preset:
         clears += len(flop.async_sides(p)) * n(grids.preset_slew_ns, grids.preset_load_pf)
     return Plan(timestep_runs=timestep_tests + 1, clock_runs=len(flop.clock_sides(p)) * n(grids.clock_slew_ns, grids.clock_load_pf),
-                clear_runs=clears,
-                constraint_runs=searches * len(grids.constraint_ns) ** 2 * per_search,
-                pulse_runs=pulses * len(grids.constraint_ns) * per_search, charge_runs=len(function.inputs))
+                clear_runs=clears, constraint_runs=searches, pulse_runs=pulses, charge_runs=len(function.inputs))
+
+
+def search_transients(spec: "constraints.Spec", point: tuple, latch_search: bool = False) -> int:
+    """Transients of one search deck: the two ends and the bisection steps (a latch's searches: SEARCH_STEPS)."""
+    if latch_search:
+        return 2 + flop.SEARCH_STEPS
+    kind = "min" if spec.pulse else spec.kind
+    return 2 + flop.search_steps(*flop.search_bracket(kind, point[0] * NS, point[-1] * NS))
+
+
+def _constraint_runs(bench, decks, p, grids: Grids, proof: bool, only: set[str] | None = None) -> tuple[int, int]:
+    """(setup/hold/recovery/removal transients, pulse-width transients) of the constraint tables on their
+    grids, with the proof points of each flip-flop table when `proof`; `only` as characterise's."""
+    totals = [0, 0]
+    for spec in constraints.specs(bench.function):
+        if only is not None and spec.group not in only:
+            continue
+        index_1, index_2 = constraints.start_index(grids, spec)
+        points = constraints.points_of(index_1, index_2)
+        if proof and decks is flop:
+            points += [point for _, point in constraints.proof_points(index_1, index_2)]
+        sides = constraints.Searcher(bench, None, decks, p, spec, 0.0).sides()
+        count = sum(search_transients(spec, point, decks is not flop) for point in points) * len(sides)
+        totals[spec.pulse] += count
+    return totals[0], totals[1]
 
 
 def _latch_plan(function: CellFunction, grids: Grids, timestep_tests: int, n) -> Plan:
     """As plan(), for a latch: the enable family (every side state), each data pin that reaches an output
     (every side state), the clear family; the closing-edge searches, the pulse widths, the pin charges."""
-    p = latch.pins_of(CellBench(function, None, None, 0.0))
+    bench = CellBench(function, None, None, 0.0)
+    p = latch.pins_of(bench)
     arcs = delay_arcs(function)
     data_pins = sorted({arc.related_pin for arc in arcs if arc.timing_type == "combinational" and arc.related_pin != p.enable})
     data = sum(len(latch.data_sides(p, pin)) for pin in data_pins) * n(grids.data_slew_ns, grids.data_load_pf)
     clears = len(latch.clear_sides(p)) * n(grids.clear_slew_ns, grids.clear_load_pf) if p.clear else 0
-    per_search, searches, pulses = 2 + flop.SEARCH_STEPS, 0, 0
-    bench = CellBench(function, None, None, 0.0)
-    for arc in constraint_arcs(function):
-        for edge in arc.constraint_edges:
-            if arc.timing_type == "min_pulse_width":
-                pulses += len(latch.pulse_sides(bench, arc.pin, edge))
-            elif arc.timing_type.startswith(("setup", "hold")):
-                searches += len(latch.race_sides(p, arc.pin))
-            else:
-                searches += 1
+    searches, pulses = _constraint_runs(bench, latch, p, grids, proof=False)
     return Plan(timestep_runs=timestep_tests + 1,
                 clock_runs=len(latch.enable_sides(p)) * n(grids.clock_slew_ns, grids.clock_load_pf), data_runs=data,
-                clear_runs=clears, constraint_runs=searches * len(grids.constraint_ns) ** 2 * per_search,
-                pulse_runs=pulses * len(grids.constraint_ns) * per_search, charge_runs=len(function.inputs))
+                clear_runs=clears, constraint_runs=searches, pulse_runs=pulses, charge_runs=len(function.inputs))
 
 
 class Counter:
@@ -248,9 +262,27 @@ def characterise(function: CellFunction, corner: Corner, netlist: Netlist, grids
         setattr(grids, f"{family}_load_pf", ys)
         _add_timings(arcs, pin, xs, ys, points, timings)
 
-    _constraints(bench, counter, grids, timings, want, flop, p)
+    proofs = []
+    _constraints(bench, counter, grids, timings, want, flop, p, refine, log, proofs)
     caps = _capacitances(bench, counter, flop, want)
-    return _library(function, corner, grids, timings, caps, p.clock, counter, tmax_s, history, log)
+    library, summary = _library(function, corner, grids, timings, caps, p.clock, counter, tmax_s, history, log)
+    summary["constraint_proofs"] = [proof_record(result) for result in proofs]
+    return library, summary
+
+
+def proof_record(result) -> dict:
+    """A constraint table's refinement and proof as JSON."""
+    record = {"key": result.spec.key, "pin": result.spec.pin, "related_pin": result.spec.related_pin,
+              "timing_type": result.spec.timing_type, "table": result.spec.table, "index_1": result.index_1,
+              "index_2": result.index_2, "rounds": result.rounds, "transients": result.transients,
+              "resolution_ps": result.resolution_ps,
+              "points": [{"where": e.where, "point_ns": list(e.point), "interpolated_ns": e.interpolated_ns,
+                          "searched_ns": e.searched_ns, "over_bound": e.ratio} for e in result.errors]}
+    if result.errors:
+        worst = result.worst
+        record.update(worst_over_bound=worst.ratio, worst_where=worst.where, worst_point_ns=list(worst.point),
+                      passed=result.passed)
+    return record
 
 
 def _library(function, corner, grids, timings, caps, clock, counter, tmax_s, history, log) -> tuple[Library, dict]:
@@ -312,33 +344,37 @@ def _latch_tables(bench, counter, grids, arcs, timings, want, refine, log) -> di
     return _capacitances(bench, counter, latch, want)
 
 
-def _constraints(bench, counter, grids, timings, want, decks, p) -> None:
+def _constraints(bench, counter, grids, timings, want, decks, p, refine=False, log=None, proofs=None) -> None:
     """The constraint and pulse-width tables of every constraint arc, from the search decks of `decks`
-    (knetra/characterise/flop.py or latch.py); each entry the largest over the side states."""
+    (knetra/characterise/flop.py or latch.py); each entry the largest over the side states. A flip-flop's
+    tables, when refining, are refined and proven (constraints.build); a table whose proof misses the
+    bound is left out of the library, its result kept in `proofs` with the others."""
     light_f = grids.clock_load_pf[0] * PF
-    cs = grids.constraint_ns
+    prove = refine and decks is flop
+    log = log if log is not None else []
     for arc in constraint_arcs(bench.function):
-        kind = arc.timing_type.split("_")[0]
         timing = Timing(arc.related_pin, arc.timing_type, None)
         for edge in arc.constraint_edges:
-            group = f"{'pulse' if kind == 'min' else kind}:{edge}" + (f":{arc.pin}" if kind == "min" else "")
-            if not want(group):
+            spec = constraints.Spec(arc.pin, arc.related_pin, arc.timing_type, edge)
+            if not want(spec.group):
                 continue
-            if kind == "min":
-                sides = decks.pulse_sides(bench, arc.pin, edge)
-                run = [decks.pulse(bench, arc.pin, edge, x * NS, light_f, **side)[0] for x in cs for side in sides]
+            index_1, index_2 = constraints.start_index(grids, spec)
+            searcher = constraints.Searcher(bench, counter, decks, p, spec, light_f)
+            result = constraints.build(searcher, index_1, index_2, prove, log, prove=prove)
+            if proofs is not None:
+                proofs.append(result)
+            if prove and not result.passed:
+                worst = result.worst
+                log.append(f"{spec.pin} {spec.timing_type} {spec.table} left out: its proof misses, {worst.ratio:.3g} x the bound at "
+                           f"{worst.where} {worst.point} ns ({worst.interpolated_ns * 1e3:.4g} ps interpolated, "
+                           f"{worst.searched_ns * 1e3:.4g} ps searched)")
+                continue
+            if result.index_2 is None:
+                timing.tables[spec.table] = Table("pulse_template", result.index_1, result.values)
             else:
-                sides = decks.race_sides(p, arc.pin) if kind in ("setup", "hold") else [{}]
-                run = [decks.search(bench, arc.timing_type, edge, x * NS, y * NS, light_f, pin=arc.pin, side=side)[0]
-                       for x in cs for y in cs for side in sides]
-            values = _constraint_values(counter.run(run), kind)
-            if kind == "min":  # the widest over the side states
-                values = [max(values[i * len(sides):(i + 1) * len(sides)]) for i in range(len(cs))]
-                timing.tables[f"{edge}_constraint"] = Table("pulse_template", list(cs), values)
-            else:  # the largest over the side states
-                values = [max(values[i * len(sides):(i + 1) * len(sides)]) for i in range(len(cs) ** 2)]
-                rows = [values[i * len(cs):(i + 1) * len(cs)] for i in range(len(cs))]
-                timing.tables[f"{edge}_constraint"] = Table("constraint_template", list(cs), rows, list(cs))
+                timing.tables[spec.table] = Table("constraint_template", result.index_1, result.values, result.index_2)
+            if (result.index_1, result.index_2) != (grids.constraint_ns, None if spec.pulse else grids.constraint_ns):
+                grids.constraint_tables[spec.key] = [result.index_1] + ([] if spec.pulse else [result.index_2])
         if timing.tables:
             timings[arc.pin].append(timing)
 
@@ -352,17 +388,3 @@ def _capacitances(bench, counter, decks, want) -> dict:
         v = result["values"]
         caps[pin] = (abs(v[f"charge_rise_{pin}"]) / bench.vdd_v / PF, abs(v[f"charge_fall_{pin}"]) / bench.vdd_v / PF)
     return caps
-
-
-def _constraint_values(results: list[dict], kind: str) -> list[float]:
-    """Each search's value (ns); a search whose easy end fails, or whose hard end still works (pulse widths
-    aside, whose hard end is the pulse's own ramp), is an error naming its run folder."""
-    values = []
-    for result in results:
-        v = result["values"]
-        if v["hi_ok"] < 0.5:
-            raise RunError(f"{result['folder']}: the cell fails at the easy end of the search ({result['label']})")
-        if v["lo_ok"] > 0.5 and kind != "min":
-            raise RunError(f"{result['folder']}: the cell still works at the hard end of the search ({result['label']})")
-        values.append(v["constraint_s"] / NS)
-    return values

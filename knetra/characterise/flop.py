@@ -9,6 +9,7 @@ caller keeps the slowest. Loads: both outputs carry the same capacitance (as the
 """
 from __future__ import annotations
 
+import math
 import re
 
 from dataclasses import dataclass
@@ -22,7 +23,8 @@ QUICK_SLEW_S = 50e-12  # lead-up edges and the pin-charge edges
 SETTLE_S_PER_F = 30e-9 / 1e-12  # settle window grows 30 ns per pF of load
 SETTLE_BASE_S = 1.0e-9
 PUSHOUT = 1.10  # a constraint holds while the output's 50% point is at most 10% later than far from the race
-SEARCH_STEPS = 14  # bisection steps of each constraint search (a count, not a time)
+SEARCH_STEPS = 14  # least bisection steps of a constraint search (a count, not a time)
+RESOLUTION_S = 0.5e-12  # a search's bracket halves until its width is at most this (a quarter of the 2 ps bound)
 
 
 def settle_s(load_f: float, slew_s: float = 0.0) -> float:
@@ -213,6 +215,31 @@ def async_sides(p: Pins) -> list[tuple[int, dict]]:
 
 # --- constraint searches -------------------------------------------------------------------------
 
+def search_bracket(kind: str, related_slew_s: float, constrained_slew_s: float) -> tuple[float, float]:
+    """(lo, hi) of a search's gap: the hard end and the easy end, where the cell must work. Setup, hold,
+    recovery and removal: +/- (0.5 ns + both full ramps); a pulse width ("min"): from the pulse's own ramp
+    to 0.5 ns + three ramps."""
+    if kind == "min":
+        r = ramp_s(related_slew_s)
+        return r, 0.5e-9 + 3 * r
+    span = 0.5e-9 + ramp_s(related_slew_s) + ramp_s(constrained_slew_s)
+    return -span, span
+
+
+def search_steps(lo_s: float, hi_s: float) -> int:
+    """Bisection steps of a search on [lo_s, hi_s]: at least SEARCH_STEPS, and as many as take the
+    bracket to RESOLUTION_S or less. The value found (the last passing gap) is within the final
+    bracket's width of the least passing gap."""
+    if not hi_s > lo_s:
+        raise ValueError(f"an empty search bracket [{lo_s:.4g}, {hi_s:.4g}] s")
+    return max(SEARCH_STEPS, math.ceil(math.log2((hi_s - lo_s) / RESOLUTION_S) - 1e-9))
+
+
+def resolution_s(lo_s: float, hi_s: float) -> float:
+    """The width of a search's final bracket: how far its value may lie from the least passing gap."""
+    return (hi_s - lo_s) / 2 ** search_steps(lo_s, hi_s)
+
+
 SEARCH_NAMES = ["hi_ok", "lo_ok", "reference_delay_s", "constraint_s", "failing_s"]
 
 
@@ -250,8 +277,8 @@ def search(bench: CellBench, timing_type: str, edge: str, related_slew_s: float,
     pin = pin or (p.data if kind in ("setup", "hold") else p.clear)
     side = dict(side or {})
     r_rel, r_con = ramp_s(related_slew_s), ramp_s(constrained_slew_s)
-    span = 0.5e-9 + r_rel + r_con
-    lo, hi = -span, span
+    lo, hi = search_bracket(kind, related_slew_s, constrained_slew_s)
+    span = hi
     active, idle = (1, 0) if p.clock_active else (0, 1)
     prefix = 0.8e-9 + settle_s(light_load_f)  # after clear release and a storing clock edge
     launch = prefix + settle_s(light_load_f) + span + r_rel + r_con
@@ -309,7 +336,7 @@ def pulse(bench: CellBench, pin: str, edge: str, slew_s: float, light_load_f: fl
     stake reaches 50% within PUSHOUT of its delay with a long pulse and ends within 10% of its rail."""
     p, vdd = pins_of(bench), bench.vdd_v
     r = ramp_s(slew_s)
-    lo, hi = r, 0.5e-9 + 3 * r
+    lo, hi = search_bracket("min", slew_s, slew_s)
     active, idle = (1, 0) if p.clock_active else (0, 1)
     settle = settle_s(light_load_f)
     prefix = 0.8e-9 + settle
@@ -373,14 +400,15 @@ def _search_deck(bench, timing_type, edge, related_slew_s, constrained_slew_s, l
     p = pins_of(bench)
     label = (f"{bench.netlist.cell} {pin} {timing_type} {edge}_constraint related {related_slew_s:.4g} "
              f"constrained {constrained_slew_s:.4g}" + (f" {state}" if state else ""))
-    deck = bench.deck("search.sp.j2", SEARCH_NAMES, label, transients=2 + SEARCH_STEPS,
+    steps = search_steps(lo, hi)
+    deck = bench.deck("search.sp.j2", SEARCH_NAMES, label, transients=2 + steps,
                       title=f"{timing_type} {edge}_constraint of {pin} (related {p.clock if pin != p.clear or timing_type != 'min_pulse_width' else pin})",
                       notes=([f"side state: {state}"] if state else []) + [f"related_pin_transition {related_slew_s * 1e12:.6g} ps, constrained_pin_transition "
                              f"{constrained_slew_s * 1e12:.6g} ps, load {load_f * 1e15:.6g} fF on each output",
                              f"pass: the stored value reaches 50% within {PUSHOUT:.2f} x its far-from-race delay and ends "
                              "within 10% of its rail; outputs that must stand stay within 10% of their rails"],
                       sources=src.cards(), loads=[(p.q, load_f), (p.qn, load_f)], launch_s=launch_s, lo_s=lo, hi_s=hi,
-                      tstop_s=end_s + 1e-12, reference=reference, pushout=PUSHOUT, criterion=criterion, steps=SEARCH_STEPS,
+                      tstop_s=end_s + 1e-12, reference=reference, pushout=PUSHOUT, criterion=criterion, steps=steps,
                       anchor_sign=0)
     return deck, SEARCH_NAMES
 

@@ -62,3 +62,36 @@ def split(index_1: list[float], index_2: list[float], cells: list[tuple[int, int
     add_1 = {round((index_1[i] + index_1[i + 1]) / 2, 6) for i, _ in cells}
     add_2 = {round((index_2[j] + index_2[j + 1]) / 2, 6) for _, j in cells}
     return sorted(set(index_1) | add_1), sorted(set(index_2) | add_2)
+
+
+def interpolate_1d(index_1: list[float], values: list[float], x: float) -> float:
+    """Linear interpolation (extrapolation beyond the end intervals) of values[i] at x."""
+    if len(index_1) < 2:
+        raise GridError("interpolation needs at least two points")
+    if any(b <= a for a, b in zip(index_1, index_1[1:])):
+        raise GridError("index values must increase")
+    i = min(max(bisect.bisect_right(index_1, x) - 1, 0), len(index_1) - 2)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    return (1 - u) * values[i] + u * values[i + 1]
+
+
+def split_1d(index_1: list[float], cells: list[int]) -> list[float]:
+    """The axis with a point added halfway along each interval named."""
+    return sorted(set(index_1) | {round((index_1[i] + index_1[i + 1]) / 2, 6) for i in cells})
+
+
+def rounds_of(index: list[float], start: list[float]) -> int:
+    """How many rounds of split() made `index` from `start`: a point added in round r is halfway between two
+    neighbours of the axis after round r - 1. An index that no such rounds make is an error."""
+    wanted = {round(x, 6) for x in index}
+    have, rounds = {round(x, 6) for x in start}, 0
+    if not have <= wanted:
+        raise GridError(f"index {index} lacks starting points of {start}")
+    while have != wanted:
+        axis = sorted(have)
+        new = {round((a + b) / 2, 6) for a, b in zip(axis, axis[1:])} & wanted
+        if not new:
+            raise GridError(f"index {index} is not a refinement of {start}: {sorted(wanted - have)} are not halfway points")
+        have |= new
+        rounds += 1
+    return rounds

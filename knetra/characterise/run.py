@@ -15,6 +15,7 @@ from ..liberty import writer
 from ..liberty.reader import read
 from ..spice.runner import jobs
 from . import cell as cellchar
+from . import flop, grid
 from .bench import extracted_netlist
 from .sample import grids_of
 
@@ -39,7 +40,10 @@ def characterise_cell(cell: str, corner_name: str, netlist_path: str | None = No
         f"Maximum time step {summary['tmax_s'] * 1e12:.4g} ps by the halving test; "
         f"{summary['transients']} transient runs ({final.total} by the run plan for these grids).",
         "Delay at 50%, slew 20-80%; constraints by bisection, the stored value reaching 50% within 1.10 x its delay.",
-    ] + [f"Grid: {line}" for line in summary["log"]]
+    ] + ([f"Constraint searches bisect to a bracket of {flop.RESOLUTION_S * 1e12:g} ps or narrower (at least {flop.SEARCH_STEPS} steps); "
+          "each constraint table is refined where a grid-cell centre misses 5% or 2 ps (at most "
+          f"{grid.MAX_ROUNDS} rounds), proven at every centre and at one point in the last interval, and left out where it misses."]
+         if function.ff else []) + [f"Grid: {line}" for line in summary["log"]]
     path = Path(out or f"lib/{corner.name}/{cell}.lib")
     writer.write(library, path)
     summary_path = path.with_suffix(".json") if out else Path(f"build/characterise/{corner.name}/{cell}.json")

@@ -36,8 +36,11 @@ def grids_of(cell: Cell) -> cellchar.Grids:
                     family = async_pin[timing.related_pin]
                     setattr(grids, f"{family}_slew_ns", table.index_1)
                     setattr(grids, f"{family}_load_pf", table.index_2)
-                elif timing.timing_type.startswith(("setup", "hold")):
-                    grids.constraint_ns = table.index_1
+                elif timing.timing_type.startswith(("setup", "hold", "recovery", "removal")) or timing.timing_type == "min_pulse_width":
+                    edge = "rise" if table is timing.tables.get("rise_constraint") else "fall"
+                    index = [table.index_1] + ([] if table.index_2 is None else [table.index_2])
+                    if index != [grids.constraint_ns] * len(index):
+                        grids.constraint_tables[f"{pin.name}:{timing.timing_type}:{edge}"] = index
     return grids
 
 
@@ -45,8 +48,10 @@ def sample_plan(function, grids: cellchar.Grids, timestep_tests: int = 1) -> int
     """Transient runs of the sample: the time-step test, the clock-to-output grid points (no centres, no
     refinement), the setup and hold rise_constraint searches, the pin-charge decks."""
     whole = cellchar.plan(function, grids, timestep_tests, centres=False)
-    per_table = len(grids.constraint_ns) ** 2 * (2 + cellchar.flop.SEARCH_STEPS)
-    return whole.timestep_runs + whole.clock_runs + 2 * per_table + whole.charge_runs
+    bench = cellchar.CellBench(function, None, None, 0.0)
+    searches, _ = cellchar._constraint_runs(bench, cellchar.flop, cellchar.flop.pins_of(bench), grids, proof=False,
+                                            only={"setup:rise", "hold:rise"})
+    return whole.timestep_runs + whole.clock_runs + searches + whole.charge_runs
 
 
 def rebuild(cell: str, corner_name: str, committed: str | None = None, out: str | None = None) -> Path:

@@ -13,7 +13,9 @@ characterised from Knetra's own ngspice runs at the three corners of the first c
 and reset sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 (open while GATE is high) and sg13g2_dllrq_1 (open
 while GATE_N is low, with a clear), and the integrated clock gate sg13g2_slgcp_1, written as a
 `clock_gating_integrated_cell` with its `statetable`; the driver and receiver models of sg13g2_dfrbp_1 and
-of the latches and the clock gate (`reports/drivers.md`). Everything not built yet stands in `signoff/pending`.
+of the latches and the clock gate (`reports/drivers.md`); and sg13g2_dfrbp_1's constraint tables refined and
+proven between their grid points at the three corners (`reports/constraints.md`). Everything not built yet
+stands in `signoff/pending`.
 
 ## Set-up and use, on a fresh machine
 
@@ -35,7 +37,9 @@ process specification's PDF takes `pdftotext` (Debian package poppler-utils); dr
 klayout module of `$PYTHON_EXE`.
 
 Other targets: `make typ` (the typical corner alone), `make sample` (CI's fresh sample, below), `make fit` and
-`make drivers-report` (the driver and receiver models),
+`make drivers-report` (the driver and receiver models), `make constraint-proof` (the flip-flops' constraint
+tables against direct searches between their points, and each timing type's definition by a second
+simulation, into `reports/constraints.md`),
 `make runcount` (the run count per corner), `make pending-check`, `make signoff`.
 
 The machine must have ngspice 45, Magic, OpenSTA, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and
@@ -63,6 +67,8 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
     knetra fit-csm --corner typ_1p20V_25C                              # its current-source driver into models/
     knetra compare-models --built build/refit --cells sg13g2_dfrbp_1   # fresh fits against the committed ones
     knetra drivers-report                                              # reports/drivers.md
+    knetra constraint-proof --cell sg13g2_dfrbp_1 --corner typ_1p20V_25C  # constraint tables between their points
+    knetra constraints-report                                          # reports/constraints.md
 
 ## How a cell is characterised
 
@@ -77,10 +83,15 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
   at most 3 rounds. Both outputs carry the same load. Where several input levels lead to the same edge
   (the clock and every next_state level for the clear and preset arcs; each way through a scan mux), every
   one is simulated and the slowest delay is kept, with its own transition.
-- Constraints: 4 x 4 on related x constrained transition, one deck per point and side state (a scan mux's
-  select both ways), the largest kept, 14 bisection steps inside the deck: the least setup, hold or recovery at which the stored value's 50% point is at most 10% later than far
-  from the race and ends within 10% of its rail; removal: both outputs stand within 10% of their rails;
-  minimum pulse widths likewise, never shorter than the pulse's own ramp.
+- Constraints: starting 4 x 4 on related x constrained transition, one deck per point and side state (a scan
+  mux's select both ways), the largest kept, the bisection inside the deck until its bracket is 0.5 ps wide or
+  narrower (at least 14 steps): the least setup, hold or recovery at which the stored value's 50% point is
+  at most 10% later than far from the race and ends within 10% of its rail; removal: both outputs stand
+  within 10% of their rails; minimum pulse widths likewise, never shorter than the pulse's own ramp. A
+  flip-flop's table is refined where a grid cell's centre misses 5% or 2 ps (points halfway on both axes, at
+  most 3 rounds, each table on its own grid) and proven at every centre and at one point inside the last
+  interval of both axes; a table that misses there is left out of the library and stands on
+  `signoff/pending` (`knetra constraint-proof`, `reports/constraints.md`).
 - Pin capacitance: charge over swing of edges at 50 ps slew where no output switches.
 - Latches and the clock gate: every edge comes from the `latch` group (`enable`, `data_in`, `clear`) and
   each output's function. D to Q through the open latch is `combinational`; the opening edge is
@@ -160,7 +171,9 @@ beside the Thevenin model, with the solver's time per case against the transisto
 
 `.ci/run` installs what it uses, runs `make test`, re-characterises the fixed sample afresh (sg13g2_dfrbp_1
 at typ_1p20V_25C: its clock-to-output delay and transition tables, the setup and hold `rise_constraint`
-tables of D, its pin capacitances) into `build/rebuilt/`, re-fits sg13g2_dfrbp_1's driver and receivers
+tables of D, its pin capacitances) into `build/rebuilt/`, proves the committed setup and hold tables of D and
+recovery and removal tables of RESET_B of the same cell and corner afresh (`knetra constraint-proof`, which
+fails on a point over the bound or a failed definition check), re-fits sg13g2_dfrbp_1's driver and receivers
 afresh at the three corners into `build/refit/` and compares them with `models/` (`knetra compare-models`,
 1%), runs `signoff run signoff/knetra.toml` whole, prints `signoff/pending` and runs the pending check.
 
