@@ -279,7 +279,7 @@ def signoff_environment(tmp_path, corner_name="typ_1p20V_25C", cell=CELL) -> dic
 def test_a_missing_model_file_fails_the_bench_before_any_run(cell, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench, "MODELS", tmp_path / "models")
     monkeypatch.setattr(bench, "run_decks", lambda decks: pytest.fail("the bench simulated without a model"))
-    assert bench.main(cell, signoff_environment(tmp_path, cell=cell)) != 0
+    assert bench.main(cell, "ci", signoff_environment(tmp_path, cell=cell)) != 0
     assert "no model file" in capsys.readouterr().err
 
 
@@ -288,7 +288,7 @@ def test_a_failed_simulation_fails_the_bench(cell, tmp_path, monkeypatch, capsys
     def failing(decks):
         raise RunError("build/runs/0123: ngspice printed no value for delay_rise_D")
     monkeypatch.setattr(bench, "run_decks", failing)
-    assert bench.main(cell, signoff_environment(tmp_path, cell=cell)) != 0
+    assert bench.main(cell, "ci", signoff_environment(tmp_path, cell=cell)) != 0
     assert "build/runs/0123: ngspice printed no value for delay_rise_D" in capsys.readouterr().err
 
 
@@ -305,7 +305,7 @@ def test_a_model_file_without_a_pin_fails_the_bench(cell, pin, tmp_path, monkeyp
     models.write_section("typ_1p20V_25C", cell, "receiver", section, "a test", tmp_path)
     monkeypatch.setattr(bench, "MODELS", tmp_path)
     with pytest.raises(ModelError, match=f"{pin} fall"):
-        bench.run(cell, signoff_environment(tmp_path, cell=cell))
+        bench.run(cell, "ci", signoff_environment(tmp_path, cell=cell))
 
 
 @pytest.mark.parametrize("cell", LATCHES)
@@ -317,7 +317,7 @@ def test_a_garbled_c_l_fails_the_bench(cell, tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "MODELS", tmp_path)
     monkeypatch.setattr(bench, "run_decks", lambda decks: pytest.fail("the bench simulated on a garbled model"))
     with pytest.raises(ModelError, match=f"no receiver C_L of {pin} rise"):
-        bench.run(cell, signoff_environment(tmp_path, cell=cell))
+        bench.run(cell, "ci", signoff_environment(tmp_path, cell=cell))
 
 
 def bench_names(tmp_path, cell=CELL) -> list[str]:
@@ -340,14 +340,14 @@ def test_a_garbled_deck_output_fails(cell, tmp_path):
 
 def test_a_bench_on_a_missing_netlist_fails(tmp_path, capsys):
     environ = dict(signoff_environment(tmp_path, cell="sg13g2_dlhq_1"), SIGNOFF_NETLIST=str(tmp_path / "missing.spice"))
-    assert bench.main("sg13g2_dlhq_1", environ) != 0
+    assert bench.main("sg13g2_dlhq_1", "ci", environ) != 0
     assert "extracted netlist not found" in capsys.readouterr().err
 
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize(("cell", "points"), [(CELL, 6), ("sg13g2_dlhq_1", 4), ("sg13g2_dllrq_1", 6), ("sg13g2_slgcp_1", 6)])
 def test_the_bench_passes_at_typ_on_the_committed_model(cell, points, tmp_path, capsys):
-    figures = bench.run(cell, signoff_environment(tmp_path, cell=cell))
+    figures = bench.run(cell, "ci", signoff_environment(tmp_path, cell=cell))
     assert figures["receiver_points"] == points
     assert 0 < figures["receiver_worst_over_bound"] <= 1
     assert "# worst point: " in capsys.readouterr().out
@@ -362,7 +362,7 @@ def test_c_l_off_by_1000_fails_the_bench(cell, tmp_path, monkeypatch):
             edge["c_l_ff"] *= 1000
     models.write_section("typ_1p20V_25C", cell, "receiver", section, "a test", tmp_path)
     monkeypatch.setattr(bench, "MODELS", tmp_path)
-    assert bench.run(cell, signoff_environment(tmp_path, cell=cell))["receiver_worst_over_bound"] > 100
+    assert bench.run(cell, "ci", signoff_environment(tmp_path, cell=cell))["receiver_worst_over_bound"] > 100
 
 
 def test_the_preset_moves_in_its_own_sequence_with_q_already_high():

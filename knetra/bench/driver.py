@@ -1,13 +1,14 @@
-"""The driver bench of the sign-off: at its corner, the transistor netlist drives every held-out load at
-the held-out transitions of every arc of the model; the committed driver model gives the same points twice,
-in closed form and played back in ngspice (a PWL ramp at the (t0, tau) that Knetra read at its C_eff, R_D,
-C_D, the load). Per quantity (driver-pin arrival, far-end arrival, far-end slew) and edge, the worst error
-over max(5% of ngspice, 2 ps) of each form over the arcs is printed, and the larger of the two as the
+"""The driver bench of the sign-off: at its corner, the transistor netlist drives the held-out points of its
+sample (knetra/bench/heldout.py) on every arc of the model; the committed driver model gives the same points
+twice, in closed form and played back in ngspice (a PWL ramp at the (t0, tau) that Knetra read at its C_eff,
+R_D, C_D, the load). Per quantity (driver-pin arrival, far-end arrival, far-end slew) and edge, the worst
+error over max(5% of ngspice, 2 ps) of each form over the arcs is printed, and the larger of the two as the
 judged figure."""
 from __future__ import annotations
 
 from ..characterise import driver, driver_fit, models
 from ..spice.runner import run_decks
+from . import heldout
 from .environment import BenchError, from_environment, print_figures
 
 QUANTITIES = {"pin_arrival": "pin_delay_s", "far_arrival": "far_delay_s", "far_slew": "far_slew_s"}
@@ -43,11 +44,12 @@ def closed_form(section: dict, points, launch, edges) -> tuple[dict, dict]:
     return values, ramps
 
 
-def main(cell: str) -> int:
+def main(cell: str, sample: str) -> int:
+    points = heldout.chosen_points("driver", sample)
     setting = from_environment(cell)
     corner = setting.corner
     section = models.section(corner.name, cell, "driver")
-    points = driver_fit.heldout_points()
+    print(heldout.note(sample, points, len(driver_fit.heldout_points())))
     edges = tuple(edge for edge in ("rise", "fall") if edge in section["edges"])
     if not points or not edges:
         raise BenchError(f"no held-out point or no edge of the model at {corner.name}: nothing to judge")

@@ -1,12 +1,13 @@
-"""The current-source driver bench of the sign-off: at its corner, the transistor netlist on the Thevenin
-bench's held-out points of every arc of the model and on a coupled pair (the cell on one line and
-sg13g2_dfrbp_1 on the other, 1 mm of Metal3 at minimum spacing, in phase, out of phase and quiet-held low and
-high, the victim rising and falling), each case given twice by the committed current-source model: through
-Knetra's network solver and played back in ngspice with XSPICE table2D. Per quantity (driver-pin arrival,
-far-end arrival, far-end slew) and edge the worst error over max(5% of ngspice, 2 ps) of each form is
-printed, and the larger of the two as the judged figure; an arc, edge or pair mode that knetra fit-csm left
-out is printed and not judged. The paper's Thevenin model is played on the pair as decoupled lines (k = +1,
--1, 0) where its edge is in the model, as a figure beside, never judged here."""
+"""The current-source driver bench of the sign-off: at its corner, the transistor netlist on the held-out
+points of its sample (knetra/bench/heldout.py) on every arc of the model and on a coupled pair (the cell on
+one line and sg13g2_dfrbp_1 on the other, 1 mm of Metal3 at minimum spacing, in phase, out of phase and
+quiet-held low and high, the victim rising and falling), each case given twice by the committed
+current-source model: through Knetra's network solver and played back in ngspice with XSPICE table2D. Per
+quantity (driver-pin arrival, far-end arrival, far-end slew) and edge the worst error over max(5% of
+ngspice, 2 ps) of each form is printed, and the larger of the two as the judged figure; an arc, edge or pair
+mode that knetra fit-csm left out is printed and not judged. The paper's Thevenin model is played on the
+pair as decoupled lines (k = +1, -1, 0) where its edge is in the model, as a figure beside, never judged
+here."""
 from __future__ import annotations
 
 import math
@@ -18,6 +19,7 @@ from ..line import network
 from ..line.response import Load
 from ..line.sources import CurrentTable, TableSource
 from ..spice.runner import run_decks
+from . import heldout
 from .environment import from_environment, print_figures
 
 QUANTITIES = {"pin_arrival": "pin_delay_s", "far_arrival": "far_delay_s", "far_slew": "far_slew_s"}
@@ -150,7 +152,8 @@ def thevenin_pair(section: dict, line: pair.Line, related_pin: str, mode: str, e
 
 # --- the bench ---------------------------------------------------------------------------------------
 
-def main(cell: str) -> int:
+def main(cell: str, sample: str) -> int:
+    points = heldout.chosen_points("csm", sample)
     setting = from_environment(cell)
     corner = setting.corner
     model = csm.load(corner.name, cell)
@@ -159,7 +162,6 @@ def main(cell: str) -> int:
     neighbour_netlist = (Netlist(cell, setting.netlist_text, setting.ports) if cell == NEIGHBOUR
                          else extracted_netlist(NEIGHBOUR))
     arcs = csm.launches(cell, model.side)
-    points = driver_fit.heldout_points()
     line = pair.line_values(corner)
     vdd = corner.vdd_v
     span = next(iter(next(iter(model.arcs.values())).values())).tables[0].span_v
@@ -178,6 +180,7 @@ def main(cell: str) -> int:
     paired = all(m.has(clock_pin(m), edge) for m in (model, neighbour) for edge in ("rise", "fall"))
     if not paired:
         print(f"# the pair is not played at {corner.name}: a clock edge of {cell} or {NEIGHBOUR} is left out")
+    print(heldout.note(sample, points, len(driver_fit.heldout_points())) + (", and every pair case" if paired else ""))
 
     # decks: transistor references, playback
     decks, plan = [], []

@@ -12,6 +12,7 @@ from ..kit.cells import cell_function
 from ..kit.corners import KitError
 from ..line.response import ResponseError
 from ..spice.runner import RunError, run_decks
+from . import heldout
 from .environment import BenchError, BenchSetting, from_environment, print_figures
 
 PS = 1e-12
@@ -70,7 +71,8 @@ def switched(seq: receiver.Sequence, values: dict[str, float], vdd_v: float) -> 
     return found
 
 
-def run(cell: str, environ=None) -> dict[str, float]:
+def run(cell: str, sample: str, environ=None) -> dict[str, float]:
+    heldout.checked(sample)
     setting = from_environment(cell, os.environ if environ is None else environ)
     made = [deck(setting, part) for part in receiver.parts(CellBench(cell_function(cell), setting.corner, None, TMAX_S))]
     # model first: a missing or garbled model file fails before any simulation
@@ -88,14 +90,15 @@ def run(cell: str, environ=None) -> dict[str, float]:
     for point, (model, ngspice) in points.items():
         print(f"# {point}: model {model / PS:.4g} ps, ngspice {ngspice / PS:.4g} ps, bound {bound_s(ngspice) / PS:.3g} ps")
     print(f"# worst point: {name} (runs {', '.join(result['folder'] for result in results)})")
+    print(f"# sample {sample}: {len(points)} of {len(points)} points, every sample: the pins' edges share the bench's transients")
     figures = {"receiver_worst_over_bound": worst, "receiver_points": float(len(points))}
     print_figures(figures)
     return figures
 
 
-def main(cell: str, environ=None) -> int:
+def main(cell: str, sample: str, environ=None) -> int:
     try:
-        run(cell, environ)
+        run(cell, sample, environ)
     except (BenchError, KitError, ModelError, ResponseError, RunError, receiver.ReceiverError) as error:
         print(f"knetra bench-receiver: error: {error}", file=sys.stderr)
         return 1
