@@ -7,7 +7,7 @@ KNETRA = $(VENV)/bin/knetra
 CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1
 CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: all typ test extract characterise library fit drivers-report layers sample signoff pending-check runcount cells-report constraint-proof clean
+.PHONY: all typ test extract characterise library fit drivers-report layers sample signoff pending-check runcount cells-report constraint-proof reference clean
 
 all: layers characterise library fit constraint-proof
 
@@ -61,7 +61,7 @@ runcount: $(VENV)/.installed
 cells-report: $(VENV)/.installed
 	$(KNETRA) cells-report --out reports/cells.md --cells $(CELLS)
 
-# the three flip-flops' constraint tables against direct searches between their points; reports/constraints.md
+# the three flip-flops' constraint tables between their points by bracket tests; reports/constraints.md
 constraint-proof: $(VENV)/.installed extract
 	$(KNETRA) constraint-proof --cell sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 --corner $(CORNERS)
 	$(KNETRA) constraints-report --out reports/constraints.md
@@ -71,6 +71,13 @@ pending-check: $(VENV)/.installed
 
 signoff: extract
 	signoff run signoff/knetra.toml
+
+# the sign-off with every held-out point in the benches, where CI judges the sample of knetra/bench/heldout.py;
+# the constraint proof with a search at every point, for the report's error figures
+reference: $(VENV)/.installed extract
+	signoff run signoff/knetra.toml -D bench_sample=all
+	$(KNETRA) constraint-proof --cell sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 --corner $(CORNERS) --search
+	$(KNETRA) constraints-report --out reports/constraints.md
 
 clean:
 	rm -rf build

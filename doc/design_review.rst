@@ -2,7 +2,8 @@ Design review: findings and what covers them
 ============================================
 
 One row per finding of "Design review of the architecture" (the first round, DR-1 to DR-13; the driver
-model's change and the second review, DR-14 to DR-22; the current-source driver, DR-23 to DR-27; DR-28 was found while building it; DR-29 and DR-30 while proving the constraint tables). The
+model's change and the second review, DR-14 to DR-22; the current-source driver, DR-23 to DR-27; DR-28 was found while building it; DR-29 and DR-30 while proving the constraint tables; of the fourth review,
+of the route domain, the current-source domains and CI's budget, DR-31 to DR-35). The
 failing case is the review's, shortened. Severity: *high* where the fault would put a wrong figure in a
 written view or pass a gate that should fail, *medium* where it breaks a budget or a bench, *low* where it
 costs time or clarity only. A finding whose fix has no test or run yet stands on ``signoff/pending`` under
@@ -252,3 +253,51 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
        it misses; bisection to 0.5 ps or finer
      - ``knetra constraint-proof`` (``reports/constraints.md``; in CI on sg13g2_dfrbp_1 at typ_1p20V_25C);
        ``tests/test_constraints.py``
+   * - DR-31
+     - The series-R held-out loads cannot be in the Thevenin driver's gate and on the pending list at once:
+       at fast_1p32V_m40C fall, 1 kohm into 1 pF misses by 4.00 at the best of 30 (R_D, C_D) pairs
+     - high
+     - The Thevenin gate judges held-out loads inside the route domain; the series-R loads stay as a row that
+       passes only when the loader refuses them by name, in the current-source gate, and as listed limits
+     - pending: ``brief:review:DR-31`` (the route domain of the paper's driver is not built)
+   * - DR-32
+     - Minimax on a design set that holds series-R loads pulls the fit off the routes: at fast fall the old
+       design set's worst is lowest at 0.55 of the cap, where the 2 mm Metal3 line misses by 2.01
+     - high
+     - Design loads built through the domain check, a design load outside it stopping the fit by name; the
+       binding design load reported
+     - pending: ``brief:review:DR-32``
+   * - DR-33
+     - The named savings leave CI past the hour on 2 cores: with the proof and the refits cut, the Liberty
+       sample and ``signoff run`` alone took 687 s of the 1818 s on 8 cores at commit 6b7ddde, about 46
+       minutes on 2
+     - medium
+     - A budget in CPU-seconds for each CI stage, summing under 5,000, each stage's measured CPU-seconds and
+       fresh transients printed (``knetra runs-tally``); the Liberty sample cut to the clock family, one setup
+       and one hold table of D, each search started from the committed value's lattice interval; the constraint
+       proof by bracket tests; driver, receiver and current-source refits at typ_1p20V_25C only (``make fit``
+       for the rest); the benches judge a fixed sample of held-out points in CI (``knetra/bench/heldout.py``),
+       every point under ``make reference``; worker pools sized from ``os.sched_getaffinity``
+     - ``.ci/run`` (its stage budgets and figures; the CI times in the README with their commit);
+       ``tests/test_runcount.py`` (the sample's and the cells' run plans), ``tests/test_tally.py``,
+       ``tests/test_bench_sample.py``, ``tests/test_runner.py`` (the pool from the affinity); the transient
+       count over 1,500: pending ``brief:budget:ci-fresh-runs``
+   * - DR-34
+     - The domain's lower end refused the in-phase mode: at k = +1, C_E = C_T, below the isolated C_g, so the
+       in-phase rows that catch the k-sign and (1 + k) faults would be refused
+     - high
+     - The domain starts at an inner wire's C_g at minimum spacing; the in-phase line at minimum spacing is a
+       held-out corner; a test runs every mode of every route through the domain check
+     - pending: ``brief:review:DR-34``
+   * - DR-35
+     - The bracket proves the bound but gives no error figure: tables at 0.2 and 0.95 of the bound both just
+       pass, so drift toward the bound goes unseen, and searches after failed brackets make the run count
+       data-dependent
+     - medium
+     - Records and ``reports/constraints.md`` say "within the bound by bracket" and give no figure for such
+       points; ``knetra constraint-proof --search`` (``make reference``) searches every point for the figures;
+       at most 8 searches a table after failed brackets, past which the proof fails as undecided
+     - ``tests/test_bracket.py`` (the bound at its smallest over the bracket, a threshold just inside and just
+       past it on each side, a reversed outcome searched, undecided past the count, the bracket against a
+       search for each timing type, the sides swapped by the patch ``tests/faults/bracket_sides_swapped.patch``);
+       ``tests/test_constraints.py`` (records and report)

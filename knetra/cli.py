@@ -85,9 +85,13 @@ def cmd_fit_driver(args) -> int:
     return 0
 
 
+SAMPLE_HELP = ("held-out points judged: ci, CI's fixed sample (knetra/bench/heldout.py), or all; signoff/knetra.toml passes its "
+               "[vars] bench_sample")
+
+
 def cmd_bench_driver(args) -> int:
     from .bench import driver
-    return driver.main(args.cell)
+    return driver.main(args.cell, args.sample)
 
 
 def cmd_fit_csm(args) -> int:
@@ -119,7 +123,7 @@ def cmd_fit_csm(args) -> int:
 
 def cmd_bench_csm(args) -> int:
     from .bench import driver_csm
-    return driver_csm.main(args.cell)
+    return driver_csm.main(args.cell, args.sample)
 
 
 def cmd_fit_receiver(args) -> int:
@@ -134,7 +138,7 @@ def cmd_fit_receiver(args) -> int:
 
 def cmd_bench_receiver(args) -> int:
     from .bench import receiver
-    return receiver.main(args.cell)
+    return receiver.main(args.cell, args.sample)
 
 
 def cmd_compare_models(args) -> int:
@@ -172,11 +176,14 @@ def cmd_constraint_proof(args) -> int:
     missed = []
     for corner in corners:
         for cell in cells:
-            record = proof.prove_cell(cell, corner, args.library, args.tables, not args.no_definitions)
+            record = proof.prove_cell(cell, corner, args.library, args.tables, not args.no_definitions, args.search)
             path = proof.write_record(record, args.out_dir)
             for table in record["tables"]:
-                print(f"{cell} {corner} {table['key']}: worst {table['worst_over_bound']:.3f} x the bound at {table['worst_where']} "
-                      f"{table['worst_point_ns']} ns, {table['rounds']} rounds, resolution {table['resolution_ps']:.3f} ps")
+                searched = (f"worst {table['worst_over_bound']:.3f} x the bound at {table['worst_where']} {table['worst_point_ns']} ns"
+                            if "worst_over_bound" in table else "no point searched")
+                print(f"{cell} {corner} {table['key']}: {table['bracket_passed']} of {len(table['points'])} points within the bound "
+                      f"by bracket, {table['searched']} searched ({searched}), {'passes' if table['passed'] else 'FAILS'}; "
+                      f"{table['transients']} transients, {table['rounds']} rounds, resolution {table['resolution_ps']:.3f} ps")
             for key in record["absent"]:
                 print(f"{cell} {corner} {key}: not in the library (left out)")
             for check in record["definition_checks"]:
@@ -193,6 +200,14 @@ def cmd_constraint_proof(args) -> int:
 def cmd_constraints_report(args) -> int:
     from .characterise import constraints_report
     print(f"wrote {constraints_report.write(args.out, args.records)}")
+    return 0
+
+
+def cmd_runs_tally(args) -> int:
+    from .spice.tally import tally
+    found = tally(Path(args.since))
+    print(f"{args.stage}: {found['runs']} fresh runs, {found['transients']} transients, "
+          f"{found['cpu_s']:.0f} CPU-s of ngspice")
     return 0
 
 
@@ -247,12 +262,18 @@ def main(argv=None) -> int:
     proof.add_argument("--tables", nargs="+", metavar="PIN:KIND", help="only these tables (KIND: setup, hold, recovery, removal, min_pulse_width)")
     proof.add_argument("--library", help="the Liberty file (one cell and corner); default lib/<corner>/<cell>.lib")
     proof.add_argument("--no-definitions", action="store_true", help="leave out the definition checks")
+    proof.add_argument("--search", action="store_true", help="search every proof point for its error (make reference), "
+                       "in place of the bracket test")
     proof.add_argument("--out-dir", default="build/constraint-proof")
     proof.set_defaults(run=cmd_constraint_proof)
     proof_report = sub.add_parser("constraints-report", help="write reports/constraints.md from the proof records")
     proof_report.add_argument("--out", default="reports/constraints.md")
     proof_report.add_argument("--records", default="build/constraint-proof")
     proof_report.set_defaults(run=cmd_constraints_report)
+    tally = sub.add_parser("runs-tally", help="fresh runs, transients and ngspice CPU seconds since a stamp file")
+    tally.add_argument("--since", required=True, help="a file touched when the stage began")
+    tally.add_argument("--stage", default="runs", help="the name printed")
+    tally.set_defaults(run=cmd_runs_tally)
     four = sub.add_parser("pending-check", help="fail on an accuracy row or a garbled row in the pending list")
     four.add_argument("path", nargs="?", default="signoff/pending")
     four.set_defaults(run=cmd_pending)
@@ -268,9 +289,11 @@ def main(argv=None) -> int:
     csm_fit.set_defaults(run=cmd_fit_csm)
     csm_bench = sub.add_parser("bench-csm", help="the sign-off's current-source driver bench (run by signoff at each corner)")
     csm_bench.add_argument("--cell", default="sg13g2_dfrbp_1")
+    csm_bench.add_argument("--sample", required=True, help=SAMPLE_HELP)
     csm_bench.set_defaults(run=cmd_bench_csm)
     bench = sub.add_parser("bench-driver", help="the sign-off's driver bench (run by signoff at each corner)")
     bench.add_argument("--cell", default="sg13g2_dfrbp_1")
+    bench.add_argument("--sample", required=True, help=SAMPLE_HELP)
     bench.set_defaults(run=cmd_bench_driver)
     receiver_fit = sub.add_parser("fit-receiver", help="fit C_L of a cell's input pins at a corner into models/")
     receiver_fit.add_argument("--cell", default="sg13g2_dfrbp_1")
@@ -291,6 +314,7 @@ def main(argv=None) -> int:
     drivers.set_defaults(run=cmd_drivers_report)
     receiver_bench = sub.add_parser("bench-receiver", help="the sign-off's receiver bench (run by signoff at each corner)")
     receiver_bench.add_argument("--cell", default="sg13g2_dfrbp_1")
+    receiver_bench.add_argument("--sample", required=True, help=SAMPLE_HELP)
     receiver_bench.set_defaults(run=cmd_bench_receiver)
     args = parser.parse_args(argv)
     try:

@@ -102,22 +102,40 @@ def test_a_garbled_or_missing_search_output_fails():
 
 
 class FakeSearcher(constraints.Searcher):
-    """Searches whose value is f(point) ns; counts the points asked for."""
+    """Searches whose value is f(point) ns; a bracket test passes where f lies within the bracket's bound of
+    the interpolated value (unsafe side excluded, safe side included, as the cell's threshold would), and
+    `reversed_at` points come out reversed. Counts the points searched and bracketed."""
 
-    def __init__(self, f, pulse=False):
+    def __init__(self, f, pulse=False, reversed_at=()):
         spec = constraints.Spec("CLK", "CLK", "min_pulse_width", "rise") if pulse else constraints.Spec("D", "CLK", "setup_rising", "rise")
-        self.spec, self.f, self.asked = spec, f, []
-        self.found, self.keys = {}, {}
+        self.spec, self.f, self.asked, self.bracketed, self.started = spec, f, [], [], {}
+        self.found, self.keys, self.reference, self.outcomes = {}, {}, {}, {}
+        self.reversed_at = set(reversed_at)
 
-    def values(self, points):
+    def lattice(self, point):
+        return -1e-9, 1e-9, 16
+
+    def values(self, points, starts=None):
         for point in points:
             if point not in self.found:
                 self.asked.append(point)
+                if starts and point in starts:
+                    self.started[point] = starts[point]
                 self.found[point] = self.f(point)
         return {point: self.found[point] for point in points}
 
+    def brackets(self, interpolated):
+        for point, value in interpolated.items():
+            if point in self.outcomes:
+                continue
+            self.bracketed.append(point)
+            b = constraints.bracket_bound_s(value) / 1e-9
+            within = value - b < self.f(point) <= value + b
+            self.outcomes[point] = "reversed" if point in self.reversed_at else ("pass" if within else "miss")
+        return {point: self.outcomes[point] for point in interpolated}
+
     def transients(self):
-        return 16 * len(self.asked)
+        return 16 * len(self.asked) + 2 * len(self.bracketed)
 
 
 def test_a_bilinear_table_needs_no_refinement_and_passes_its_proof():
@@ -125,8 +143,9 @@ def test_a_bilinear_table_needs_no_refinement_and_passes_its_proof():
     log = []
     result = constraints.build(searcher, [0.02, 0.3, 1.0, 2.5], [0.02, 0.3, 1.0, 2.5], True, log)
     assert result.rounds == 0 and log == [] and result.passed
-    assert result.worst.ratio == pytest.approx(0.0, abs=1e-9)
-    assert len(searcher.asked) == 16 + 9 + 1
+    # every proof point within the bound by bracket: no search, no error figure
+    assert result.worst is None
+    assert len(searcher.asked) == 16 and len(searcher.bracketed) == 9 + 1
 
 
 def test_a_curved_table_is_split_where_its_centre_misses():
@@ -204,9 +223,11 @@ def test_a_definition_point_skips_the_points_it_cannot_run_at_and_fails_when_non
 def _record(worst, passed_checks=True):
     table = {"key": "D:setup_rising:rise", "pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
              "table": "rise_constraint", "index_1": INDEX_1, "index_2": INDEX_2, "rounds": 1, "transients": 160,
-             "resolution_ps": 0.47, "table_transients_by_plan": 256, "worst_over_bound": worst,
-             "points": [{"where": "centre 0,0", "point_ns": [0.16, 0.21], "interpolated_ns": 0.1, "searched_ns": 0.1, "over_bound": 0.0},
-                        {"where": "last interval", "point_ns": [0.51, 1.52], "interpolated_ns": 0.1, "searched_ns": 0.1, "over_bound": worst}],
+             "resolution_ps": 0.47, "table_transients_by_plan": 256, "search_transients_by_plan": 328, "worst_over_bound": worst,
+             "bracket_passed": 0, "searched": 2,
+             "points": [{"where": "centre 0,0", "point_ns": [0.16, 0.21], "interpolated_ns": 0.1, "bracket": "", "searched_ns": 0.1, "over_bound": 0.0},
+                        {"where": "last interval", "point_ns": [0.51, 1.52], "interpolated_ns": 0.1, "bracket": "", "searched_ns": 0.1,
+                         "over_bound": worst}],
              "worst_where": "last interval", "worst_point_ns": [0.51, 1.52], "passed": worst <= 1.0}
     check = {"key": "D:setup_rising:rise", "timing_type": "setup_rising", "table": "rise_constraint", "point_ns": [0.02, 0.02],
              "value_ns": 0.164, "passed": passed_checks, "sides": [{"side": "", "safe_gap_ns": 0.167, "unsafe_gap_ns": 0.131,
@@ -224,9 +245,13 @@ def test_a_record_just_past_the_bound_or_with_a_failed_definition_fails():
 
 def test_a_record_without_its_proof_points_fails():
     record = _record(0.5)
-    del record["tables"][0]["worst_over_bound"]
+    record["tables"][0]["points"] = []
     with pytest.raises(constraint_proof.ProofError, match="no proof point"):
         constraint_proof.failures(record)
+    failed = _record(1.5)
+    del failed["tables"][0]["worst_over_bound"]
+    with pytest.raises(constraint_proof.ProofError, match="no searched point"):
+        constraint_proof.failures(failed)
 
 
 def test_a_garbled_or_missing_record_fails(tmp_path):
@@ -254,7 +279,8 @@ def test_the_report_names_the_worst_point_and_fails_on_a_missing_record(tmp_path
                                    ["typ_1p20V_25C", "slow_1p08V_125C"], str(libs))
     text = out.read_text()
     assert f"- sg13g2_dfrbp_1 at slow_1p08V_125C ({libs}/slow_1p08V_125C/sg13g2_dfrbp_1.lib)" in text
-    assert "| sg13g2_dfrbp_1 | typ_1p20V_25C | setup | 1 | 0.800 | D rise_constraint, last interval (0.51, 1.52) ns | 0.800 | 1 | 160 + 256 | 0.470 ps |" in text
+    assert ("| sg13g2_dfrbp_1 | typ_1p20V_25C | setup | 1 | 2: 0, 2 | 0.800 | D rise_constraint, last interval (0.51, 1.52) ns "
+            "| 0.800 | yes | 1 | 160 (328) + 256 | 80.0 (164.0) | 0.470 ps |") in text
     assert "abc1234" in text
     # a library written under the proof needs its record
     (libs / "slow_1p08V_125C" / "sg13g2_dfrbp_1.lib").write_text(f"/* {constraints_report.PROVEN} */")
@@ -327,3 +353,30 @@ def test_grids_of_reads_a_refined_constraint_table_by_its_key():
     # the hold fall table gains a row at 0.16 ns: 4 more points of 14 steps each (0.16 with 0.02, 0.3, 1: 16 runs)
     # and one with 2.5 ns (17 runs): 3 x 16 + 17 = 65 more than 1584
     assert plan.constraint_runs == 1584 + 65
+
+
+def _bracket_record():
+    record = _record(0.5)
+    table = record["tables"][0]
+    for point in table["points"]:
+        point.update(bracket="pass", searched_ns=None, over_bound=None)
+    for name in ("worst_over_bound", "worst_where", "worst_point_ns"):
+        del table[name]
+    table.update(bracket_passed=2, searched=0, passed=True, transients=24)
+    return record
+
+
+def test_a_record_within_the_bound_by_bracket_passes_and_the_report_gives_no_figure(tmp_path):
+    record = _bracket_record()
+    assert constraint_proof.failures(record) == []
+    (tmp_path / "typ_1p20V_25C").mkdir()
+    (tmp_path / "typ_1p20V_25C" / "sg13g2_dfrbp_1.json").write_text(json.dumps(record))
+    text = constraints_report.write(str(tmp_path / "c.md"), str(tmp_path), ["sg13g2_dfrbp_1"], ["typ_1p20V_25C"],
+                                    str(tmp_path / "lib")).read_text()
+    assert ("| setup | 1 | 2: 2, 0 | - | none searched | within by bracket | yes | 1 | 24 (328) + 256 | 12.0 (164.0) |") in text
+    # a point that neither passed its bracket nor was searched is refused
+    record["tables"][0]["points"][1]["bracket"] = "miss"
+    (tmp_path / "typ_1p20V_25C" / "sg13g2_dfrbp_1.json").write_text(json.dumps(record))
+    with pytest.raises(constraint_proof.ProofError, match="neither searched nor within the bound by bracket"):
+        constraints_report.write(str(tmp_path / "c.md"), str(tmp_path), ["sg13g2_dfrbp_1"], ["typ_1p20V_25C"], str(tmp_path / "lib"))
+

@@ -2,11 +2,16 @@
 DR-13), and the choice of the slowest side state of a clear arc (cell.slowest_state). No ngspice run.
 """
 
+from pathlib import Path
+
 import pytest
 
 from knetra.characterise import cell, flop
 from knetra.kit.cells import cell_function
+from knetra.liberty.reader import read
 from knetra.spice.runner import RunError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # Steps of a search (flop.search_steps): the bracket halves until it is 0.5 ps wide or less, at least 14 times.
 # A setup, hold, recovery or removal bracket is +/- (0.5 ns + both full ramps), ramp = transition / 0.6, so its
@@ -14,24 +19,25 @@ from knetra.spice.runner import RunError
 #   grid points (0.02, 0.3, 1, 2.5 ns on each axis): 9 points with no 2.5 ns (widest (1, 1): 7.67 ns) take 14,
 #   the 6 with one 2.5 ns take 15 ((0.02, 2.5): 9.40 ns ... (1, 2.5): 12.67 ns), (2.5, 2.5) (17.67 ns) takes 16:
 #   9 x 16 + 6 x 17 + 1 x 18                                            = 264 runs a table
-#   proof points: centres at 0.16, 0.65, 1.75 ns; the 3 with 0.65 and 1.75 or 1.75 twice take 15 (9.00 to
-#   12.67 ns), the other 6 take 14 (widest (0.16, 1.75): 7.37 ns); the point in the last interval
-#   (1.45, 2.05) ns (12.67 ns) takes 15: 6 x 16 + 3 x 17 + 17           = 164 runs a table
+#   proof points: centres at 0.16, 0.65, 1.75 ns and the point in the last interval (1.45, 2.05) ns, each a
+#   bracket test of 2 transients, and a far run at each of their 4 related_pin_transitions (0.16, 0.65, 1.75,
+#   1.45 ns; removal has none): 10 x 2 + 4                                = 24 runs a table (removal 20)
 # A pulse width's bracket is from its ramp to 0.5 ns + 3 ramps, width 0.5 ns + 2 x / 0.6: 2.5 ns (8.83 ns)
-# takes 15, every other point 14: grid 3 x 16 + 17 = 65, proof (0.16, 0.65, 1.75, 1.45 ns) 4 x 16 = 64 a side.
+# takes 15, every other point 14: grid 3 x 16 + 17 = 65 a side; proof (0.16, 0.65, 1.75, 1.45 ns) 4 brackets x 2
+# + 4 far runs = 12 a side.
 #
 # sg13g2_dfrbp_1 on the starting Grids(), one time-step test:
 #   time step:      timestep_tests + 1                                   = 1 + 1             =    2
 #   clock family:   7 x 7 grid points + 6 x 6 grid-cell centres           = 49 + 36           =   85
 #   clear family:   4 side states x (49 + 36)                             = 4 x 85            =  340
 #   constraints:    6 two-axis tables (setup rise/fall, hold rise/fall, recovery rise, removal rise)
-#                   x (264 grid + 164 proof)                              = 6 x 428           = 2568
+#                   x 264 grid + 5 x 24 + 20 proof                        = 1584 + 140        = 1724
 #   pulse widths:   CLK rise and fall, each in 2 side states (storing 1, storing 0),
 #                   RESET_B fall in 4 side states (CLK, D each 0 or 1)
-#                   x (65 grid + 64 proof)                                = 8 x 129           = 1032
+#                   x (65 grid + 12 proof)                                = 8 x 77            =  616
 #   pin charges:    one deck per input pin (CLK, D, RESET_B)                                  =    3
-#   total                                                   2 + 85 + 340 + 2568 + 1032 + 3   = 4030
-DFRBP_1_RUNS = 4030
+#   total                                                   2 + 85 + 340 + 1724 + 616 + 3    = 2770
+DFRBP_1_RUNS = 2770
 # Without centres (and no proof points): clock 49, clear 4 x 49 = 196, constraints 6 x 264 = 1584,
 # pulses 8 x 65 = 520; 2 + 49 + 196 + 1584 + 520 + 3 = 2354
 DFRBP_1_RUNS_NO_CENTRES = 2354
@@ -51,7 +57,7 @@ def test_the_counts_rest_on_these_grids_and_steps():
 def test_dfrbp_1_plan_on_the_starting_grids():
     plan = cell.plan(cell_function("sg13g2_dfrbp_1"), cell.Grids())
     assert (plan.timestep_runs, plan.clock_runs, plan.clear_runs, plan.constraint_runs, plan.pulse_runs,
-            plan.charge_runs) == (2, 85, 340, 2568, 1032, 3)
+            plan.charge_runs) == (2, 85, 340, 1724, 616, 3)
     assert plan.total == DFRBP_1_RUNS
 
 
@@ -93,15 +99,16 @@ def test_slowest_state_of_no_state_raises():
 
 
 def test_ci_sample_is_under_its_budget():
-    """CI's fresh sample (knetra sample): under 1,500 transient runs on the starting grids and on a grid
-    refined to 13 x 8, as the committed typ_1p20V_25C library has."""
+    """CI's fresh sample (knetra sample): the clock family, the setup rise_constraint and hold fall_constraint
+    tables searched from their committed values, the pin charges; on the starting grids and on the committed
+    typ_1p20V_25C library's grids (13 x 8 clock, 8 x 8 setup, 12 x 10 hold)."""
     from knetra.characterise import sample
     function = cell_function("sg13g2_dfrbp_1")
-    # 2 (time step) + 49 clock points + 2 tables (setup and hold rise_constraint) x 264 runs + 3 pin charges = 582
-    assert sample.sample_plan(function, cell.Grids()) == 582
-    refined = cell.Grids(clock_slew_ns=[0.02 + 0.1 * i for i in range(13)], clock_load_pf=[0.001 * (i + 1) for i in range(8)])
-    # 2 + 104 + 528 + 3 = 637
-    assert sample.sample_plan(function, refined) == 637 < 1500
+    # 2 (time step) + 49 clock points + 2 tables x (2 x 16 interval ends + 4 far runs) + 3 pin charges = 126
+    assert sample.sample_plan(function, cell.Grids()) == 126
+    committed = sample.grids_of(read(ROOT / "lib/typ_1p20V_25C/sg13g2_dfrbp_1.lib").cells[0])
+    # 2 + 104 + (2 x 64 + 8) + (2 x 120 + 12) + 3 = 497
+    assert sample.sample_plan(function, committed) == 497 < 1500
 
 
 def test_dfrbp_2_and_sdfbbp_1_plans_on_the_starting_grids():
@@ -111,13 +118,14 @@ def test_dfrbp_2_and_sdfbbp_1_plans_on_the_starting_grids():
     #   time step 2; clock: 4 ways of storing 1 through the mux x 85 = 340
     #   clear and preset: 2 pins x 16 side states (CLK, SCE, SCD, D) x 85 = 2720
     #   constraints: D, SCD, SCE setup and hold, rise and fall, 2 side states each: 3 x 2 x 2 x 2 = 24 table
-    #                side states, recovery and removal of RESET_B and SET_B: 4 tables; 28 x 428 = 11984
-    #   pulses: CLK rise and fall x 2 (storing 1, 0) + RESET_B and SET_B low x 16 sides = 36 x 129 = 4644
-    #   pin charges 6; total 2 + 340 + 2720 + 11984 + 4644 + 6 = 19696
+    #                side states x (264 + 24) = 6912; recovery and removal of RESET_B and SET_B: 2 x (264 + 24)
+    #                + 2 x (264 + 20) = 1144; 6912 + 1144 = 8056
+    #   pulses: CLK rise and fall x 2 (storing 1, 0) + RESET_B and SET_B low x 16 sides = 36 x (65 + 12) = 2772
+    #   pin charges 6; total 2 + 340 + 2720 + 8056 + 2772 + 6 = 13896
     plan = cell.plan(cell_function("sg13g2_sdfbbp_1"), cell.Grids())
     assert (plan.timestep_runs, plan.clock_runs, plan.clear_runs, plan.constraint_runs, plan.pulse_runs,
-            plan.charge_runs) == (2, 340, 2720, 11984, 4644, 6)
-    assert plan.total == 19696
+            plan.charge_runs) == (2, 340, 2720, 8056, 2772, 6)
+    assert plan.total == 13896
 
 
 def test_grids_of_a_committed_library_reads_each_family_by_its_related_pin():

@@ -36,6 +36,8 @@ class Grids:
     constraint_ns: list[float] = field(default_factory=lambda: list(CONSTRAINT_NS))
     # a constraint table refined off constraint_ns: "pin:timing_type:edge" -> [index_1, index_2] ([index_1] for a pulse width)
     constraint_tables: dict[str, list[list[float]]] = field(default_factory=dict)
+    # a committed constraint table's values (ns), from which CI's sample starts each search: "pin:timing_type:edge" -> values
+    committed_constraints: dict[str, list] = field(default_factory=dict)
     preset_slew_ns: list[float] = field(default_factory=lambda: list(SLEW_NS))
     preset_load_pf: list[float] = field(default_factory=lambda: list(LOAD_PF))
     data_slew_ns: list[float] = field(default_factory=lambda: list(SLEW_NS))  # a latch's data pins through the open latch
@@ -63,8 +65,10 @@ class Plan:
 def plan(function: CellFunction, grids: Grids, timestep_tests: int = 1, centres: bool = True) -> Plan:
     """The count of transient runs for these grids: grid points and (when refining) grid-cell centres of
     the NLDM tables; every constraint table's searches (2 end runs + the bisection steps of each point's
-    bracket, flop.search_steps) at its grid points and, for a flip-flop when refining, at its proof points
-    (every grid-cell centre and the point in the last interval); pin charges."""
+    bracket, flop.search_steps) at its grid points and, for a flip-flop when refining, the bracket tests of
+    its proof points (every grid-cell centre and the point in the last interval: two transients each, and a
+    far run per related_pin_transition); pin charges. A proof point that misses its bracket is searched
+    after (from a predicted bracket), and each refinement round adds its points: neither is known before."""
     n = lambda a, b: len(a) * len(b) + centres * (len(a) - 1) * (len(b) - 1)
     if function.latch:
         return _latch_plan(function, grids, timestep_tests, n)
@@ -95,10 +99,13 @@ def _constraint_runs(bench, decks, p, grids: Grids, proof: bool, only: set[str] 
             continue
         index_1, index_2 = constraints.start_index(grids, spec)
         points = constraints.points_of(index_1, index_2)
-        if proof and decks is flop:
-            points += [point for _, point in constraints.proof_points(index_1, index_2)]
         sides = constraints.Searcher(bench, None, decks, p, spec, 0.0).sides()
         count = sum(search_transients(spec, point, decks is not flop) for point in points) * len(sides)
+        if proof and decks is flop:
+            # a bracket test at each proof point and a far run per related_pin_transition, each side state
+            proven = [point for _, point in constraints.proof_points(index_1, index_2)]
+            far = 0 if spec.kind == "removal" else len({point[0] for point in proven})
+            count += (2 * len(proven) + far) * len(sides)
         totals[spec.pulse] += count
     return totals[0], totals[1]
 
@@ -129,7 +136,11 @@ class Counter:
     def run(self, decks: list[Deck]) -> list[dict]:
         results = run_decks(decks)
         for result in results:
-            self.seen[result["key"]] = result["transients"]
+            # a deck whose trials depend on what it finds prints how many it ran
+            ran = result["values"].get("transients_run")
+            if ran is not None and not (ran == int(ran) and 0 < ran <= result["transients"]):
+                raise RunError(f"{result['folder']}: transients_run = {ran}, not a count from 1 to the deck's {result['transients']}")
+            self.seen[result["key"]] = result["transients"] if ran is None else int(ran)
             self.cpu_s[result["key"]] = result.get("cpu_s")
             if result.get("cached"):
                 self.cached.add(result["key"])
@@ -277,11 +288,13 @@ def proof_record(result) -> dict:
               "index_2": result.index_2, "rounds": result.rounds, "transients": result.transients,
               "resolution_ps": result.resolution_ps,
               "points": [{"where": e.where, "point_ns": list(e.point), "interpolated_ns": e.interpolated_ns,
-                          "searched_ns": e.searched_ns, "over_bound": e.ratio} for e in result.errors]}
+                          "bracket": e.bracket, "searched_ns": e.searched_ns, "over_bound": e.ratio} for e in result.errors]}
     if result.errors:
         worst = result.worst
-        record.update(worst_over_bound=worst.ratio, worst_where=worst.where, worst_point_ns=list(worst.point),
-                      passed=result.passed)
+        record.update(passed=result.passed, bracket_passed=sum(e.bracket == "pass" for e in result.errors),
+                      searched=sum(e.searched_ns is not None for e in result.errors))
+        if worst is not None:
+            record.update(worst_over_bound=worst.ratio, worst_where=worst.where, worst_point_ns=list(worst.point))
     return record
 
 
@@ -360,7 +373,8 @@ def _constraints(bench, counter, grids, timings, want, decks, p, refine=False, l
                 continue
             index_1, index_2 = constraints.start_index(grids, spec)
             searcher = constraints.Searcher(bench, counter, decks, p, spec, light_f)
-            result = constraints.build(searcher, index_1, index_2, prove, log, prove=prove)
+            result = constraints.build(searcher, index_1, index_2, prove, log, prove=prove,
+                                       committed=None if refine or decks is not flop else grids.committed_constraints.get(spec.key))
             if proofs is not None:
                 proofs.append(result)
             if prove and not result.passed:

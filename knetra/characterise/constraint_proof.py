@@ -92,7 +92,11 @@ def bench_at(cell: str, corner_name: str) -> tuple[CellBench, float]:
 
 
 def prove_cell(cell: str, corner_name: str, library: str | None = None, tables: list[str] | None = None,
-               check_definitions: bool = True) -> dict:
+               check_definitions: bool = True, search_all: bool = False) -> dict:
+    """The committed tables at their proof points: a bracket test at each (two transients a point and side
+    state, with a far run per related-pin transition for the reference delay), a search where it misses
+    (at most constraints.PROOF_SEARCHES a table, past which the proof is undecided); with search_all, a
+    search at every point, for the error figures."""
     path = Path(library or f"lib/{corner_name}/{cell}.lib")
     if not path.is_file():
         raise ProofError(f"no library {path}")
@@ -114,7 +118,7 @@ def prove_cell(cell: str, corner_name: str, library: str | None = None, tables: 
     for spec, table in found:
         searcher = constraints.Searcher(bench, counter, flop, p, spec, light_f)
         searchers[spec.key] = searcher
-        errors = constraints.proof(searcher, table.index_1, table.index_2, table.values)
+        errors = constraints.proof(searcher, table.index_1, table.index_2, table.values, search_all=search_all)
         result = constraints.TableResult(spec, table.index_1, table.index_2, table.values,
                                          max(grid.rounds_of(table.index_1, cellchar.CONSTRAINT_NS),
                                              grid.rounds_of(table.index_2, cellchar.CONSTRAINT_NS) if table.index_2 else 0),
@@ -123,6 +127,10 @@ def prove_cell(cell: str, corner_name: str, library: str | None = None, tables: 
         record = cellchar.proof_record(result)
         record["table_transients_by_plan"] = sum(cellchar.search_transients(spec, point)
                                                  for point in constraints.points_of(table.index_1, table.index_2)) * len(searcher.sides())
+        # what a full search at every proof point would have run, for the report's before-and-after
+        record["search_transients_by_plan"] = sum(cellchar.search_transients(spec, point) for _, point
+                                                  in constraints.proof_points(table.index_1, table.index_2)) * len(searcher.sides())
+        record["method"] = "search" if search_all else "bracket"
         records.append(record)
     built = {spec.key for spec, _ in committed_tables(library_cell)}
     absent = [spec.key for spec in constraints.specs(function) if spec.key not in built and selected(spec, tables)]
@@ -130,7 +138,9 @@ def prove_cell(cell: str, corner_name: str, library: str | None = None, tables: 
     if check_definitions:
         checks = _definitions(bench, counter, p, found, light_f)
     return {"cell": cell, "corner": corner_name, "library": str(path), "commit": _commit(), "tmax_ps": tmax_s * 1e12,
-            "command": f"knetra constraint-proof --cell {cell} --corner {corner_name}" + (f" --tables {' '.join(tables)}" if tables else ""),
+            "command": f"knetra constraint-proof --cell {cell} --corner {corner_name}" + (f" --tables {' '.join(tables)}" if tables else "")
+                       + (" --search" if search_all else ""),
+            "method": "search" if search_all else "bracket",
             "tables": records, "absent": absent, "definition_checks": checks,
             "transients": counter.transients, "cached_runs": len(counter.cached)}
 
@@ -168,9 +178,11 @@ def failures(record: dict) -> list[str]:
     """What fails in a proof record: a table point over the bound, a definition check that fails."""
     found = []
     for table in record["tables"]:
-        if "worst_over_bound" not in table:
+        if "passed" not in table or not table.get("points"):
             raise ProofError(f"{record['cell']} {record['corner']} {table['key']}: no proof point")
-        if table["worst_over_bound"] > 1.0:
+        if not table["passed"] and "worst_over_bound" not in table:
+            raise ProofError(f"{record['cell']} {record['corner']} {table['key']}: fails with no searched point")
+        if not table["passed"]:
             found.append(f"{record['cell']} {record['corner']} {table['key']}: {table['worst_over_bound']:.3g} x the bound at "
                          f"{table['worst_where']} {table['worst_point_ns']} ns")
     for check in record["definition_checks"]:

@@ -262,7 +262,7 @@ def _stand_lines(pin: str, level: int, vdd: float, from_s: float, end_s: float) 
 
 
 def search(bench: CellBench, timing_type: str, edge: str, related_slew_s: float, constrained_slew_s: float,
-           light_load_f: float, pin: str | None = None, side: dict | None = None) -> tuple:
+           light_load_f: float, pin: str | None = None, side: dict | None = None, trials: dict | None = None) -> tuple:
     """One constraint value at one (related_pin_transition, constrained_pin_transition) point, by bisection
     of the gap between the launching (related) edge and the constrained edge inside one deck.
 
@@ -271,7 +271,8 @@ def search(bench: CellBench, timing_type: str, edge: str, related_slew_s: float,
     removal, the least gap at which both outputs stand within 10% of their rails. min_pulse_width: the
     related and constrained transitions are the pin's own; the gap is the pulse width between 50% points.
     `pin`: the constrained pin (default: the first next_state pin for setup and hold, the clear for recovery
-    and removal); `side`: the levels of the other next_state pins."""
+    and removal); `side`: the levels of the other next_state pins; `trials`: the same race as plain trials
+    instead of the full search (trials_deck)."""
     p, vdd = pins_of(bench), bench.vdd_v
     kind = timing_type.split("_")[0]
     pin = pin or (p.data if kind in ("setup", "hold") else p.clear)
@@ -322,11 +323,11 @@ def search(bench: CellBench, timing_type: str, edge: str, related_slew_s: float,
     for out, level, switch in outs:
         criterion += _switch_lines(out, level, vdd, end_s) if switch else _stand_lines(out, level, vdd, launch_s - r_rel / 2, end_s)
     return _search_deck(bench, timing_type, edge, related_slew_s, constrained_slew_s, light_load_f, src, launch_s, lo, hi,
-                        end_s, reference, criterion, pin=pin, state=_text(side))
+                        end_s, reference, criterion, pin=pin, state=_text(side), trials=trials)
 
 
 def pulse(bench: CellBench, pin: str, edge: str, slew_s: float, light_load_f: float, stored: int = 1,
-          side: tuple = (0, 1)) -> tuple:
+          side: tuple = (0, 1), trials: dict | None = None) -> tuple:
     """min_pulse_width of `pin`: edge "rise" is the high pulse (rise_constraint), "fall" the low pulse.
 
     Clock pulse, storing `stored` (Q starts at the other level): a pulse that starts with the storing edge
@@ -382,7 +383,7 @@ def pulse(bench: CellBench, pin: str, edge: str, slew_s: float, light_load_f: fl
     state = (f"storing {stored}" if pin == p.clock else
              f"{p.clock}={side[0]} " + (_text(side[1]) if isinstance(side[1], dict) else f"{p.data}={side[1]}"))
     return _search_deck(bench, "min_pulse_width", edge, slew_s, slew_s, light_load_f, src, launch, lo, hi, end_s,
-                        reference, criterion, pin=pin, state=state)
+                        reference, criterion, pin=pin, state=state, trials=trials)
 
 
 def pulse_sides(bench: CellBench, pin: str, edge: str = "") -> list[dict]:
@@ -396,11 +397,14 @@ def pulse_sides(bench: CellBench, pin: str, edge: str = "") -> list[dict]:
 
 
 def _search_deck(bench, timing_type, edge, related_slew_s, constrained_slew_s, load_f, src, launch_s, lo, hi, end_s,
-                 reference, criterion, pin=None, state=""):
+                 reference, criterion, pin=None, state="", trials=None):
     p = pins_of(bench)
     label = (f"{bench.netlist.cell} {pin} {timing_type} {edge}_constraint related {related_slew_s:.4g} "
              f"constrained {constrained_slew_s:.4g}" + (f" {state}" if state else ""))
     steps = search_steps(lo, hi)
+    if trials is not None:
+        return trials_deck(bench, trials, timing_type, edge, related_slew_s, constrained_slew_s, load_f, src, launch_s, lo, hi,
+                           end_s, reference, criterion, steps, pin, state, label)
     deck = bench.deck("search.sp.j2", SEARCH_NAMES, label, transients=2 + steps,
                       title=f"{timing_type} {edge}_constraint of {pin} (related {p.clock if pin != p.clear or timing_type != 'min_pulse_width' else pin})",
                       notes=([f"side state: {state}"] if state else []) + [f"related_pin_transition {related_slew_s * 1e12:.6g} ps, constrained_pin_transition "
@@ -458,3 +462,59 @@ def charge_deck(bench: CellBench, pin: str, src: Sources, levels: list[int], out
                           f"edges at {QUICK_SLEW_S * 1e12:.6g} ps slew; capacitance = |charge| / VDD"],
                       sources=src.cards(), loads=[(out, 1e-15) for out in outputs], tstop_s=t, measures=meas)
     return deck, names
+
+
+# --- trials on the search's lattice: the far run, a bracket test, a search from a predicted bracket ---
+
+def kind_of(timing_type: str) -> str:
+    return timing_type.split("_")[0]
+
+
+TRIAL_NAMES = {"far": ["hi_ok", "reference_delay_s"], "bracket": ["safe_ok", "unsafe_ok"],
+               "predicted": ["lo_ok", "constraint_s", "failing_s", "widened"]}
+
+
+def lattice(kind: str, related_slew_s: float, constrained_slew_s: float) -> tuple[float, float, int]:
+    """(lo, hi, steps) of the full search at a point: its values lie on lo + i (hi - lo) / 2^steps."""
+    lo, hi = search_bracket(kind, related_slew_s, constrained_slew_s)
+    return lo, hi, search_steps(lo, hi)
+
+
+def lattice_index(value_s: float, lo_s: float, hi_s: float, steps: int) -> float:
+    """A gap's place on the search's lattice, in intervals from the hard end."""
+    return (value_s - lo_s) / ((hi_s - lo_s) / 2 ** steps)
+
+
+def trials_deck(bench, trials, timing_type, edge, related_slew_s, constrained_slew_s, load_f, src, launch_s, lo, hi, end_s,
+                reference, criterion, steps, pin, state, label):
+    """The race as plain trials (knetra/decks/trials.sp.j2). `trials["mode"]`: "far" (the easy end: hi_ok and the
+    reference delay), "bracket" (the gaps `safe_s` and `unsafe_s`, judged against `reference_delay_s`) or
+    "predicted" (a search on the full search's lattice from the points `start`, widened to the bracket's end
+    when they do not straddle the value, so that it finds the value that the full search finds)."""
+    mode = trials["mode"]
+    if mode not in TRIAL_NAMES:
+        raise ValueError(f"trials mode {mode!r}: one of {', '.join(TRIAL_NAMES)}")
+    values = {"reference_delay_s": trials.get("reference_delay_s", 0.0), "safe_s": trials.get("safe_s", hi),
+              "unsafe_s": trials.get("unsafe_s", lo), "start": trials.get("start", (0, 2 ** steps))}
+    if mode == "bracket" and values["unsafe_s"] is None and kind_of(timing_type) != "min":
+        raise ValueError(f"{label}: only a pulse width's bracket may leave out its unsafe side")
+    if mode == "bracket" and not lo <= (lo if values["unsafe_s"] is None else values["unsafe_s"]) < values["safe_s"] <= hi:
+        raise ValueError(f"{label}: a bracket {values['unsafe_s']:.4g} to {values['safe_s']:.4g} s outside the search's "
+                         f"{lo:.4g} to {hi:.4g} s")
+    if mode == "predicted":
+        ia, ib = values["start"]
+        if not (isinstance(ia, int) and isinstance(ib, int) and 0 <= ia < ib <= 2 ** steps):
+            raise ValueError(f"{label}: a predicted bracket {values['start']} off the lattice of {2 ** steps} intervals")
+    p = pins_of(bench)
+    # the most transients the deck can run: a bracket two, a far run one, a predicted search its two ends, a
+    # run each time its bracket doubles (at most steps + 1 times) and the bisection of the widest bracket
+    most = {"far": 1, "bracket": 1 if values["unsafe_s"] is None else 2, "predicted": 2 + 2 * (steps + 1)}[mode]
+    notes = ([f"side state: {state}"] if state else []) + [
+        f"related_pin_transition {related_slew_s * 1e12:.6g} ps, constrained_pin_transition {constrained_slew_s * 1e12:.6g} ps, "
+        f"load {load_f * 1e15:.6g} fF on each output",
+        f"pass: the stored value reaches 50% within {PUSHOUT:.2f} x its far-from-race delay and ends within 10% of its rail; "
+        "outputs that must stand stay within 10% of their rails"]
+    return bench.deck("trials.sp.j2", TRIAL_NAMES[mode] + ["transients_run"], f"{label} {mode}", transients=most,
+                      title=f"{timing_type} {edge}_constraint of {pin}, {mode} trials", notes=notes, sources=src.cards(),
+                      loads=[(p.q, load_f), (p.qn, load_f)], launch_s=launch_s, lo_s=lo, hi_s=hi, tstop_s=end_s + 1e-12,
+                      reference=reference, pushout=PUSHOUT, criterion=criterion, steps=steps, mode=mode, **values), TRIAL_NAMES[mode]

@@ -12,9 +12,12 @@ from ..liberty import writer
 from ..liberty.model import Cell
 from ..liberty.reader import read
 from . import cell as cellchar
+from . import constraints
 from .bench import extracted_netlist
 
-SAMPLE = ["clock", "setup:rise", "hold:rise", "capacitance"]
+# one delay family (the clock's four tables of Q and Q_N), one setup and one hold table (the smaller hold
+# table, fall_constraint), the pin capacitances; each search starts from the committed value's lattice interval
+SAMPLE = ["clock", "setup:rise", "hold:fall", "capacitance"]
 
 
 def grids_of(cell: Cell) -> cellchar.Grids:
@@ -41,16 +44,27 @@ def grids_of(cell: Cell) -> cellchar.Grids:
                     index = [table.index_1] + ([] if table.index_2 is None else [table.index_2])
                     if index != [grids.constraint_ns] * len(index):
                         grids.constraint_tables[f"{pin.name}:{timing.timing_type}:{edge}"] = index
+                    grids.committed_constraints[f"{pin.name}:{timing.timing_type}:{edge}"] = table.values
     return grids
 
 
 def sample_plan(function, grids: cellchar.Grids, timestep_tests: int = 1) -> int:
-    """Transient runs of the sample: the time-step test, the clock-to-output grid points (no centres, no
-    refinement), the setup and hold rise_constraint searches, the pin-charge decks."""
+    """Transient runs of the sample where every search finds its committed value again: the time-step
+    test, the clock-to-output grid points (no centres, no refinement), for each sampled constraint table
+    the two ends of the committed value's lattice interval at each grid point and side state and a far run
+    per related_pin_transition and side state, the pin-charge decks. A search whose interval does not
+    straddle the value widens, and its deck prints the runs it added."""
     whole = cellchar.plan(function, grids, timestep_tests, centres=False)
     bench = cellchar.CellBench(function, None, None, 0.0)
-    searches, _ = cellchar._constraint_runs(bench, cellchar.flop, cellchar.flop.pins_of(bench), grids, proof=False,
-                                            only={"setup:rise", "hold:rise"})
+    p = cellchar.flop.pins_of(bench)
+    searches = 0
+    for spec in constraints.specs(function):
+        if spec.group not in SAMPLE:
+            continue
+        index_1, index_2 = constraints.start_index(grids, spec)
+        sides = len(constraints.Searcher(bench, None, cellchar.flop, p, spec, 0.0).sides())
+        far = 0 if spec.kind == "removal" else len(index_1)
+        searches += (2 * len(constraints.points_of(index_1, index_2)) + far) * sides
     return whole.timestep_runs + whole.clock_runs + searches + whole.charge_runs
 
 

@@ -40,7 +40,8 @@ Other targets: `make typ` (the typical corner alone), `make sample` (CI's fresh 
 `make drivers-report` (the driver and receiver models), `make constraint-proof` (the flip-flops' constraint
 tables against direct searches between their points, and each timing type's definition by a second
 simulation, into `reports/constraints.md`),
-`make runcount` (the run count per corner), `make pending-check`, `make signoff`.
+`make runcount` (the run count per corner), `make pending-check`, `make signoff`, `make reference` (the sign-off
+with every held-out point in the benches, and every proof point searched).
 
 The machine must have ngspice 45, Magic, OpenSTA, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`. `.ci/run` also installs the Debian packages make, patch and git when they are missing.
@@ -68,7 +69,9 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
     knetra compare-models --built build/refit --cells sg13g2_dfrbp_1   # fresh fits against the committed ones
     knetra drivers-report                                              # reports/drivers.md
     knetra constraint-proof --cell sg13g2_dfrbp_1 --corner typ_1p20V_25C  # constraint tables between their points
+    knetra constraint-proof --search ...                               # the same, a search at every point (figures)
     knetra constraints-report                                          # reports/constraints.md
+    knetra runs-tally --since build/ci-stage.stamp                     # fresh runs, transients, CPU-s since a stamp
 
 ## How a cell is characterised
 
@@ -85,13 +88,21 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
   one is simulated and the slowest delay is kept, with its own transition.
 - Constraints: starting 4 x 4 on related x constrained transition, one deck per point and side state (a scan
   mux's select both ways), the largest kept, the bisection inside the deck until its bracket is 0.5 ps wide or
-  narrower (at least 14 steps): the least setup, hold or recovery at which the stored value's 50% point is
+  narrower (at least 14 steps); a point that refinement adds starts from the bracket that the grid before it
+  predicts (the interpolated value +/- two bounds, on the full search's lattice, moved and doubled where its
+  ends do not straddle the value), and so finds the lattice point that the full search finds: the least setup, hold or recovery at which the stored value's 50% point is
   at most 10% later than far from the race and ends within 10% of its rail; removal: both outputs stand
   within 10% of their rails; minimum pulse widths likewise, never shorter than the pulse's own ramp. A
   flip-flop's table is refined where a grid cell's centre misses 5% or 2 ps (points halfway on both axes, at
   most 3 rounds, each table on its own grid) and proven at every centre and at one point inside the last
   interval of both axes; a table that misses there is left out of the library and stands on
-  `signoff/pending` (`knetra constraint-proof`, `reports/constraints.md`).
+  `signoff/pending` (`knetra constraint-proof`, `reports/constraints.md`). A centre or proof point is first
+  judged by a bracket test: the constrained edge placed the bound to the safe side of the interpolated value
+  (every side state must meet the definition) and the bound to the unsafe side (at least one must not), the
+  bound taken at its smallest over the bracket, max(2 ps, 5% of the value / 1.05), with the far-from-race
+  delay from one run per related_pin_transition. Two transients a point; a point that misses its bracket, or
+  whose outcome is reversed, is searched for its error. A bracket gives no figure, so the report says
+  "within the bound by bracket"; `knetra constraint-proof --search` (`make reference`) searches every point.
 - Pin capacitance: charge over swing of edges at 50 ps slew where no output switches.
 - Latches and the clock gate: every edge comes from the `latch` group (`enable`, `data_in`, `clear`) and
   each output's function. D to Q through the open latch is `combinational`; the opening edge is
@@ -169,20 +180,19 @@ beside the Thevenin model, with the solver's time per case against the transisto
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, re-characterises the fixed sample afresh (sg13g2_dfrbp_1
-at typ_1p20V_25C: its clock-to-output delay and transition tables, the setup and hold `rise_constraint`
-tables of D, its pin capacitances) into `build/rebuilt/`, proves the committed setup and hold tables of D and
-recovery and removal tables of RESET_B of the same cell and corner afresh (`knetra constraint-proof`, which
-fails on a point over the bound or a failed definition check), re-fits sg13g2_dfrbp_1's driver and receivers
-afresh at the three corners into `build/refit/` and compares them with `models/` (`knetra compare-models`,
-1%), runs `signoff run signoff/knetra.toml` whole, prints `signoff/pending` and runs the pending check.
+`.ci/run` installs what it uses and runs, as stages with a budget in CPU-seconds each (user and system time
+of the stage and everything it waited for, summing to 4,800 against the architecture's 5,000):
 
-CI time at commit 07603a5, measured with `time bash .ci/run` in a fresh clone with `../shared` beside it and
-an empty HOME: 1131 s on this 8-core machine (the fresh re-fit of sg13g2_dfrbp_1's driver, now with its
-RESET_B arc, and receivers at the three corners 489 s of it, its current-source tables at typ_1p20V_25C
-148 s, `signoff run` 325 s with the fifteen driver, current-source and receiver benches and three faults).
-A second run, at commit 058b776, took 1205 s, over the 20 min of the architecture. Its fresh characterisation is 1830 transients (the sample 621, the refits 1209), over the architecture's
-1,500; signoff/pending holds both. On two cores the last measured time is 1725 s at commit 865a7ad (under
-`taskset -c 0,1`, before the two new cells' benches and the RESET_B refit). Earlier figures: 1071 s on 8
-cores at 865a7ad; 679 s and 1321 s at ce27150, before the current-source driver; 177 s and 429 s at
-4ebcc7c, before the fits.
+| stage | what runs | budget, CPU-s |
+|---|---|---|
+| tests | `make test` | 900 |
+| layers | `reports/layers.md` regenerated and compared | 100 |
+| sample | sg13g2_dfrbp_1 at typ_1p20V_25C re-characterised afresh into `build/rebuilt/`: the clock-to-output delay and transition tables, the setup `rise_constraint` and hold `fall_constraint` tables of D (each search started from the committed value's lattice interval), the pin capacitances; `signoff run` compares it with the committed library (`[[rebuilt]]`) | 600 |
+| proof | `knetra constraint-proof` by bracket tests of the same cell and corner's setup and hold tables of D and recovery and removal tables of RESET_B; fails on a point over the bound, an undecided proof or a failed definition check | 600 |
+| refit | sg13g2_dfrbp_1's driver, receivers and current source re-fitted afresh at typ_1p20V_25C into `build/refit/` and compared with `models/` (`knetra compare-models`, 1%); the other corners in `make fit` | 800 |
+| signoff | `signoff run signoff/knetra.toml` whole; the benches judge the fixed sample of held-out points of `knetra/bench/heldout.py` (the domain's corners and the points that catch the planted faults), `make reference` every point | 1800 |
+
+Each stage prints its measured CPU-seconds and its fresh runs and transients (`knetra runs-tally`); the
+figures are reported, not gated. CI then prints `signoff/pending` and runs the pending check.
+
+CI_TIMES_PLACEHOLDER
