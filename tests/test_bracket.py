@@ -3,10 +3,6 @@
 ngspice: a stand-in cell stores wherever the gap is at least its threshold. The second runs sg13g2_dfrbp_1
 at typ_1p20V_25C at one grid point of each timing type of the committed library."""
 
-import os
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -15,6 +11,8 @@ from knetra.characterise import cell as cellchar
 from knetra.characterise import constraint_proof, constraints, flop
 from knetra.liberty.reader import read
 from knetra.spice.runner import RunError
+
+from patched import run_patched
 
 ROOT = Path(__file__).resolve().parents[1]
 NS, PS = 1e-9, 1e-12
@@ -305,12 +303,11 @@ print(json.dumps(searcher.brackets({point: constraint_proof.table_value(table, p
 
 @pytest.mark.ngspice
 def test_the_safe_and_unsafe_sides_swapped_turn_a_pass_into_a_miss(tmp_path):
-    assert PATCH.read_text().startswith("Deliberate test bug")
-    shutil.copytree(ROOT / "knetra", tmp_path / "knetra", ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    env = dict(os.environ, PYTHONPATH=str(tmp_path), KNETRA_JOBS=os.environ.get("KNETRA_JOBS", "2"), PYTHONDONTWRITEBYTECODE="1")
-    found = subprocess.run([sys.executable, "-P", "-c", FAULT_SCRIPT, str(tmp_path)], cwd=ROOT, capture_output=True, text=True,
-                           env=env)
-    assert found.returncode == 0, found.stderr
-    assert found.stdout.strip().splitlines()[-1] != '"pass"', found.stdout
+    assert run_patched(tmp_path, PATCH, FAULT_SCRIPT) != '"pass"'
+
+
+@pytest.mark.parametrize(("kind", "related_ns", "constrained_ns"), [("setup", 0.02, 0.02), ("hold", 2.5, 2.5), ("min", 0.09, 0.09)])
+def test_a_predicted_search_keeps_the_full_search_resolution(kind, related_ns, constrained_ns):
+    lo, hi, steps = flop.lattice(kind, related_ns * NS, constrained_ns * NS)
+    # its lattice interval is the full search's final bracket, 0.5 ps or narrower
+    assert (hi - lo) / 2 ** steps == pytest.approx(flop.resolution_s(lo, hi)) and flop.resolution_s(lo, hi) <= 0.5 * PS

@@ -1,10 +1,6 @@
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -15,6 +11,8 @@ from knetra.kit.cells import cell_function
 from knetra.kit.corners import LIMITS, corner_by_name
 from knetra.liberty.reader import read
 from knetra.spice.runner import RunError, run_decks
+
+from patched import run_patched
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "faults" / "constrained_edge_swapped.patch"
@@ -199,16 +197,7 @@ print(json.dumps(dict(dataclasses.asdict(found), passed=found.passed, search_fol
 
 @pytest.mark.ngspice
 def test_a_search_with_the_constrained_edge_swapped_fails_the_check(tmp_path):
-    assert PATCH.read_text().startswith("Deliberate test bug")
-    shutil.copytree(ROOT / "knetra", tmp_path / "knetra", ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    # -P keeps the project root (the working folder, for build/ and signoff/) off sys.path, so the copy is imported
-    env = dict(os.environ, PYTHONPATH=str(tmp_path), KNETRA_JOBS=os.environ.get("KNETRA_JOBS", "2"), PYTHONDONTWRITEBYTECODE="1")
-    found = subprocess.run([sys.executable, "-P", "-c", FAULT_SCRIPT, str(tmp_path)], cwd=ROOT, capture_output=True, text=True,
-                           env=env)
-    assert found.returncode == 0, found.stderr
-    result = json.loads(found.stdout.strip().splitlines()[-1])
+    result = json.loads(run_patched(tmp_path, PATCH, FAULT_SCRIPT))
     assert not result["passed"], result
 
 

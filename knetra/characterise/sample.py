@@ -102,7 +102,8 @@ def rebuild(cell: str, corner_name: str, committed: str | None = None, out: str 
     library.cells = [merged]
     library.comment = [f"CI's fresh sample of {old.name} at {corner.name}: the groups listed below re-characterised by",
                        f"`knetra sample --cell {old.name} --corner {corner.name}` on the committed grids ({summary['transients']} transient runs,",
-                       f"time step {summary['tmax_s'] * 1e12:.4g} ps); the others carried over from {committed}."]
+                       f"time step {summary['tmax_s'] * 1e12:.4g} ps; each constraint search started from the committed value's lattice",
+                       f"interval and widened where its ends did not straddle the value); the others carried over from {committed}."]
     library.comment += [f"rebuilt: {line}" for line in rebuilt] + [f"carried: {line}" for line in carried]
     writer.write(library, out)
     log = out.with_suffix(".log")
