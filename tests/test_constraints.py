@@ -335,7 +335,7 @@ def test_grids_of_reads_a_refined_constraint_table_by_its_key():
     from knetra.liberty.model import Timing
     lib = read(ROOT / "lib" / "typ_1p20V_25C" / "sg13g2_dfrbp_1.lib").cells[0]
     start = cell.CONSTRAINT_NS
-    for each in lib.pins:  # every constraint table back on the starting grid, then one refined by hand
+    for each in lib.pins:  # every constraint table back on the starting grid, then one refined in this test
         for t in each.timings:
             for name, table in list(t.tables.items()):
                 if name.endswith("_constraint"):
