@@ -181,15 +181,15 @@ beside the Thevenin model, with the solver's time per case against the transisto
 ## CI
 
 `.ci/run` installs what it uses and runs, as stages with a budget in CPU-seconds each (user and system time
-of the stage and everything it waited for, summing to 4,800 against the architecture's 5,000):
+of the stage and everything it waited for, summing to 4,550 against the architecture's 5,000):
 
 | stage | what runs | budget, CPU-s |
 |---|---|---|
-| tests | `make test` | 900 |
-| layers | `reports/layers.md` regenerated and compared | 100 |
+| tests | `make test` | 300 |
+| layers | `reports/layers.md` regenerated and compared | 50 |
 | sample | sg13g2_dfrbp_1 at typ_1p20V_25C re-characterised afresh into `build/rebuilt/`: the clock-to-output delay and transition tables, the setup `rise_constraint` and hold `fall_constraint` tables of D (each search started from the committed value's lattice interval), the pin capacitances; `signoff run` compares it with the committed library (`[[rebuilt]]`) | 600 |
-| proof | `knetra constraint-proof` by bracket tests of the same cell and corner's setup and hold tables of D and recovery and removal tables of RESET_B; fails on a point over the bound, an undecided proof or a failed definition check | 600 |
-| refit | sg13g2_dfrbp_1's driver, receivers and current source re-fitted afresh at typ_1p20V_25C into `build/refit/` and compared with `models/` (`knetra compare-models`, 1%); the other corners in `make fit` | 800 |
+| proof | `knetra constraint-proof` by bracket tests of the same cell and corner's setup and hold tables of D and recovery and removal tables of RESET_B; fails on a point over the bound, an undecided proof or a failed definition check | 700 |
+| refit | sg13g2_dfrbp_1's driver, receivers and current source re-fitted afresh at typ_1p20V_25C into `build/refit/` and compared with `models/` (`knetra compare-models`, 1%); the other corners in `make fit` | 1100 |
 | signoff | `signoff run signoff/knetra.toml` whole; the benches judge the fixed sample of held-out points of `knetra/bench/heldout.py` (the domain's corners and the points that catch the planted faults), `make reference` every point | 1800 |
 
 Each stage prints its measured CPU-seconds and its fresh runs and transients (`knetra runs-tally`); the
