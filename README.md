@@ -145,7 +145,9 @@ and, for the three flip-flops, `knetra fit-csm` (`make fit`).
   value.
 - Sign-off benches per cell: `driver_<cell>` (closed form and ngspice playback against the transistor
   netlist on the held-out loads, per quantity and edge, over the arcs) and `receiver_<cell>` (each pin
-  through 20 kohm), with the faults `rd_swapped_dfrbp_1` and `cl_times_1000`.
+  through 20 kohm), with the faults `rd_swapped_dfrbp_1` and `cl_times_1000`. Each bench takes `--sample`, set by the sign-off's `[vars]`
+  `bench_sample`: `ci` (the default) judges the fixed sample of `knetra/bench/heldout.py`, `all` (`make
+  reference`) every held-out point.
 
 ### Current-source driver
 
@@ -195,4 +197,15 @@ of the stage and everything it waited for, summing to 4,550 against the architec
 Each stage prints its measured CPU-seconds and its fresh runs and transients (`knetra runs-tally`); the
 figures are reported, not gated. CI then prints `signoff/pending` and runs the pending check.
 
-CI_TIMES_PLACEHOLDER
+CI times, each measured with `time bash .ci/run` in a fresh clone with `../shared` beside it and an empty
+HOME (SIGNOFF PASS and a clean pending check both times):
+
+| commit | cores | CI time | CPU-s (user + system) | fresh transients (sample, proof, refit) |
+|---|---|---|---|---|
+| af61b5f | 8 | 928 s | 3,044 | 536 + 724 + 517 = 1,777 |
+| 4c6201a | 2 (`taskset -c 0,1`) | 1937 s | 3,343 | the same 1,777 |
+
+Per stage at af61b5f (8 cores), CPU-s: tests 119, layers 7, sample 355, proof 497, refit 824, signoff 1207; at
+4c6201a (2 cores) 124, 6, 355, 489, 979, 1359. The 1,777 fresh transients are over the architecture's 1,500
+(the sample and the refits alone are 1,053); `signoff/pending` holds the row. Earlier, before the bracket
+tests and the cut sample: 1818 s on 8 cores at 6b7ddde and 5046 s on 2 cores at the same commit.
