@@ -1,5 +1,5 @@
-"""`knetra constraint-proof`: a committed library's constraint tables against direct searches between
-their points (constraints.proof), and each timing type's definition checked once by a second simulation
+"""`knetra constraint-proof`: a committed library's constraint tables between their points, by bracket
+tests and searches where they miss (constraints.proof), and each timing type's definition checked once by a second simulation
 (definition.check); the records that reports/constraints.md is written from.
 """
 from __future__ import annotations

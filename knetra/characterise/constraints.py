@@ -1,8 +1,9 @@
 """Constraint tables of a cell (setup, hold, recovery, removal on related_pin_transition x
 constrained_pin_transition; min_pulse_width on the pin's own transition): searches at grid points, the
 largest over the side states; refinement where a grid-cell centre misses; and the proof of a table between
-its points against direct searches at every grid-cell centre and at one point off the grid inside the last
-interval of each axis. The bound is the arcs' own, max(5% of the search's value, 2 ps) (grid.bound_s).
+its points at every grid-cell centre and at one point off the grid inside the last interval of each axis, by
+a bracket test and, where it misses, a search from a predicted bracket. The bound is the arcs' own, max(5% of
+the search's value, 2 ps) (grid.bound_s).
 """
 from __future__ import annotations
 
@@ -12,7 +13,6 @@ from dataclasses import dataclass, field
 from ..kit.cells import constraint_arcs
 from ..spice.runner import RunError
 from . import flop, grid
-from .flop import lattice_index as flop_lattice_index
 
 NS = 1e-9
 REFINE_MARGIN = 1.0  # a grid cell is split where its centre misses the bound itself
@@ -320,8 +320,8 @@ def predicted_start(value_ns: float, margin_ns: float, lo_s: float, hi_s: float,
     if not margin_ns > 0:
         raise ValueError(f"a predicted bracket needs a margin above 0, not {margin_ns} ns")
     top = 2 ** steps
-    a = math.floor(flop_lattice_index((value_ns - margin_ns) * NS, lo_s, hi_s, steps))
-    b = math.ceil(flop_lattice_index((value_ns + margin_ns) * NS, lo_s, hi_s, steps))
+    a = math.floor(flop.lattice_index((value_ns - margin_ns) * NS, lo_s, hi_s, steps))
+    b = math.ceil(flop.lattice_index((value_ns + margin_ns) * NS, lo_s, hi_s, steps))
     a, b = min(max(a, 0), top - 1), max(min(b, top), 1)
     return (a, b) if a < b else (b - 1, b)
 
@@ -329,7 +329,7 @@ def predicted_start(value_ns: float, margin_ns: float, lo_s: float, hi_s: float,
 def committed_start(value_ns: float, lo_s: float, hi_s: float, steps: int) -> tuple[int, int]:
     """The lattice interval whose top is a value a full search found (a table's committed entry): a search
     from it runs its two ends, and where they straddle the value it is found again as it was."""
-    k = round(flop_lattice_index(value_ns * NS, lo_s, hi_s, steps))
+    k = round(flop.lattice_index(value_ns * NS, lo_s, hi_s, steps))
     k = min(max(k, 1), 2 ** steps)
     return (k - 1, k)
 
