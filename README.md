@@ -13,8 +13,9 @@ characterised from Knetra's own ngspice runs at the three corners of the first c
 and reset sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 (open while GATE is high) and sg13g2_dllrq_1 (open
 while GATE_N is low, with a clear), and the integrated clock gate sg13g2_slgcp_1, written as a
 `clock_gating_integrated_cell` with its `statetable`; the driver and receiver models of sg13g2_dfrbp_1 and
-of the latches and the clock gate (`reports/drivers.md`); and sg13g2_dfrbp_1's constraint tables refined and
-proven between their grid points at the three corners (`reports/constraints.md`). Everything not built yet
+of the latches and the clock gate (`reports/drivers.md`); and the constraint tables of sg13g2_dfrbp_1 and
+sg13g2_dfrbp_2 refined and proven between their grid points at the three corners (`reports/constraints.md`;
+sg13g2_sdfbbp_1's are not yet). Everything not built yet
 stands in `signoff/pending`.
 
 ## Set-up and use, on a fresh machine
