@@ -190,6 +190,9 @@ def cmd_constraint_proof(args) -> int:
                 print(f"{cell} {corner} {check['key']}: definition check at {check['point_ns']} ns "
                       f"{'passes' if check['passed'] else 'FAILS'}")
             missed += proof.failures(record)
+            if args.leave_out:
+                for key in proof.leave_out(record):
+                    print(f"{cell} {corner} {key}: left out of {record['library']}")
             print(f"wrote {path}: {record['transients']} transients ({record['cached_runs']} cached runs)", flush=True)
     for line in missed:
         print(f"MISS {line}")
@@ -262,6 +265,8 @@ def main(argv=None) -> int:
     proof.add_argument("--tables", nargs="+", metavar="PIN:KIND", help="only these tables (KIND: setup, hold, recovery, removal, min_pulse_width)")
     proof.add_argument("--library", help="the Liberty file (one cell and corner); default lib/<corner>/<cell>.lib")
     proof.add_argument("--no-definitions", action="store_true", help="leave out the definition checks")
+    proof.add_argument("--leave-out", action="store_true",
+                       help="rewrite the library without each table whose proof misses, naming it in the header")
     proof.add_argument("--search", action="store_true", help="search every proof point for its error (make reference), "
                        "in place of the bracket test")
     proof.add_argument("--out-dir", default="build/constraint-proof")

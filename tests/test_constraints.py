@@ -9,7 +9,7 @@ import pytest
 
 from knetra.characterise import cell, constraint_proof, constraints, constraints_report, flop, grid
 from knetra.liberty.model import Table
-from knetra.liberty.reader import read
+from knetra.liberty.reader import LibertyError, read
 from knetra.spice.runner import RunError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -380,3 +380,58 @@ def test_a_record_within_the_bound_by_bracket_passes_and_the_report_gives_no_fig
     with pytest.raises(constraint_proof.ProofError, match="neither searched nor within the bound by bracket"):
         constraints_report.write(str(tmp_path / "c.md"), str(tmp_path), ["sg13g2_dfrbp_1"], ["typ_1p20V_25C"], str(tmp_path / "lib"))
 
+
+
+def _leave_out_record(library, worst, key="D:hold_rising:rise", cell="sg13g2_dfrbp_2"):
+    pin, timing_type, edge = key.split(":")
+    record = _record(worst)
+    record.update(cell=cell, library=str(library), command="knetra constraint-proof --cell sg13g2_dfrbp_2")
+    record["tables"][0].update(key=key, pin=pin, timing_type=timing_type, table=f"{edge}_constraint")
+    return record
+
+
+def _tables_of(path):
+    return {spec.key for spec, _ in constraint_proof.committed_tables(read(path).cells[0])}
+
+
+def test_leave_out_drops_a_table_just_past_the_bound_and_keeps_one_just_inside(tmp_path):
+    library = tmp_path / "cell.lib"
+    library.write_text((ROOT / "lib/typ_1p20V_25C/sg13g2_dfrbp_2.lib").read_text())
+    before = _tables_of(library)
+    assert "D:hold_rising:rise" in before and "D:hold_rising:fall" in before
+    assert constraint_proof.leave_out(_leave_out_record(library, 1.0)) == []
+    assert _tables_of(library) == before
+    assert constraint_proof.leave_out(_leave_out_record(library, 1.0001)) == ["D:hold_rising:rise"]
+    assert _tables_of(library) == before - {"D:hold_rising:rise"}
+    text = library.read_text()
+    assert "Left out after this library was written: rise_constraint of D (hold_rising, related CLK), its proof missing by 1 x" in text
+    assert "--leave-out`, commit abc1234" in text
+    # the hold timing group keeps its fall table
+    assert "D:hold_rising:fall" in _tables_of(library)
+
+
+def test_leave_out_drops_an_emptied_timing_group(tmp_path):
+    library = tmp_path / "cell.lib"
+    library.write_text((ROOT / "lib/typ_1p20V_25C/sg13g2_dfrbp_2.lib").read_text())
+    assert constraint_proof.leave_out(_leave_out_record(library, 2.0, key="RESET_B:removal_rising:rise")) == ["RESET_B:removal_rising:rise"]
+    timings = read(library).cells[0].pin("RESET_B").timings
+    assert not [t for t in timings if t.timing_type == "removal_rising"]
+
+
+def test_leave_out_fails_on_a_table_the_library_lacks_another_cell_or_no_searched_point(tmp_path):
+    library = tmp_path / "cell.lib"
+    library.write_text((ROOT / "lib/typ_1p20V_25C/sg13g2_dfrbp_2.lib").read_text())
+    with pytest.raises(constraint_proof.ProofError, match="has no fall_constraint of D"):
+        constraint_proof.leave_out(_leave_out_record(library, 2.0, key="D:setup_rising:fall"))
+    with pytest.raises(constraint_proof.ProofError, match="has no pin SCD"):
+        constraint_proof.leave_out(_leave_out_record(library, 2.0, key="SCD:setup_rising:rise"))
+    with pytest.raises(constraint_proof.ProofError, match="not sg13g2_dfrbp_1"):
+        constraint_proof.leave_out(_leave_out_record(library, 2.0, cell="sg13g2_dfrbp_1"))
+    unsearched = _leave_out_record(library, 2.0)
+    del unsearched["tables"][0]["worst_over_bound"]
+    with pytest.raises(constraint_proof.ProofError, match="no searched point"):
+        constraint_proof.leave_out(unsearched)
+    with pytest.raises(LibertyError, match="not found"):
+        constraint_proof.leave_out(_leave_out_record(tmp_path / "none.lib", 2.0))
+    with pytest.raises(LibertyError):
+        constraint_proof.leave_out(_leave_out_record(ROOT / "tests/cases/liberty/garbled.lib", 2.0))

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from ..kit.cells import cell_function
 from ..kit.corners import LIMITS, corner_by_name
+from ..liberty import writer
 from ..liberty.reader import read
 from . import cell as cellchar
 from . import constraints, definition, flop, grid, timestep
@@ -189,6 +190,39 @@ def failures(record: dict) -> list[str]:
         if not check["passed"]:
             found.append(f"{record['cell']} {record['corner']} {check['key']}: definition check fails at {check['point_ns']} ns")
     return found
+
+
+def leave_out(record: dict, path: Path | None = None) -> list[str]:
+    """Rewrite the record's library without each table whose proof fails on a searched point, a header line
+    naming each with its error and the proof that measured it; the keys left out. A failing table that the
+    library does not hold, or a library of another cell, is an error."""
+    path = Path(path or record["library"])
+    library = read(path)
+    library_cell = library.cells[0]
+    if library_cell.name != record["cell"]:
+        raise ProofError(f"{path} holds {library_cell.name}, not {record['cell']}")
+    failed = [table for table in record["tables"] if not table["passed"]]
+    for table in failed:
+        if "worst_over_bound" not in table:
+            raise ProofError(f"{record['cell']} {record['corner']} {table['key']}: fails with no searched point")
+        try:
+            pin = library_cell.pin(table["pin"])
+        except KeyError as error:
+            raise ProofError(f"{path}: {error.args[0]}") from error
+        timing = next((t for t in pin.timings if (t.related_pin, t.timing_type) == (table["related_pin"], table["timing_type"])
+                       and table["table"] in t.tables), None)
+        if timing is None:
+            raise ProofError(f"{path} has no {table['table']} of {table['pin']} ({table['timing_type']}, related {table['related_pin']})")
+        del timing.tables[table["table"]]
+        if not timing.tables:
+            pin.timings.remove(timing)
+        point = ", ".join(f"{v:g}" for v in table["worst_point_ns"])
+        library.comment.append(f"Left out after this library was written: {table['table']} of {table['pin']} ({table['timing_type']}, "
+                               f"related {table['related_pin']}), its proof missing by {table['worst_over_bound']:.3g} x the bound at "
+                               f"{table['worst_where']} ({point}) ns (`{record['command']} --leave-out`, commit {record['commit']}).")
+    if failed:
+        writer.write(library, path)
+    return [table["key"] for table in failed]
 
 
 def write_record(record: dict, out_dir: str = "build/constraint-proof") -> Path:
