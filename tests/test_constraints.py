@@ -381,7 +381,6 @@ def test_a_record_within_the_bound_by_bracket_passes_and_the_report_gives_no_fig
         constraints_report.write(str(tmp_path / "c.md"), str(tmp_path), ["sg13g2_dfrbp_1"], ["typ_1p20V_25C"], str(tmp_path / "lib"))
 
 
-
 def _leave_out_record(library, worst, key="D:hold_rising:rise", cell="sg13g2_dfrbp_2"):
     pin, timing_type, edge = key.split(":")
     record = _record(worst)
@@ -421,8 +420,9 @@ def test_leave_out_drops_an_emptied_timing_group(tmp_path):
 def test_leave_out_fails_on_a_table_the_library_lacks_another_cell_or_no_searched_point(tmp_path):
     library = tmp_path / "cell.lib"
     library.write_text((ROOT / "lib/typ_1p20V_25C/sg13g2_dfrbp_2.lib").read_text())
-    with pytest.raises(constraint_proof.ProofError, match="has no fall_constraint of D"):
-        constraint_proof.leave_out(_leave_out_record(library, 2.0, key="D:setup_rising:fall"))
+    assert constraint_proof.leave_out(_leave_out_record(library, 2.0)) == ["D:hold_rising:rise"]
+    with pytest.raises(constraint_proof.ProofError, match="has no rise_constraint of D"):
+        constraint_proof.leave_out(_leave_out_record(library, 2.0))
     with pytest.raises(constraint_proof.ProofError, match="has no pin SCD"):
         constraint_proof.leave_out(_leave_out_record(library, 2.0, key="SCD:setup_rising:rise"))
     with pytest.raises(constraint_proof.ProofError, match="not sg13g2_dfrbp_1"):

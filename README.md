@@ -71,6 +71,7 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
     knetra drivers-report                                              # reports/drivers.md
     knetra constraint-proof --cell sg13g2_dfrbp_1 --corner typ_1p20V_25C  # constraint tables between their points
     knetra constraint-proof --search ...                               # the same, a search at every point (figures)
+    knetra constraint-proof --search --leave-out ...                   # and the library rewritten without each table that misses
     knetra constraints-report                                          # reports/constraints.md
     knetra runs-tally --since build/ci-stage.stamp                     # fresh runs, transients, CPU-s since a stamp
 
