@@ -169,6 +169,16 @@ def cmd_drivers_report(args) -> int:
     return 0
 
 
+def cmd_constraint_leave_out(args) -> int:
+    from .characterise import constraint_proof as proof
+    path = Path(args.library or f"lib/{args.corner}/{args.cell}.lib")
+    command = " ".join(["knetra constraint-leave-out --cell", args.cell, "--corner", args.corner, "--table", args.table, "--reason ..."]
+                       + (["--library", str(path)] if args.library else []))
+    related = proof.leave_out_named(args.cell, args.table, args.reason, path, command)
+    print(f"{args.cell} {args.corner} {args.table} (related {related}): left out of {path}")
+    return 0
+
+
 def cmd_constraint_proof(args) -> int:
     from .characterise import constraint_proof as proof
     cells = args.cell or proof.CELLS
@@ -271,6 +281,14 @@ def main(argv=None) -> int:
                        "in place of the bracket test")
     proof.add_argument("--out-dir", default="build/constraint-proof")
     proof.set_defaults(run=cmd_constraint_proof)
+    drop = sub.add_parser("constraint-leave-out", help="rewrite a library without one constraint table that a check "
+                          "other than the proof found missing, naming it and the miss in the header")
+    drop.add_argument("--cell", required=True)
+    drop.add_argument("--corner", required=True)
+    drop.add_argument("--table", required=True, metavar="PIN:TIMING_TYPE:EDGE", help="as D:setup_rising:fall")
+    drop.add_argument("--reason", required=True, help="the measured miss and the run that measured it")
+    drop.add_argument("--library", help="default lib/<corner>/<cell>.lib")
+    drop.set_defaults(run=cmd_constraint_leave_out)
     proof_report = sub.add_parser("constraints-report", help="write reports/constraints.md from the proof records")
     proof_report.add_argument("--out", default="reports/constraints.md")
     proof_report.add_argument("--records", default="build/constraint-proof")

@@ -435,3 +435,39 @@ def test_leave_out_fails_on_a_table_the_library_lacks_another_cell_or_no_searche
         constraint_proof.leave_out(_leave_out_record(tmp_path / "none.lib", 2.0))
     with pytest.raises(LibertyError):
         constraint_proof.leave_out(_leave_out_record(ROOT / "tests/cases/liberty/garbled.lib", 2.0))
+
+
+def test_leave_out_named_drops_one_table_with_its_reason_and_keeps_the_other_edge(tmp_path):
+    library = tmp_path / "cell.lib"
+    library.write_text((ROOT / "lib/typ_1p20V_25C/sg13g2_dfrbp_2.lib").read_text())
+    before = _tables_of(library)
+    reason = "the cell fails at 1.05 x the table from a settled lead-up (signoff run, arcs)"
+    assert constraint_proof.leave_out_named("sg13g2_dfrbp_2", "D:hold_rising:fall", reason, library, "knetra constraint-leave-out") == "CLK"
+    assert _tables_of(library) == before - {"D:hold_rising:fall"}
+    text = library.read_text()
+    assert f"Left out after this library was written: fall_constraint of D (hold_rising, related CLK): {reason}" in text
+    # a pulse-width table, related to its own pin, and the emptied group goes
+    assert constraint_proof.leave_out_named("sg13g2_dfrbp_2", "RESET_B:min_pulse_width:fall", reason, library, "x") == "RESET_B"
+    assert not [t for t in read(library).cells[0].pin("RESET_B").timings if t.timing_type == "min_pulse_width"]
+
+
+def test_leave_out_named_fails_on_a_garbled_key_an_empty_reason_a_missing_table_or_another_cell(tmp_path):
+    library = tmp_path / "cell.lib"
+    library.write_text((ROOT / "lib/typ_1p20V_25C/sg13g2_dfrbp_2.lib").read_text())
+    before = library.read_text()
+    for key in ("D:hold_rising", "D:hold_rising:up", ":hold_rising:rise", "D:hold_rising:rise:x"):
+        with pytest.raises(constraint_proof.ProofError, match="table key"):
+            constraint_proof.leave_out_named("sg13g2_dfrbp_2", key, "a miss", library, "x")
+    with pytest.raises(constraint_proof.ProofError, match="measured miss"):
+        constraint_proof.leave_out_named("sg13g2_dfrbp_2", "D:hold_rising:rise", "  ", library, "x")
+    with pytest.raises(constraint_proof.ProofError, match="has no rise_constraint of D \\(recovery_rising"):
+        constraint_proof.leave_out_named("sg13g2_dfrbp_2", "D:recovery_rising:rise", "a miss", library, "x")
+    with pytest.raises(constraint_proof.ProofError, match="has no pin SCD"):
+        constraint_proof.leave_out_named("sg13g2_dfrbp_2", "SCD:setup_rising:rise", "a miss", library, "x")
+    with pytest.raises(constraint_proof.ProofError, match="not sg13g2_dfrbp_1"):
+        constraint_proof.leave_out_named("sg13g2_dfrbp_1", "D:hold_rising:rise", "a miss", library, "x")
+    assert library.read_text() == before
+    with pytest.raises(LibertyError, match="not found"):
+        constraint_proof.leave_out_named("sg13g2_dfrbp_2", "D:hold_rising:rise", "a miss", tmp_path / "none.lib", "x")
+    with pytest.raises(LibertyError):
+        constraint_proof.leave_out_named("sg13g2_dfrbp_2", "D:hold_rising:rise", "a miss", ROOT / "tests/cases/liberty/garbled.lib", "x")

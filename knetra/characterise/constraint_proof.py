@@ -192,30 +192,40 @@ def failures(record: dict) -> list[str]:
     return found
 
 
+def _drop(library, path: Path, pin_name: str, related_pin: str | None, timing_type: str, table_name: str) -> str:
+    """Remove one constraint table from a library read from path; its related pin. An emptied timing group
+    goes with it. A pin, timing group or table the library lacks is an error, as is a related pin that
+    two groups of the same kind could be."""
+    try:
+        pin = library.cells[0].pin(pin_name)
+    except KeyError as error:
+        raise ProofError(f"{path}: {error.args[0]}") from error
+    timings = [t for t in pin.timings if t.timing_type == timing_type and table_name in t.tables
+               and related_pin in (None, t.related_pin)]
+    if len(timings) != 1:
+        what = "no" if not timings else "more than one"
+        raise ProofError(f"{path} has {what} {table_name} of {pin_name} ({timing_type}"
+                         f"{'' if related_pin is None else f', related {related_pin}'})")
+    (timing,) = timings
+    del timing.tables[table_name]
+    if not timing.tables:
+        pin.timings.remove(timing)
+    return timing.related_pin
+
+
 def leave_out(record: dict, path: Path | None = None) -> list[str]:
     """Rewrite the record's library without each table whose proof fails on a searched point, a header line
     naming each with its error and the proof that measured it; the keys left out. A failing table that the
     library does not hold, or a library of another cell, is an error."""
     path = Path(path or record["library"])
     library = read(path)
-    library_cell = library.cells[0]
-    if library_cell.name != record["cell"]:
-        raise ProofError(f"{path} holds {library_cell.name}, not {record['cell']}")
+    if library.cells[0].name != record["cell"]:
+        raise ProofError(f"{path} holds {library.cells[0].name}, not {record['cell']}")
     failed = [table for table in record["tables"] if not table["passed"]]
     for table in failed:
         if "worst_over_bound" not in table:
             raise ProofError(f"{record['cell']} {record['corner']} {table['key']}: fails with no searched point")
-        try:
-            pin = library_cell.pin(table["pin"])
-        except KeyError as error:
-            raise ProofError(f"{path}: {error.args[0]}") from error
-        timing = next((t for t in pin.timings if (t.related_pin, t.timing_type) == (table["related_pin"], table["timing_type"])
-                       and table["table"] in t.tables), None)
-        if timing is None:
-            raise ProofError(f"{path} has no {table['table']} of {table['pin']} ({table['timing_type']}, related {table['related_pin']})")
-        del timing.tables[table["table"]]
-        if not timing.tables:
-            pin.timings.remove(timing)
+        _drop(library, path, table["pin"], table["related_pin"], table["timing_type"], table["table"])
         point = ", ".join(f"{v:g}" for v in table["worst_point_ns"])
         library.comment.append(f"Left out after this library was written: {table['table']} of {table['pin']} ({table['timing_type']}, "
                                f"related {table['related_pin']}), its proof missing by {table['worst_over_bound']:.3g} x the bound at "
@@ -223,6 +233,29 @@ def leave_out(record: dict, path: Path | None = None) -> list[str]:
     if failed:
         writer.write(library, path)
     return [table["key"] for table in failed]
+
+
+def leave_out_named(cell: str, key: str, reason: str, path: Path, command: str) -> str:
+    """Rewrite a library without the constraint table of key (PIN:TIMING_TYPE:rise or fall), for a miss that
+    a check other than the proof measured, a header line naming the table, the reason and the command; the
+    table's related pin. An empty reason, a garbled key, a table the library lacks or a library of another
+    cell is an error."""
+    parts = key.split(":")
+    if len(parts) != 3 or parts[2] not in ("rise", "fall") or not all(parts):
+        raise ProofError(f"table key {key!r}: PIN:TIMING_TYPE:rise or PIN:TIMING_TYPE:fall")
+    if not reason.strip():
+        raise ProofError(f"{key}: a table is left out only with its measured miss as the reason")
+    pin_name, timing_type, edge = parts
+    path = Path(path)
+    library = read(path)
+    if library.cells[0].name != cell:
+        raise ProofError(f"{path} holds {library.cells[0].name}, not {cell}")
+    table_name = f"{edge}_constraint"
+    related = _drop(library, path, pin_name, None, timing_type, table_name)
+    library.comment.append(f"Left out after this library was written: {table_name} of {pin_name} ({timing_type}, related {related}): "
+                           f"{reason.strip()} (`{command}`, commit {_commit()}).")
+    writer.write(library, path)
+    return related
 
 
 def write_record(record: dict, out_dir: str = "build/constraint-proof") -> Path:
