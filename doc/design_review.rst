@@ -236,13 +236,17 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
      - A constraint depends on the cell's lead-up to the race: where a clock pulse first stores the other
        value, sg13g2_sdfbbp_1's D setup (rising, 0.02 ns on both axes, typ_1p20V_25C) is about 3.7 ps later
        than after the clear alone, which the searches use, and sg13g2_dfrbp_1's about 2.4 ps (found while
-       building the definition check)
+       building the definition check); where the side state is held from the start (a settled lead-up, as the
+       arcs check of ``signoff run`` starts), sg13g2_sdfbbp_1's SCE setup rise at fast_1p32V_m40C and (0.3, 1) ns
+       needs about 275 ps against the table's 247.7 ps, 1.98 x the bound (found by ``signoff run`` on the
+       refined library, measured by one-off ngspice runs of the search deck with its lead-up so changed)
      - medium
      - None yet: the searches keep one lead-up (the clear released, a storing clock pulse only where Q must
        start at 1), and the definition check follows it; searching every lead-up and keeping the largest
-       would re-run every search deck
+       would re-run every search deck. The SCE setup rise table of sg13g2_sdfbbp_1 at fast_1p32V_m40C is left
+       out (``knetra constraint-leave-out``)
      - ``tests/test_definition.py`` (the clocked lead-up of sg13g2_sdfbbp_1, a strict expected failure);
-       pending: ``brief:review:DR-29``
+       the settled lead-up has no test; pending: ``brief:review:DR-29`` and the left-out table's row
    * - DR-30
      - Constraint tables of 4 x 4 never checked between their points: the first grid cell's centre of
        sg13g2_dfrbp_1's tables at typ_1p20V_25C missed by up to 5.8 times the bound (hold_rising
