@@ -246,7 +246,9 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
        would re-run every search deck. The SCE setup rise table of sg13g2_sdfbbp_1 at fast_1p32V_m40C is left
        out (``knetra constraint-leave-out``)
      - ``tests/test_definition.py`` (the clocked lead-up of sg13g2_sdfbbp_1, a strict expected failure);
-       the settled lead-up has no test; pending: ``brief:review:DR-29`` and the left-out table's row
+       the settled lead-up of sg13g2_sdfbbp_1's SCE setup at fast_1p32V_m40C, a strict expected failure beside
+       the same point from the search's lead-up, which passes; pending: ``brief:review:DR-29`` and the
+       left-out table's row
    * - DR-30
      - Constraint tables of 4 x 4 never checked between their points: the first grid cell's centre of
        sg13g2_dfrbp_1's tables at typ_1p20V_25C missed by up to 5.8 times the bound (hold_rising

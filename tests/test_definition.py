@@ -128,6 +128,34 @@ def test_the_setup_rise_decks_move_d_rising_the_gap_before_the_clock_and_read_q_
     assert " when " not in safe.text + unsafe.text
 
 
+def test_a_settled_lead_up_holds_the_race_levels_from_the_start_and_only_releases_the_clear(paper_bench):
+    recorder = Recorder({"far": {"reference_delay_q": 160e-12, "at_end_q": 1.2},
+                         "safe": {"at_deadline_q": 0.65, "at_end_q": 1.2}, "unsafe": {"at_deadline_q": 0.1, "at_end_q": 1.2}})
+    found = definition.check(paper_bench, recorder.run, "setup_rising", "rise", "D", 20e-12, 20e-12, 150e-12, 1e-15, {},
+                             history="settled")
+    assert found.passed
+    for deck in recorder.decks:
+        assert re.search(r"^vd D 0 pwl\(0 0 ", deck.text, re.M) and len(_edges_50(deck.text, "D")) == 1
+        assert [level for _, level in _edges_50(deck.text, "CLK")] == [1]
+        assert _edges_50(deck.text, "RESET_B") == [(pytest.approx(0.3e-9, abs=1e-12), 1)]
+    # the search's lead-up stores 1 with D high first and sets D low before the race
+    recorder.decks.clear()
+    definition.check(paper_bench, recorder.run, "setup_rising", "rise", "D", 20e-12, 20e-12, 150e-12, 1e-15, {})
+    assert len(_edges_50(recorder.decks[0].text, "D")) == 2
+
+
+def test_a_settled_lead_up_is_refused_where_it_cannot_leave_q_at_the_other_value(paper_bench):
+    recorder = Recorder({})
+    with pytest.raises(ValueError, match="stores 1 only"):
+        definition.check(paper_bench, recorder.run, "hold_rising", "rise", "D", 20e-12, 20e-12, -50e-12, 1e-15, {}, history="settled")
+    with pytest.raises(ValueError, match="setup and hold only"):
+        definition.check(paper_bench, recorder.run, "recovery_rising", "rise", "RESET_B", 20e-12, 20e-12, 50e-12, 1e-15, None,
+                         history="settled")
+    with pytest.raises(ValueError, match="history 'steady'"):
+        definition.check(paper_bench, recorder.run, "setup_rising", "rise", "D", 20e-12, 20e-12, 150e-12, 1e-15, {}, history="steady")
+    assert recorder.decks == []
+
+
 def test_a_safe_run_without_its_deadline_measure_raises(paper_bench):
     recorder = Recorder({"far": {"reference_delay_q": 160e-12, "at_end_q": 1.2},
                          "safe": {"at_end_q": 1.2}, "unsafe": {"at_deadline_q": 0.1, "at_end_q": 1.2}})
@@ -222,4 +250,34 @@ def test_sdfbbp_1_d_setup_meets_its_definition_after_a_clocked_lead_up(side):
     levels = flop.race_sides(flop.pins_of(scan), "D")[side]
     found = definition.check(scan, run_decks, "setup_rising", "rise", "D", 20e-12, 20e-12, table.values[0][0] * NS, light_load_f(),
                              levels, history="clocked")
+    assert found.safe_stores, found
+
+
+# A listed miss (design review DR-29, signoff/pending): sg13g2_sdfbbp_1's SCE setup rise at fast_1p32V_m40C,
+# (0.3, 1) ns, side state SCD=1 D=0, searched from the search decks' lead-up at 247.721 ps (the table's
+# value there before it was left out of the library). From a settled lead-up the cell does not store at that
+# value + 3 ps (one-off runs put the settled value near 275 ps); from the search's lead-up it does.
+SCE_FAST = dict(cell="sg13g2_sdfbbp_1", corner="fast_1p32V_m40C", related_s=0.3 * NS, constrained_s=1.0 * NS, value_s=247.721e-12)
+
+
+def _sce_fast_check(history):
+    c = SCE_FAST
+    corner, function, netlist = corner_by_name(LIMITS, c["corner"]), cell_function(c["cell"]), extracted_netlist(c["cell"])
+    step_ps = float(re.search(r"Maximum time step (\S+) ps", (ROOT / "lib" / c["corner"] / f"{c['cell']}.lib").read_text())[1])
+    scan = CellBench(function, corner, netlist, step_ps * 1e-12)
+    return definition.check(scan, run_decks, "setup_rising", "rise", "SCE", c["related_s"], c["constrained_s"], c["value_s"],
+                            light_load_f(), {"SCD": 1, "D": 0}, history=history)
+
+
+@pytest.mark.ngspice
+def test_sdfbbp_1_sce_setup_at_fast_meets_its_definition_from_the_search_lead_up():
+    found = _sce_fast_check("search")
+    assert found.passed, found
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="DR-29: from a settled lead-up sg13g2_sdfbbp_1's SCE setup at fast_1p32V_m40C is "
+                   "about 275 ps, not the searched 247.7 ps; the table is left out (signoff/pending)")
+def test_sdfbbp_1_sce_setup_at_fast_meets_its_definition_from_a_settled_lead_up():
+    found = _sce_fast_check("settled")
     assert found.safe_stores, found

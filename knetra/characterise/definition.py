@@ -14,9 +14,10 @@ from .bench import CellBench
 SAFE_MARGIN_S = 3e-12  # the safe run's gap is the tabulated value plus this
 UNSAFE_FRACTION = 0.2  # the unsafe run's gap is this fraction of |value| on the unsafe side
 # Lead-up to the race: "search" as the search decks have it (the clear released, next_state at 1, a storing
-# clock pulse only where Q must start at 1); "clocked": a clock pulse always stores the other value first.
-# The two move a setup by 2 to 4 ps (design review DR-29), so the proof checks the search's lead-up.
-HISTORIES = ("search", "clocked")
+# clock pulse only where Q must start at 1); "clocked": a clock pulse always stores the other value first;
+# "settled": the race's levels held from time 0 and the clear released, no other edge (setup and hold
+# storing 1 only). The proof checks the search's lead-up; the others move a constraint (design review DR-29).
+HISTORIES = ("search", "clocked", "settled")
 NS = 1e-9
 
 
@@ -110,6 +111,8 @@ def _race(bench: CellBench, timing_type: str, edge: str, pin: str, related_slew_
         raise ValueError(f"history {history!r}: one of {', '.join(HISTORIES)}")
     p, vdd = flop.pins_of(bench), bench.vdd_v
     kind = timing_type.split("_")[0]
+    if history == "settled" and kind not in ("setup", "hold"):
+        raise ValueError(f"{timing_type}: a settled lead-up is built for setup and hold only")
     if kind == "min":
         return _pulse(p, vdd, edge, pin, related_slew_s, load_f, side, gap_s, history)
     settle = flop.settle_s(load_f)
@@ -137,8 +140,11 @@ def _race(bench: CellBench, timing_type: str, edge: str, pin: str, related_slew_
             raise ValueError(f"{pin} {edge} does not change next_state at {_levels_text(side)}: no race")
         stored = value_after if kind == "setup" else value_before
         # Q holds the other value before the race: from the clear, or stored by a quick clock pulse
+        if history == "settled" and stored != 1:
+            raise ValueError(f"{pin} {edge} stores {stored}: a settled lead-up leaves Q cleared, so it stores 1 only")
         pulsed = history == "clocked" or stored == 0
-        src = flop.Sources(vdd, **flop._start(p, flop.store_levels(p, 1 - stored if history == "clocked" else 1), 1 - launching))
+        start = levels if history == "settled" else flop.store_levels(p, 1 - stored if history == "clocked" else 1)
+        src = flop.Sources(vdd, **flop._start(p, start, 1 - launching))
         src.edge(p.clear, 0.3e-9, p.off(p.clear))
         if pulsed:
             src.edge(p.clock, 0.8e-9, launching)
