@@ -93,7 +93,9 @@ def write(out: str = "reports/constraints.md", records_dir: str = "build/constra
              "|table - search| / max(5% of the search, 2 ps), the worst searched point of the timing type's tables; the",
              "point in the last interval is used by no refinement. Transients: the proof's as run (cached runs",
              "counted), beside what a search at every proof point takes by the run plan, and the tables' grid points by",
-             "the run plan (not re-run by the proof).", "",
+             "the run plan (not re-run by the proof). Searches, proofs and definition checks all start from one lead-up",
+             "to the race, the search decks' (design review DR-29); a constraint that depends on the lead-up is not",
+             "judged here (signoff/pending).", "",
              "| cell | corner | timing_type | tables | points: within by bracket, searched | worst over bound (searched) | at (table, point) "
              "| last interval | passed | rounds | transients: proof (a search at every point) + grid | transients a point: proof (search) | resolution |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -116,7 +118,10 @@ def write(out: str = "reports/constraints.md", records_dir: str = "build/constra
     absent = [(r["cell"], r["corner"], key) for r in records for key in r["absent"]]
     lines += ["## Tables left out", ""]
     if absent:
-        lines += ["Each is on signoff/pending by name with its measured error.", "", "| cell | corner | table |", "|---|---|---|"]
+        lines += ["Each is on signoff/pending by name with its measured error: left out by its proof "
+                  "(`knetra characterise` or `knetra constraint-proof --leave-out`) or by another check "
+                  "(`knetra constraint-leave-out`, the library's header naming the miss).", "",
+                  "| cell | corner | table |", "|---|---|---|"]
         lines += [f"| {cell} | {corner} | {key} |" for cell, corner, key in absent]
     else:
         lines += ["None: every constraint table of the three flip-flops is in its library."]

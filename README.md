@@ -13,10 +13,10 @@ characterised from Knetra's own ngspice runs at the three corners of the first c
 and reset sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 (open while GATE is high) and sg13g2_dllrq_1 (open
 while GATE_N is low, with a clear), and the integrated clock gate sg13g2_slgcp_1, written as a
 `clock_gating_integrated_cell` with its `statetable`; the driver and receiver models of sg13g2_dfrbp_1 and
-of the latches and the clock gate (`reports/drivers.md`); and the constraint tables of sg13g2_dfrbp_1 and
-sg13g2_dfrbp_2 refined and proven between their grid points at the three corners (`reports/constraints.md`;
-sg13g2_sdfbbp_1's are not yet). Everything not built yet
-stands in `signoff/pending`.
+of the latches and the clock gate (`reports/drivers.md`); and the constraint tables of the three flip-flops
+sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 refined and proven between their grid points at the
+three corners (`reports/constraints.md`), each table that still misses left out of its library. Everything
+not built yet, and every table left out with its measured error, stands in `signoff/pending`.
 
 ## Set-up and use, on a fresh machine
 
@@ -72,6 +72,7 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
     knetra constraint-proof --cell sg13g2_dfrbp_1 --corner typ_1p20V_25C  # constraint tables between their points
     knetra constraint-proof --search ...                               # the same, a search at every point (figures)
     knetra constraint-proof --search --leave-out ...                   # and the library rewritten without each table that misses
+    knetra constraint-leave-out --cell C --corner K --table PIN:TIMING_TYPE:EDGE --reason TEXT  # one table another check found missing
     knetra constraints-report                                          # reports/constraints.md
     knetra runs-tally --since build/ci-stage.stamp                     # fresh runs, transients, CPU-s since a stamp
 
@@ -105,6 +106,10 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
   delay from one run per related_pin_transition. Two transients a point; a point that misses its bracket, or
   whose outcome is reversed, is searched for its error. A bracket gives no figure, so the report says
   "within the bound by bracket"; `knetra constraint-proof --search` (`make reference`) searches every point.
+  Searches, proofs and definition checks take one lead-up to the race (the clear released); from a
+  settled lead-up, the side state held from the start, sg13g2_sdfbbp_1's SCE setup rise at
+  fast_1p32V_m40C needs about 275 ps where the search found 247.7 ps at (0.3, 1) ns (`signoff run` found it;
+  the table is left out by `knetra constraint-leave-out`; design review DR-29, `signoff/pending`).
 - Pin capacitance: charge over swing of edges at 50 ps slew where no output switches.
 - Latches and the clock gate: every edge comes from the `latch` group (`enable`, `data_in`, `clear`) and
   each output's function. D to Q through the open latch is `combinational`; the opening edge is
