@@ -213,10 +213,13 @@ HOME (SIGNOFF PASS and a clean pending check both times):
 | 4c6201a | 2 (`taskset -c 0,1`) | 1937 s | 3,343 | the same 1,777 |
 | 85575a4 | 8 | 1164 s | 3,856 | the same 1,777 |
 | 250bb6f | 8 | 1086 s | 3,665 | the same 1,777 |
+| 617dc58 | 8 | 963 s | 3,187 | the same 1,777 |
+| 617dc58 | 2 (`taskset -c 0,1`) | 1950 s | 3,391 | the same 1,777 |
 
 Per stage at af61b5f (8 cores), CPU-s: tests 119, layers 7, sample 355, proof 497, refit 824, signoff 1207; at
 4c6201a (2 cores) 124, 6, 355, 489, 979, 1359; at 85575a4 (8 cores) 132, 8, 460, 581, 1052, 1586, the same runs
 taking 20 to 30% more CPU-s each, 36 s under the architecture's 20 minutes. At 250bb6f (8 cores, sg13g2_dfrbp_2's proven libraries in the signoff run): 128, 7, 413, 596,
-968, 1511. The 1,777 fresh transients are over the architecture's 1,500
+968, 1511. At 617dc58 (all three flip-flops' proven libraries in the signoff run): 123, 6, 350, 489, 855, 1332 on 8
+cores and 137, 8, 400, 584, 916, 1315 on 2 cores. The 1,777 fresh transients are over the architecture's 1,500
 (the sample and the refits alone are 1,053); `signoff/pending` holds the row. Earlier, before the bracket
 tests and the cut sample: 1818 s on 8 cores at 6b7ddde and 5046 s on 2 cores at the same commit.
