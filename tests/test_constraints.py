@@ -2,12 +2,14 @@
 worst-over-bound pick, refinement, garbled search output, the proof records and the bisection's resolution.
 No ngspice run: searches are stand-ins whose values are a stated function of the point."""
 
+import dataclasses
 import json
 from pathlib import Path
 
 import pytest
 
 from knetra.characterise import cell, constraint_proof, constraints, constraints_report, flop, grid
+from knetra.liberty import writer
 from knetra.liberty.model import Table
 from knetra.liberty.reader import LibertyError, read
 from knetra.spice.runner import RunError
@@ -455,18 +457,23 @@ def test_leave_out_named_fails_on_a_garbled_key_an_empty_reason_a_missing_table_
     library = tmp_path / "cell.lib"
     library.write_text((ROOT / "lib/typ_1p20V_25C/sg13g2_dfrbp_2.lib").read_text())
     before = library.read_text()
-    for key in ("D:hold_rising", "D:hold_rising:up", ":hold_rising:rise", "D:hold_rising:rise:x"):
-        with pytest.raises(constraint_proof.ProofError, match="table key"):
+    for key in ("D:hold_rising", "D:hold_rising:up", ":hold_rising:rise", "D:hold_rising:rise:x", "D:recovery_rising:rise",
+                "SCD:setup_rising:rise"):
+        with pytest.raises(constraint_proof.ProofError, match=f"has no constraint table {key}"):
             constraint_proof.leave_out_named("sg13g2_dfrbp_2", key, "a miss", library, "x")
     with pytest.raises(constraint_proof.ProofError, match="measured miss"):
         constraint_proof.leave_out_named("sg13g2_dfrbp_2", "D:hold_rising:rise", "  ", library, "x")
-    with pytest.raises(constraint_proof.ProofError, match="has no rise_constraint of D \\(recovery_rising"):
-        constraint_proof.leave_out_named("sg13g2_dfrbp_2", "D:recovery_rising:rise", "a miss", library, "x")
-    with pytest.raises(constraint_proof.ProofError, match="has no pin SCD"):
-        constraint_proof.leave_out_named("sg13g2_dfrbp_2", "SCD:setup_rising:rise", "a miss", library, "x")
     with pytest.raises(constraint_proof.ProofError, match="not sg13g2_dfrbp_1"):
         constraint_proof.leave_out_named("sg13g2_dfrbp_1", "D:hold_rising:rise", "a miss", library, "x")
     assert library.read_text() == before
+    # a key that two timing groups hold (one pin's setup against two related pins) names neither
+    twice = read(library)
+    d_pin = twice.cells[0].pin("D")
+    (setup,) = [t for t in d_pin.timings if t.timing_type == "setup_rising"]
+    d_pin.timings.append(dataclasses.replace(setup, related_pin="RESET_B", tables=dict(setup.tables)))
+    writer.write(twice, library)
+    with pytest.raises(constraint_proof.ProofError, match="more than one constraint table D:setup_rising:rise"):
+        constraint_proof.leave_out_named("sg13g2_dfrbp_2", "D:setup_rising:rise", "a miss", library, "x")
     with pytest.raises(LibertyError, match="not found"):
         constraint_proof.leave_out_named("sg13g2_dfrbp_2", "D:hold_rising:rise", "a miss", tmp_path / "none.lib", "x")
     with pytest.raises(LibertyError):

@@ -192,25 +192,20 @@ def failures(record: dict) -> list[str]:
     return found
 
 
-def _drop(library, path: Path, pin_name: str, related_pin: str | None, timing_type: str, table_name: str) -> str:
-    """Remove one constraint table from a library read from path; its related pin. An emptied timing group
-    goes with it. A pin, timing group or table the library lacks is an error, as is a related pin that
-    two groups of the same kind could be."""
+def _drop(library, path: Path, pin_name: str, related_pin: str, timing_type: str, table_name: str):
+    """Remove one constraint table from a library read from path, and its timing group where that empties.
+    A pin, timing group or table the library lacks is an error."""
     try:
         pin = library.cells[0].pin(pin_name)
     except KeyError as error:
         raise ProofError(f"{path}: {error.args[0]}") from error
-    timings = [t for t in pin.timings if t.timing_type == timing_type and table_name in t.tables
-               and related_pin in (None, t.related_pin)]
-    if len(timings) != 1:
-        what = "no" if not timings else "more than one"
-        raise ProofError(f"{path} has {what} {table_name} of {pin_name} ({timing_type}"
-                         f"{'' if related_pin is None else f', related {related_pin}'})")
-    (timing,) = timings
+    timing = next((t for t in pin.timings if (t.related_pin, t.timing_type) == (related_pin, timing_type)
+                   and table_name in t.tables), None)
+    if timing is None:
+        raise ProofError(f"{path} has no {table_name} of {pin_name} ({timing_type}, related {related_pin})")
     del timing.tables[table_name]
     if not timing.tables:
         pin.timings.remove(timing)
-    return timing.related_pin
 
 
 def leave_out(record: dict, path: Path | None = None) -> list[str]:
@@ -236,26 +231,25 @@ def leave_out(record: dict, path: Path | None = None) -> list[str]:
 
 
 def leave_out_named(cell: str, key: str, reason: str, path: Path, command: str) -> str:
-    """Rewrite a library without the constraint table of key (PIN:TIMING_TYPE:rise or fall), for a miss that
-    a check other than the proof measured, a header line naming the table, the reason and the command; the
-    table's related pin. An empty reason, a garbled key, a table the library lacks or a library of another
-    cell is an error."""
-    parts = key.split(":")
-    if len(parts) != 3 or parts[2] not in ("rise", "fall") or not all(parts):
-        raise ProofError(f"table key {key!r}: PIN:TIMING_TYPE:rise or PIN:TIMING_TYPE:fall")
+    """Rewrite a library without the constraint table of key (PIN:TIMING_TYPE:EDGE, as the proof names it),
+    for a miss that a check other than the proof measured, a header line naming the table, the reason and
+    the command; the table's related pin. An empty reason, a key that no table of the library has (or
+    that two have), or a library of another cell is an error."""
     if not reason.strip():
         raise ProofError(f"{key}: a table is left out only with its measured miss as the reason")
-    pin_name, timing_type, edge = parts
     path = Path(path)
     library = read(path)
     if library.cells[0].name != cell:
         raise ProofError(f"{path} holds {library.cells[0].name}, not {cell}")
-    table_name = f"{edge}_constraint"
-    related = _drop(library, path, pin_name, None, timing_type, table_name)
-    library.comment.append(f"Left out after this library was written: {table_name} of {pin_name} ({timing_type}, related {related}): "
-                           f"{reason.strip()} (`{command}`, commit {_commit()}).")
+    specs = [spec for spec, _ in committed_tables(library.cells[0]) if spec.key == key]
+    if len(specs) != 1:
+        raise ProofError(f"{path} has {'no' if not specs else 'more than one'} constraint table {key}")
+    (spec,) = specs
+    _drop(library, path, spec.pin, spec.related_pin, spec.timing_type, spec.table)
+    library.comment.append(f"Left out after this library was written: {spec.table} of {spec.pin} ({spec.timing_type}, "
+                           f"related {spec.related_pin}): {reason.strip()} (`{command}`, commit {_commit()}).")
     writer.write(library, path)
-    return related
+    return spec.related_pin
 
 
 def write_record(record: dict, out_dir: str = "build/constraint-proof") -> Path:
