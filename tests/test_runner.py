@@ -2,8 +2,11 @@
 
 The decks are a PWL step into R = 1 kohm, C = 1 pF (a few ns of transient, well under a second each).
 """
+import json
 import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -39,7 +42,7 @@ def test_a_deck_ngspice_rejects_exits_non_zero_and_names_the_folder(tmp_path):
     deck = rc_deck("* r without a value\nva a 0 1\nr1 a b\n.tran 1p 5n\n.end\n")
     with pytest.raises(RunError, match="exited with") as raised:
         run_deck(deck, tmp_path / "runs")
-    assert str(tmp_path / "runs" / deck_key(deck, spiceinit_text())) in str(raised.value)
+    assert str(tmp_path / "runs" / "failed" / deck_key(deck, spiceinit_text())) in str(raised.value)
 
 
 @pytest.mark.ngspice
@@ -52,7 +55,7 @@ def test_a_non_zero_exit_of_a_stub_ngspice_names_the_folder(tmp_path, monkeypatc
     deck = rc_deck()
     with pytest.raises(RunError, match="exited with 3") as raised:
         run_deck(deck, tmp_path / "runs")
-    assert str(tmp_path / "runs" / deck_key(deck, spiceinit_text())) in str(raised.value)
+    assert str(tmp_path / "runs" / "failed" / deck_key(deck, spiceinit_text())) in str(raised.value)
 
 
 @pytest.mark.ngspice
@@ -60,7 +63,7 @@ def test_an_error_line_in_the_log_names_the_folder_and_line(tmp_path):
     deck = rc_deck(RC_DECK.replace(".end\n", ".control\nrun\nlet y = nosuchvec\n.endc\n.end\n"))
     with pytest.raises(RunError, match=r"ngspice.log line \d+: Error") as raised:
         run_deck(deck, tmp_path / "runs")
-    assert str(tmp_path / "runs" / deck_key(deck, spiceinit_text())) in str(raised.value)
+    assert str(tmp_path / "runs" / "failed" / deck_key(deck, spiceinit_text())) in str(raised.value)
 
 
 @pytest.mark.ngspice
@@ -68,7 +71,7 @@ def test_a_measure_whose_target_never_crosses_fails(tmp_path):
     deck = rc_deck(RC_DECK.replace("val=0.5", "val=2"))  # v(b) never reaches 2 V
     with pytest.raises(RunError, match="ngspice.log line") as raised:
         run_deck(deck, tmp_path / "runs")
-    assert str(tmp_path / "runs" / deck_key(deck, spiceinit_text())) in str(raised.value)
+    assert str(tmp_path / "runs" / "failed" / deck_key(deck, spiceinit_text())) in str(raised.value)
 
 
 @pytest.mark.ngspice
@@ -76,7 +79,7 @@ def test_a_missing_expected_value_names_it_and_the_folder(tmp_path):
     deck = rc_deck(expect=("d", "d_missing"))
     with pytest.raises(RunError, match="no value for d_missing") as raised:
         run_deck(deck, tmp_path / "runs")
-    assert str(tmp_path / "runs" / deck_key(deck, spiceinit_text())) in str(raised.value)
+    assert str(tmp_path / "runs" / "failed" / deck_key(deck, spiceinit_text())) in str(raised.value)
 
 
 @pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
@@ -239,3 +242,146 @@ def test_a_data_file_the_deck_writes_is_kept_and_a_missing_one_fails(tmp_path):
     wrong = Deck(WRDATA_DECK.format(name="other.txt"), {}, ["d"], "rc", outputs=("vb.txt",))
     with pytest.raises(RunError, match="wrote no vb.txt"):
         run_deck(wrong, tmp_path / "runs")
+
+
+# --- run folders per run, with a stand-in for ngspice ---------------------------------------------
+
+# Each run waits until KNETRA_TEST_RUNS runs have started (a bounded count of polls), so that the runs
+# of one test overlap, and then fails if its folder no longer holds its deck.
+STAND_IN = """#!/bin/sh
+touch "$KNETRA_TEST_GATE/$$"
+polls=0
+while [ "$(ls "$KNETRA_TEST_GATE" | wc -l)" -lt "$KNETRA_TEST_RUNS" ] && [ "$polls" -lt 1000 ]; do
+  sleep 0.01
+  polls=$((polls + 1))
+done
+cat deck.sp > /dev/null || exit 4
+echo "d = 6.931472e-10"
+exit "$KNETRA_TEST_EXIT"
+"""
+STAND_IN_SPICEINIT = "* stand-in kit\n"
+
+ONE_RUN = """
+import json, sys
+from pathlib import Path
+from knetra.spice import runner
+runner.NGSPICE = sys.argv[1]
+runner.model_digest, runner.ngspice_version = lambda: "kit", lambda: "stand-in"
+runner.spiceinit_text = lambda: sys.argv[3]
+result = runner.run_deck(runner.Deck(sys.argv[4], {}, ["d"], "rc"), Path(sys.argv[2]))
+print(json.dumps([result["folder"], result["values"]]))
+"""
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """ngspice, the kit's digest, `ngspice --version` and .spiceinit replaced; returns the stand-in's path."""
+    stub = tmp_path / "ngspice-stand-in"
+    stub.write_text(STAND_IN)
+    stub.chmod(0o755)
+    (tmp_path / "gate").mkdir()
+    monkeypatch.setattr(runner, "NGSPICE", str(stub))
+    monkeypatch.setattr(runner, "model_digest", lambda: "kit")
+    monkeypatch.setattr(runner, "ngspice_version", lambda: "stand-in")
+    monkeypatch.setattr(runner, "spiceinit_text", lambda: STAND_IN_SPICEINIT)
+    monkeypatch.setenv("KNETRA_TEST_GATE", str(tmp_path / "gate"))
+    monkeypatch.setenv("KNETRA_TEST_RUNS", "1")
+    monkeypatch.setenv("KNETRA_TEST_EXIT", "0")
+    return stub
+
+
+def key_folders(runs: Path) -> list[Path]:
+    return sorted(path for path in runs.iterdir() if path.name not in ("partial", "stale", "failed"))
+
+
+def test_one_deck_twice_in_a_pool_gives_one_key_folder(stand_in, tmp_path, monkeypatch):
+    monkeypatch.setenv("KNETRA_JOBS", "2")
+    monkeypatch.setenv("KNETRA_TEST_RUNS", "2")
+    runs = tmp_path / "runs"
+    first, second = run_decks([rc_deck(), rc_deck()], runs)
+    assert first["values"] == second["values"] == {"d": 6.931472e-10}
+    assert first["folder"] == second["folder"]
+    assert sorted([first["cached"], second["cached"]]) == [False, True]  # the loser took the winner's folder
+    assert key_folders(runs) == [runs / deck_key(rc_deck(), STAND_IN_SPICEINIT)]
+    assert list((runs / "partial").iterdir()) == []
+    assert len(list((tmp_path / "gate").iterdir())) == 2  # both runs reached ngspice
+
+
+def test_two_processes_running_one_deck_share_one_key_folder(stand_in, tmp_path, monkeypatch):
+    monkeypatch.setenv("KNETRA_TEST_RUNS", "2")
+    runs = tmp_path / "runs"
+    command = [sys.executable, "-c", ONE_RUN, str(stand_in), str(runs), STAND_IN_SPICEINIT, RC_DECK]
+    children = [subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for _ in range(2)]
+    done = [child.communicate() for child in children]
+    assert [child.returncode for child in children] == [0, 0], [stderr for _, stderr in done]
+    (folder_one, values_one), (folder_two, values_two) = [json.loads(stdout) for stdout, _ in done]
+    assert values_one == values_two == {"d": 6.931472e-10}
+    assert key_folders(runs) == [Path(folder_one)] == [Path(folder_two)]
+    assert len(list((tmp_path / "gate").iterdir())) == 2  # both runs reached ngspice
+
+
+def test_a_half_written_key_folder_is_renamed_aside_before_it_is_removed(stand_in, tmp_path, monkeypatch):
+    monkeypatch.setenv("KNETRA_JOBS", "2")
+    monkeypatch.setenv("KNETRA_TEST_RUNS", "2")
+    runs = tmp_path / "runs"
+    folder = runs / deck_key(rc_deck(), STAND_IN_SPICEINIT)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(RC_DECK)  # no results.json: a run killed midway
+    removed, rmtree = [], shutil.rmtree
+
+    def recorded_rmtree(path, *args, **kwargs):
+        removed.append((Path(path), sorted(str(file.relative_to(path)) for file in Path(path).rglob("*"))))
+        rmtree(path, *args, **kwargs)
+
+    monkeypatch.setattr(runner.shutil, "rmtree", recorded_rmtree)
+    first, second = run_decks([rc_deck(), rc_deck()], runs)
+    assert first["values"] == second["values"] and first["folder"] == second["folder"] == str(folder)
+    assert len(list((tmp_path / "gate").iterdir())) == 2  # both runs reached ngspice
+    assert key_folders(runs) == [folder]
+    assert json.loads((folder / "results.json").read_text())["key"] == folder.name
+    # removed only under stale/ (the half-written folder whole) and partial/ (the loser's own run)
+    assert all(path.parent in (runs / "stale", runs / "partial") for path, _ in removed)
+    assert (runs / "stale") in [path.parent for path, files in removed if files == [folder.name, f"{folder.name}/deck.sp"]]
+
+
+def test_a_garbled_results_json_runs_the_deck_again(stand_in, tmp_path):
+    runs, deck = tmp_path / "runs", rc_deck()
+    folder = runs / deck_key(deck, STAND_IN_SPICEINIT)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(RC_DECK)
+    (folder / "results.json").write_text('{"key": "' + folder.name + '", "val')
+    again = run_deck(deck, runs)
+    assert again["cached"] is False and again["folder"] == str(folder)
+    assert json.loads((folder / "results.json").read_text())["values"] == {"d": 6.931472e-10}
+    assert run_deck(deck, runs)["cached"] is True
+
+
+def test_a_failed_run_keeps_its_folder_under_failed(stand_in, tmp_path, monkeypatch):
+    monkeypatch.setenv("KNETRA_TEST_EXIT", "3")
+    runs, deck = tmp_path / "runs", rc_deck()
+    failed = runs / "failed" / deck_key(deck, STAND_IN_SPICEINIT)
+    for _ in range(2):  # the second failure replaces the first one's folder
+        with pytest.raises(RunError, match="exited with 3") as raised:
+            run_deck(deck, runs)
+        assert str(raised.value).startswith(f"{failed}: ")
+        assert (failed / "deck.sp").read_text() == RC_DECK and (failed / "ngspice.log").is_file()
+    assert key_folders(runs) == [] and list((runs / "partial").iterdir()) == []
+
+
+def test_a_lost_rename_to_an_incomplete_folder_names_both_folders(stand_in, tmp_path, monkeypatch):
+    runs, deck = tmp_path / "runs", rc_deck()
+    folder = runs / deck_key(deck, STAND_IN_SPICEINIT)
+    rename = os.rename
+
+    def lose(source, target):
+        if Path(target) == folder and not folder.exists():  # another worker's half-written folder comes first
+            folder.mkdir()
+            (folder / "deck.sp").write_text(RC_DECK)
+        rename(source, target)
+
+    monkeypatch.setattr(runner.os, "rename", lose)
+    with pytest.raises(RunError, match="not complete") as raised:
+        run_deck(deck, runs)
+    (made,) = (runs / "partial").iterdir()
+    assert str(folder) in str(raised.value) and str(made) in str(raised.value)
+    assert (made / "results.json").is_file()

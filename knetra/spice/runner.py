@@ -1,16 +1,24 @@
 """The ngspice runner: one run folder per deck, keyed on the content of everything the run reads.
 
-A run folder is build/runs/<sha256>/ holding deck.sp, the netlists it includes (by relative name),
-.spiceinit, ngspice.log and, written last and atomically, results.json. The key is the digest of the
-rendered deck, each netlist's text, the .spiceinit text, the digests of the kit's model and OSDI files
-and `ngspice --version`; no path enters it, so a copy of the project in another folder hits the same
-entries. A folder is a hit only when results.json holds the same key and no file in the folder is newer.
+The key is the digest of the rendered deck, each netlist's text, the .spiceinit text, the digests of the
+kit's model and OSDI files and `ngspice --version`; no path enters it, so a copy of the project in another
+folder hits the same entries. A key folder build/runs/<key>/ holds deck.sp, the netlists it includes (by
+relative name), .spiceinit, ngspice.log and, written last and atomically, results.json; it is a hit only when
+results.json holds the same key and no file in the folder is newer.
+
+Each run is made in a fresh folder of its own under build/runs/partial/ and renamed to its key folder once
+results.json is written, so workers (threads or processes) that run one deck at once never share a folder.
+A key folder is never written or removed in place: one that is no hit is first renamed under stale/ and
+removed there. A run that loses the rename to another worker takes the winner's folder, or fails naming both
+folders when the winner's is not complete. A run killed midway leaves its folder under partial/.
 
 Failures are exceptions naming the run folder, never a default value: a non-zero exit, an `Error` line,
-a failed `meas`, a value that is missing or not finite.
+a failed `meas`, a value that is missing or not finite, a data file not written. The last failed run of a
+key keeps its folder as build/runs/failed/<key>/, which the message names.
 """
 from __future__ import annotations
 
+import errno
 import functools
 import hashlib
 import json
@@ -28,6 +36,7 @@ from ..kit.corners import KIT, pdk_root, spiceinit_text
 
 NGSPICE = "ngspice"
 RUNS = Path("build/runs")
+TRIES = 6  # rounds of hit test, setting aside and renaming in, for workers that race on one key
 
 
 class RunError(Exception):
@@ -113,61 +122,147 @@ def parse_log(log: str, expect: list[str], folder: Path) -> dict[str, float]:
 
 def _hit(folder: Path, key: str, expect: list[str]) -> dict | None:
     results = folder / "results.json"
-    if not results.is_file():
-        return None
-    newest = max(path.stat().st_mtime_ns for path in folder.iterdir())
-    if results.stat().st_mtime_ns < newest:
-        return None
     try:
+        if not results.is_file():
+            return None
+        newest = max(path.stat().st_mtime_ns for path in folder.iterdir())
+        if results.stat().st_mtime_ns < newest:
+            return None
         data = json.loads(results.read_text())
-    except (json.JSONDecodeError, OSError):
+    except (json.JSONDecodeError, OSError):  # garbled, or renamed away by another worker meanwhile
         return None
-    if data.get("key") != key or sorted(data.get("values", {})) != sorted(expect):
+    if not isinstance(data, dict) or data.get("key") != key or sorted(data.get("values", {})) != sorted(expect):
         return None
     if any(not (folder / name).is_file() for name in data.get("outputs", [])):
         return None
     return data
 
 
+def _cached(folder: Path, key: str, deck: Deck) -> dict | None:
+    hit = _hit(folder, key, deck.expect)
+    if hit is None or sorted(hit.get("outputs", [])) != sorted(deck.outputs):
+        return None
+    hit["folder"], hit["cached"] = str(folder), True
+    return hit
+
+
+def _fresh(parent: Path, key: str) -> Path:
+    parent.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{key[:16]}-", dir=parent))
+    folder.chmod(0o755)  # mkdtemp makes it 0700; give it the mode of the other build folders
+    return folder
+
+
+def _set_aside(folder: Path, runs: Path) -> Path | None:
+    """Rename a folder to stale/<fresh>/<name>; None when another worker moved it first."""
+    aside = _fresh(runs / "stale", folder.name)
+    try:
+        os.rename(folder, aside / folder.name)
+    except FileNotFoundError:
+        aside.rmdir()
+        return None
+    return aside / folder.name
+
+
+def _rename_in(made: Path, folder: Path) -> bool:
+    """Rename a finished run folder to its key folder; False when the key folder exists already."""
+    try:
+        os.rename(made, folder)
+    except OSError as error:
+        if error.errno in (errno.ENOTEMPTY, errno.EEXIST):
+            return False
+        raise
+    return True
+
+
+def _keep_failed(made: Path, runs: Path, failed: Path) -> None:
+    failed.parent.mkdir(parents=True, exist_ok=True)
+    for _ in range(TRIES):
+        if failed.exists():
+            aside = _set_aside(failed, runs)
+            if aside is not None:
+                shutil.rmtree(aside.parent)
+        if _rename_in(made, failed):
+            return
+    raise RunError(f"other failed runs of the key took it {TRIES} times")
+
+
+def _run(deck: Deck, spiceinit: str, key: str, runs: Path) -> tuple[Path, dict]:
+    """Run a deck in a fresh folder under partial/; a failed run's folder goes to failed/<key>."""
+    made = _fresh(runs / "partial", key)
+    failed = runs / "failed" / key
+    try:
+        (made / "deck.sp").write_text(deck.text)
+        (made / ".spiceinit").write_text(spiceinit)
+        for name, text in deck.netlists.items():
+            (made / name).write_text(text)
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", HOME=str(made.resolve()))
+        env["SPICE_USERINIT_DIR"] = str(made.resolve())
+        with open(made / "ngspice.log", "w") as log:
+            child = subprocess.Popen([NGSPICE, "-b", "deck.sp"], cwd=made, stdout=log, stderr=subprocess.STDOUT, env=env)
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+        text = (made / "ngspice.log").read_text(errors="replace")
+        # the messages name failed/<key>, where the folder is moved before the error is raised
+        try:
+            if child.returncode != 0:
+                tail = " | ".join(text.strip().splitlines()[-3:])
+                raise RunError(f"{failed}: ngspice exited with {child.returncode}: {tail}")
+            values = parse_log(text, deck.expect, failed)
+            missing = [name for name in deck.outputs if not (made / name).is_file()]
+            if missing:
+                raise RunError(f"{failed}: ngspice wrote no {', '.join(missing)}")
+            if (made / "deck.sp").read_text() != deck.text:
+                raise RunError(f"{failed}: deck.sp no longer holds the deck's text")
+        except RunError as failure:
+            try:
+                _keep_failed(made, runs, failed)
+            except (OSError, RunError) as error:
+                raise RunError(f"{made}: the failed run was not moved to {failed} ({error}); {failure}") from None
+            raise
+        data = {"key": key, "label": deck.label, "values": values, "transients": deck.transients,
+                "cpu_s": usage.ru_utime + usage.ru_stime, "outputs": list(deck.outputs)}
+        with tempfile.NamedTemporaryFile("w", dir=made, delete=False, suffix=".tmp") as handle:
+            json.dump(data, handle, indent=1, sort_keys=True)
+        os.replace(handle.name, made / "results.json")
+    except OSError as error:
+        raise RunError(f"{made}: {error}") from None
+    return made, data
+
+
 def run_deck(deck: Deck, runs: Path = RUNS) -> dict:
-    """Run one deck (or take it from the cache); returns {"key", "folder", "values", "transients"}."""
+    """Run one deck (or take it from the cache); returns {"key", "label", "values", "transients", "cpu_s",
+    "outputs", "folder", "cached"}, the folder being the key folder."""
     spiceinit = spiceinit_text()
     key = deck_key(deck, spiceinit)
     folder = runs / key
-    hit = _hit(folder, key, deck.expect)
-    if hit is not None and sorted(hit.get("outputs", [])) != sorted(deck.outputs):
-        hit = None
-    if hit is not None:
-        hit["folder"], hit["cached"] = str(folder), True
-        return hit
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck.text)
-    (folder / ".spiceinit").write_text(spiceinit)
-    for name, text in deck.netlists.items():
-        (folder / name).write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", HOME=str(folder.resolve()))
-    env["SPICE_USERINIT_DIR"] = str(folder.resolve())
-    with open(folder / "ngspice.log", "w") as log:
-        child = subprocess.Popen([NGSPICE, "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
-        _, status, usage = os.wait4(child.pid, 0)
-        child.returncode = os.waitstatus_to_exitcode(status)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if child.returncode != 0:
-        tail = " | ".join(text.strip().splitlines()[-3:])
-        raise RunError(f"{folder}: ngspice exited with {child.returncode}: {tail}")
-    values = parse_log(text, deck.expect, folder)
-    missing = [name for name in deck.outputs if not (folder / name).is_file()]
-    if missing:
-        raise RunError(f"{folder}: ngspice wrote no {', '.join(missing)}")
-    data = {"key": key, "label": deck.label, "values": values, "transients": deck.transients,
-            "cpu_s": usage.ru_utime + usage.ru_stime, "outputs": list(deck.outputs)}
-    with tempfile.NamedTemporaryFile("w", dir=folder, delete=False, suffix=".tmp") as handle:
-        json.dump(data, handle, indent=1, sort_keys=True)
-    os.replace(handle.name, folder / "results.json")
-    data["folder"], data["cached"] = str(folder), False
-    return data
+    made = None
+    try:
+        for _ in range(TRIES):
+            hit = _cached(folder, key, deck)
+            if hit is not None:
+                if made is not None:
+                    shutil.rmtree(made)
+                return hit
+            if made is not None and folder.exists():
+                raise RunError(f"{folder}: another worker's run took the key folder but it is not complete; "
+                               f"this run's folder is {made}")
+            if made is None and folder.exists():
+                aside = _set_aside(folder, runs)
+                if aside is not None:
+                    # put a complete folder back: another worker renamed it in after this one's hit test
+                    if _cached(aside, key, deck) is not None:
+                        _rename_in(aside, folder)
+                    shutil.rmtree(aside.parent)
+                continue
+            if made is None:
+                made, data = _run(deck, spiceinit, key, runs)
+            if _rename_in(made, folder):
+                data["folder"], data["cached"] = str(folder), False
+                return data
+    except OSError as error:
+        raise RunError(f"{folder}: {error} (this run's folder {made or 'not made'})") from None
+    raise RunError(f"{folder}: no complete key folder after {TRIES} tries (this run's folder {made or 'not made'})")
 
 
 def jobs() -> int:
