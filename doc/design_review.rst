@@ -3,7 +3,8 @@ Design review: findings and what covers them
 
 One row per finding of "Design review of the architecture" (the first round, DR-1 to DR-13; the driver
 model's change and the second review, DR-14 to DR-22; the current-source driver, DR-23 to DR-27; DR-28 was found while building it; DR-29 and DR-30 while proving the constraint tables; of the fourth review,
-of the route domain, the current-source domains and CI's budget, DR-31 to DR-35). The
+of the route domain, the current-source domains and CI's budget, DR-31 to DR-35; of the fifth review, of
+constraint tables over every lead-up and of run folders shared by concurrent workers, DR-36 to DR-39). The
 failing case is the review's, shortened. Severity: *high* where the fault would put a wrong figure in a
 written view or pass a gate that should fail, *medium* where it breaks a budget or a bench, *low* where it
 costs time or clarity only. A finding whose fix has no test or run yet stands on ``signoff/pending`` under
@@ -235,20 +236,23 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
    * - DR-29
      - A constraint depends on the cell's lead-up to the race: where a clock pulse first stores the other
        value, sg13g2_sdfbbp_1's D setup (rising, 0.02 ns on both axes, typ_1p20V_25C) is about 3.7 ps later
-       than after the clear alone, which the searches use, and sg13g2_dfrbp_1's about 2.4 ps (found while
+       than after the clear alone, which the searches used, and sg13g2_dfrbp_1's about 2.4 ps (found while
        building the definition check); where the side state is held from the start (a settled lead-up, as the
        arcs check of ``signoff run`` starts), sg13g2_sdfbbp_1's SCE setup rise at fast_1p32V_m40C and (0.3, 1) ns
        needs about 275 ps against the table's 247.7 ps, 1.98 x the bound (found by ``signoff run`` on the
        refined library, measured by one-off ngspice runs of the search deck with its lead-up so changed)
-     - medium
-     - None yet: the searches keep one lead-up (the clear released, a storing clock pulse only where Q must
-       start at 1), and the definition check follows it; searching every lead-up and keeping the largest
-       would re-run every search deck. The SCE setup rise table of sg13g2_sdfbbp_1 at fast_1p32V_m40C is left
-       out (``knetra constraint-leave-out``)
-     - ``tests/test_definition.py`` (the clocked lead-up of sg13g2_sdfbbp_1, a strict expected failure);
-       the settled lead-up of sg13g2_sdfbbp_1's SCE setup at fast_1p32V_m40C, a strict expected failure beside
-       the same point from the search's lead-up, which passes; pending: ``brief:review:DR-29`` and the
-       left-out table's row
+     - high
+     - Each setup and hold point's value is the largest over the side states and the three lead-ups (the
+       search's own, clocked, settled; a settled lead-up storing 0 by the preset where the cell has one, named
+       unreachable where it has none); a clock pulse width takes the search's own and the clocked lead-up;
+       lead-ups with the same sources run once; the lead-up that set each point is committed in the summary
+       beside the library
+     - ``tests/test_lead_ups.py`` (unequal lead-ups in both orders, the larger kept; garbled or missing
+       results failing; same sources one deck); ``tests/test_definition.py`` (the clocked lead-up of
+       sg13g2_sdfbbp_1's D setup and the settled lead-up of its SCE setup at fast_1p32V_m40C, and the five
+       settled side-state checks of its SCE and SCD setup at slow_1p08V_125C, on the re-characterised
+       libraries); the three flip-flops re-characterised at the three corners (``knetra characterise
+       --constraints-only``) and proven (``knetra constraint-proof``, ``reports/constraints.md``)
    * - DR-30
      - Constraint tables of 4 x 4 never checked between their points: the first grid cell's centre of
        sg13g2_dfrbp_1's tables at typ_1p20V_25C missed by up to 5.8 times the bound (hold_rising
@@ -307,3 +311,44 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
        past it on each side, a reversed outcome searched, undecided past the count, the bracket against a
        search for each timing type, the sides swapped by the patch ``tests/faults/bracket_sides_swapped.patch``);
        ``tests/test_constraints.py`` (records and report)
+   * - DR-36
+     - Bracket tests from every lead-up break CI's budgets: CI's five proof tables of sg13g2_dfrbp_1 at
+       typ_1p20V_25C, two transients a point from each of up to three lead-ups, about 1,650 transients against
+       724, fresh characterisation about 3,100 against 1,500 (a reviewer's count)
+     - medium
+     - The lead-up that set a point (for a point between grid points, the nearest grid point's) gets the
+       bracket test, each other distinct lead-up its safe side alone; lead-ups with the same sources run once,
+       the deck's title not making them distinct; the stage budgets restated from a fresh-clone run
+     - ``tests/test_lead_ups.py`` (a D flip-flop's search and clocked lead-ups storing 0 are one deck);
+       ``tests/test_runcount.py`` (the run plans with the lead-ups); ``.ci/run`` (the proof stage's measured
+       CPU-seconds and transients)
+   * - DR-37
+     - CI's sample searches lose their predicted bracket where another lead-up set the value: D setup rise of
+       sg13g2_dfrbp_1 at (0.02, 0.02) ns, typ, where the clocked lead-up is about 2.4 ps later, starts the
+       search's own lead-up 35 lattice steps from its value (30 transients against 2)
+     - medium
+     - The lead-up that set each point is committed in the summary beside the library
+       (``lib/CORNER/CELL.summary.json``); CI's sample starts that lead-up from the committed value and runs
+       the others once at what it finds
+     - ``tests/test_lead_ups.py`` (the sample's run plan with the lead-ups, against a stand-in run that finds
+       every committed value again); the sample stage of ``.ci/run`` and its ``[[rebuilt]]`` comparison in
+       ``signoff run``
+   * - DR-38
+     - A folder per worker slot collides across processes and loses failed runs: one deck twice in one batch
+       on two workers crashed with FileExistsError; two processes on one checkout could parse each other's log
+     - high
+     - Each run in a fresh ``mkdtemp`` folder under ``build/runs/partial/``, renamed into its key folder once
+       ``results.json`` is written and ``deck.sp`` still holds the deck; a failed run moved to
+       ``build/runs/failed/<key>/`` and named there
+     - ``tests/test_runner.py`` (one deck twice on two workers, two processes at once, a failed run's folder
+       under failed/ holding its deck)
+   * - DR-39
+     - An incomplete key folder brings the crash back: a run killed under the old runner leaves
+       ``build/runs/<K>/`` without ``results.json``; two workers both delete it, or one deletes the other's
+       complete run while its caller reads it
+     - high
+     - A key folder is never deleted in place: an incomplete one is renamed aside under ``build/runs/stale/``
+       first; a lost rename sends the worker back to the hit test, which finds the folder complete or fails
+       naming both folders
+     - ``tests/test_runner.py`` (a half-written key folder renamed aside before removal, a garbled
+       ``results.json`` rerun, a lost rename to an incomplete folder naming both)

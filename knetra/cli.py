@@ -8,7 +8,7 @@ from pathlib import Path
 
 def cmd_characterise(args) -> int:
     from .characterise import run
-    out, summary = run.characterise_cell(args.cell, args.corner, args.netlist, args.out)
+    out, summary = run.characterise_cell(args.cell, args.corner, args.netlist, args.out, args.constraints_only, args.seed)
     print(f"wrote {out}: {summary['transients']} transient runs, {summary['wall_s']:.0f} s wall")
     return 0
 
@@ -237,6 +237,9 @@ def main(argv=None) -> int:
     one.add_argument("--corner", required=True)
     one.add_argument("--netlist")
     one.add_argument("--out")
+    one.add_argument("--constraints-only", action="store_true",
+                     help="a flip-flop's constraint tables alone; the other groups carried over from the library at --out")
+    one.add_argument("--seed", help="a committed library whose constraint values start the searches at its grid points")
     one.set_defaults(run=cmd_characterise)
     two = sub.add_parser("sample", help="CI's fresh sample: re-characterise some groups on the committed grids")
     two.add_argument("--cell", default="sg13g2_dfrbp_1")

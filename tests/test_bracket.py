@@ -67,7 +67,7 @@ class StandInCell(constraints.Searcher):
     def __init__(self, threshold, sides=1):
         self.spec = constraints.Spec("D", "CLK", "setup_rising", "rise")
         self.threshold, self.side_count = threshold, sides
-        self.found, self.keys, self.reference, self.outcomes = {}, {}, {}, {}
+        self.found, self.keys, self.reference, self.outcomes, self.set_by = {}, {}, {}, {}, {}
         self.searched, self.bracketed = [], []
 
     def sides(self):
@@ -76,7 +76,7 @@ class StandInCell(constraints.Searcher):
     def lattice(self, point):
         return LATTICE
 
-    def values(self, points, starts=None):
+    def values(self, points, starts=None, setters=None):
         lo, hi, steps = LATTICE
         cell = (hi - lo) / 2 ** steps
         for point in points:
@@ -86,7 +86,7 @@ class StandInCell(constraints.Searcher):
                 self.found[point] = (lo + k * cell) / NS
         return {point: self.found[point] for point in points}
 
-    def brackets(self, interpolated):
+    def brackets(self, interpolated, setters=None):
         for point, value in interpolated.items():
             if point in self.outcomes:
                 continue
@@ -262,7 +262,8 @@ def test_the_bracket_test_agrees_with_a_search_on_pass_or_miss_for_each_timing_t
     off = 1e-6  # each tried value its own point, so that no outcome is cached by point
     tried = {point: searched, (point[0] + off,) + point[1:]: searched + 1.5 * b_ns,
              (point[0] + 2 * off,) + point[1:]: searched - 1.5 * b_ns}
-    outcomes = searcher.brackets(tried)
+    # from the lead-up that set the value, as a proof draws it
+    outcomes = searcher.brackets(tried, {p: searcher.set_by[point][0] for p in tried})
     assert [outcomes[p] for p in tried] == ["pass", "miss", "miss"], outcomes
     assert constraints.over_bound(searched + 1.5 * b_ns, searched) > 1 and constraints.over_bound(searched - 1.5 * b_ns, searched) > 1
 
@@ -275,11 +276,14 @@ def test_a_predicted_bracket_that_does_not_straddle_the_value_is_widened_never_t
     value = constraint_proof.table_value(table, point)
     counter = cellchar.Counter()
     searcher = constraints.Searcher(bench, counter, flop, flop.pins_of(bench), spec, cellchar.LOAD_PF[0] * 1e-12)
+    # the table's value is the largest over the lead-ups: search from the one that set it (the summary's record)
+    searcher.adopt(constraint_proof.committed_lead_ups(ROOT / "lib" / CORNER / f"{CELL}.lib")[spec.key], table.index_1, table.index_2)
+    history = searcher.set_by[point][0]
+    reference_s = searcher.references([(point, 0, history)])[(point[0], 0, history)]
     lattice = searcher.lattice(point)
     above = constraints.predicted_start(value + 0.030, 0.002, *lattice)  # wholly above the value
     below = constraints.predicted_start(value - 0.030, 0.002, *lattice)  # wholly below it
-    results = counter.run([searcher.deck(point, {}, {"mode": "predicted", "start": start,
-                                                     "reference_delay_s": searcher.references([point])[(point[0], 0)]})
+    results = counter.run([searcher.deck(point, {}, {"mode": "predicted", "start": start, "reference_delay_s": reference_s}, history)
                            for start in (above, below)])
     for result in results:
         assert result["values"]["widened"] == 1.0

@@ -112,21 +112,28 @@ class FakeSearcher(constraints.Searcher):
         spec = constraints.Spec("CLK", "CLK", "min_pulse_width", "rise") if pulse else constraints.Spec("D", "CLK", "setup_rising", "rise")
         self.spec, self.f, self.asked, self.bracketed, self.started = spec, f, [], [], {}
         self.found, self.keys, self.reference, self.outcomes = {}, {}, {}, {}
+        self.set_by, self.by_lead_up, self.lead_up_notes = {}, {}, {}
         self.reversed_at = set(reversed_at)
+
+    def sides(self):
+        return [{}]
+
+    def applicable(self):
+        return ("search",)
 
     def lattice(self, point):
         return -1e-9, 1e-9, 16
 
-    def values(self, points, starts=None):
+    def values(self, points, starts=None, setters=None):
         for point in points:
             if point not in self.found:
                 self.asked.append(point)
                 if starts and point in starts:
                     self.started[point] = starts[point]
-                self.found[point] = self.f(point)
+                self.found[point], self.set_by[point] = self.f(point), ("search", 0)
         return {point: self.found[point] for point in points}
 
-    def brackets(self, interpolated):
+    def brackets(self, interpolated, setters=None):
         for point, value in interpolated.items():
             if point in self.outcomes:
                 continue
@@ -138,6 +145,9 @@ class FakeSearcher(constraints.Searcher):
 
     def transients(self):
         return 16 * len(self.asked) + 2 * len(self.bracketed)
+
+    def transients_by_lead_up(self):
+        return {"search": self.transients()}
 
 
 def test_a_bilinear_table_needs_no_refinement_and_passes_its_proof():
@@ -230,7 +240,8 @@ def _record(worst, passed_checks=True):
              "points": [{"where": "centre 0,0", "point_ns": [0.16, 0.21], "interpolated_ns": 0.1, "bracket": "", "searched_ns": 0.1, "over_bound": 0.0},
                         {"where": "last interval", "point_ns": [0.51, 1.52], "interpolated_ns": 0.1, "bracket": "", "searched_ns": 0.1,
                          "over_bound": worst}],
-             "worst_where": "last interval", "worst_point_ns": [0.51, 1.52], "passed": worst <= 1.0}
+             "worst_where": "last interval", "worst_point_ns": [0.51, 1.52], "passed": worst <= 1.0,
+             "transients_by_lead_up": {"search": 100, "clocked": 40, "settled": 20}}
     check = {"key": "D:setup_rising:rise", "timing_type": "setup_rising", "table": "rise_constraint", "point_ns": [0.02, 0.02],
              "value_ns": 0.164, "passed": passed_checks, "sides": [{"side": "", "safe_gap_ns": 0.167, "unsafe_gap_ns": 0.131,
                                                                    "reference_delay_ns": 0.159, "safe_stores": True, "unsafe_stores": not passed_checks}]}
@@ -282,7 +293,7 @@ def test_the_report_names_the_worst_point_and_fails_on_a_missing_record(tmp_path
     text = out.read_text()
     assert f"- sg13g2_dfrbp_1 at slow_1p08V_125C ({libs}/slow_1p08V_125C/sg13g2_dfrbp_1.lib)" in text
     assert ("| sg13g2_dfrbp_1 | typ_1p20V_25C | setup | 1 | 2: 0, 2 | 0.800 | D rise_constraint, last interval (0.51, 1.52) ns "
-            "| 0.800 | yes | 1 | 160 (328) + 256 | 80.0 (164.0) | 0.470 ps |") in text
+            "| 0.800 | yes | 1 | 160 (328) + 256 | 80.0 (164.0) | 0.470 ps | search 50.0, clocked 20.0, settled 10.0 |") in text
     assert "abc1234" in text
     # a library written under the proof needs its record
     (libs / "slow_1p08V_125C" / "sg13g2_dfrbp_1.lib").write_text(f"/* {constraints_report.PROVEN} */")
@@ -352,9 +363,13 @@ def test_grids_of_reads_a_refined_constraint_table_by_its_key():
     start = constraints.start_index(grids, constraints.Spec("D", "CLK", "hold_rising", "fall"))
     assert start == ([0.02, 0.16, 0.3, 1.0, 2.5], [0.02, 0.3, 1.0, 2.5])
     plan = cell.plan(cell_function("sg13g2_dfrbp_1"), grids, centres=False)
-    # the hold fall table gains a row at 0.16 ns: 4 more points of 14 steps each (0.16 with 0.02, 0.3, 1: 16 runs)
-    # and one with 2.5 ns (17 runs): 3 x 16 + 17 = 65 more than 1584
-    assert plan.constraint_runs == 1584 + 65
+    # on the starting grids, 6 tables x 264 = 1584 search runs, and each other distinct lead-up a check at each of
+    # the 16 points and a far run at each of the 4 related_pin_transitions: D's setup rise_constraint (storing 1)
+    # has the clocked and settled lead-ups, 2 x 20 = 40; D's hold fall_constraint (storing 1, D high from time 0
+    # as in the search's) the clocked one, 20: 1644. The hold fall table gains a row at 0.16 ns: 4 more points of
+    # 14 steps each (0.16 with 0.02, 0.3, 1: 16 runs) and one with 2.5 ns (17 runs), 3 x 16 + 17 = 65, and its
+    # clocked lead-up 4 more checks and a far run at 0.16 ns, 5: 1644 + 65 + 5
+    assert plan.constraint_runs == 1644 + 65 + 5
 
 
 def _bracket_record():
@@ -364,7 +379,7 @@ def _bracket_record():
         point.update(bracket="pass", searched_ns=None, over_bound=None)
     for name in ("worst_over_bound", "worst_where", "worst_point_ns"):
         del table[name]
-    table.update(bracket_passed=2, searched=0, passed=True, transients=24)
+    table.update(bracket_passed=2, searched=0, passed=True, transients=24, transients_by_lead_up={"clocked": 8, "search": 16})
     return record
 
 
@@ -375,11 +390,21 @@ def test_a_record_within_the_bound_by_bracket_passes_and_the_report_gives_no_fig
     (tmp_path / "typ_1p20V_25C" / "sg13g2_dfrbp_1.json").write_text(json.dumps(record))
     text = constraints_report.write(str(tmp_path / "c.md"), str(tmp_path), ["sg13g2_dfrbp_1"], ["typ_1p20V_25C"],
                                     str(tmp_path / "lib")).read_text()
-    assert ("| setup | 1 | 2: 2, 0 | - | none searched | within by bracket | yes | 1 | 24 (328) + 256 | 12.0 (164.0) |") in text
+    assert ("| setup | 1 | 2: 2, 0 | - | none searched | within by bracket | yes | 1 | 24 (328) + 256 | 12.0 (164.0) | 0.470 ps "
+            "| search 8.0, clocked 4.0 |") in text
     # a point that neither passed its bracket nor was searched is refused
     record["tables"][0]["points"][1]["bracket"] = "miss"
     (tmp_path / "typ_1p20V_25C" / "sg13g2_dfrbp_1.json").write_text(json.dumps(record))
     with pytest.raises(constraint_proof.ProofError, match="neither searched nor within the bound by bracket"):
+        constraints_report.write(str(tmp_path / "c.md"), str(tmp_path), ["sg13g2_dfrbp_1"], ["typ_1p20V_25C"], str(tmp_path / "lib"))
+
+
+def test_a_record_without_its_transients_by_lead_up_fails_in_the_report(tmp_path):
+    record = _record(0.8)
+    del record["tables"][0]["transients_by_lead_up"]
+    (tmp_path / "typ_1p20V_25C").mkdir()
+    (tmp_path / "typ_1p20V_25C" / "sg13g2_dfrbp_1.json").write_text(json.dumps(record))
+    with pytest.raises(constraint_proof.ProofError, match="D:setup_rising:rise: no transients by lead-up"):
         constraints_report.write(str(tmp_path / "c.md"), str(tmp_path), ["sg13g2_dfrbp_1"], ["typ_1p20V_25C"], str(tmp_path / "lib"))
 
 

@@ -146,7 +146,8 @@ def test_a_settled_lead_up_holds_the_race_levels_from_the_start_and_only_release
 
 def test_a_settled_lead_up_is_refused_where_it_cannot_leave_q_at_the_other_value(paper_bench):
     recorder = Recorder({})
-    with pytest.raises(ValueError, match="stores 1 only"):
+    # hold rise stores 0: Q must start at 1, which only a preset leaves, and sg13g2_dfrbp_1 has none
+    with pytest.raises(flop.Unreachable, match="needs a preset"):
         definition.check(paper_bench, recorder.run, "hold_rising", "rise", "D", 20e-12, 20e-12, -50e-12, 1e-15, {}, history="settled")
     with pytest.raises(ValueError, match="setup and hold only"):
         definition.check(paper_bench, recorder.run, "recovery_rising", "rise", "RESET_B", 20e-12, 20e-12, 50e-12, 1e-15, None,
@@ -154,6 +155,22 @@ def test_a_settled_lead_up_is_refused_where_it_cannot_leave_q_at_the_other_value
     with pytest.raises(ValueError, match="history 'steady'"):
         definition.check(paper_bench, recorder.run, "setup_rising", "rise", "D", 20e-12, 20e-12, 150e-12, 1e-15, {}, history="steady")
     assert recorder.decks == []
+
+
+def test_a_settled_lead_up_storing_0_is_built_through_the_preset_where_the_cell_has_one():
+    # sg13g2_sdfbbp_1 SCE setup rise at SCD=0 D=1 stores 0: SET_B asserted from time 0 leaves Q at 1
+    ports = ("Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS")
+    netlist = Netlist("sg13g2_sdfbbp_1", f".subckt sg13g2_sdfbbp_1 {' '.join(ports)}\n.ends\n", ports)
+    scan = CellBench(cell_function("sg13g2_sdfbbp_1"), corner_by_name(LIMITS, CORNER), netlist, 16e-12)
+    recorder = Recorder({"far": {"reference_delay_q": 160e-12, "at_end_q": 0.0},
+                         "safe": {"at_deadline_q": 0.55, "at_end_q": 0.0}, "unsafe": {"at_deadline_q": 1.1, "at_end_q": 1.2}})
+    found = definition.check(scan, recorder.run, "setup_rising", "rise", "SCE", 20e-12, 20e-12, 150e-12, 1e-15, {"SCD": 0, "D": 1},
+                             history="settled")
+    assert found.passed and found.history == "settled"
+    for deck in recorder.decks:
+        assert re.search(r"^vset_b SET_B 0 pwl\(0 0 ", deck.text, re.M)
+        assert _edges_50(deck.text, "SET_B") == [(pytest.approx(0.3e-9, abs=1e-12), 1)]
+        assert _edges_50(deck.text, "RESET_B") == [] and [level for _, level in _edges_50(deck.text, "CLK")] == [1]
 
 
 def test_a_safe_run_without_its_deadline_measure_raises(paper_bench):

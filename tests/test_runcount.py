@@ -26,21 +26,34 @@ ROOT = Path(__file__).resolve().parents[1]
 # takes 15, every other point 14: grid 3 x 16 + 17 = 65 a side; proof (0.16, 0.65, 1.75, 1.45 ns) 4 brackets x 2
 # + 4 far runs = 12 a side.
 #
+# Lead-ups (flop.lead_up): each side state is searched from one lead-up; every other distinct one runs a check
+# at each grid point and a far run per related_pin_transition, and at each proof point the safe side alone with
+# a far run per related_pin_transition of the proof points. With o other lead-ups a two-axis table side takes
+# o x (16 + 4) more grid runs and o x (10 + 4) more proof runs (removal o x 10), a pulse side o x (4 + 4) more
+# grid runs and o x (4 + 4) more proof runs.
+# sg13g2_dfrbp_1 has no preset: a race storing 0 has no settled lead-up, and its clocked lead-up has the search's
+# sources (the search's lead-up already stores 1 by a clock pulse). D setup rise (storing 1, D low in the race)
+# has the clocked and settled lead-ups apart, o = 2; D hold fall (storing 1, D high in the race, as the search's
+# lead-up holds it from time 0) the clocked one alone, o = 1; CLK's high pulse storing 1 the clocked one, o = 1;
+# every other table and pulse side o = 0.
+#
 # sg13g2_dfrbp_1 on the starting Grids(), one time-step test:
 #   time step:      timestep_tests + 1                                   = 1 + 1             =    2
 #   clock family:   7 x 7 grid points + 6 x 6 grid-cell centres           = 49 + 36           =   85
 #   clear family:   4 side states x (49 + 36)                             = 4 x 85            =  340
 #   constraints:    6 two-axis tables (setup rise/fall, hold rise/fall, recovery rise, removal rise)
-#                   x 264 grid + 5 x 24 + 20 proof                        = 1584 + 140        = 1724
+#                   x 264 grid + 5 x 24 + 20 proof, and the other lead-ups
+#                   of setup rise 2 x (20 + 14) and of hold fall 20 + 14  = 1584 + 140 + 102  = 1826
 #   pulse widths:   CLK rise and fall, each in 2 side states (storing 1, storing 0),
 #                   RESET_B fall in 4 side states (CLK, D each 0 or 1)
-#                   x (65 grid + 12 proof)                                = 8 x 77            =  616
+#                   x (65 grid + 12 proof), and CLK rise storing 1's
+#                   clocked lead-up 8 + 8                                 = 8 x 77 + 16       =  632
 #   pin charges:    one deck per input pin (CLK, D, RESET_B)                                  =    3
-#   total                                                   2 + 85 + 340 + 1724 + 616 + 3    = 2770
-DFRBP_1_RUNS = 2770
-# Without centres (and no proof points): clock 49, clear 4 x 49 = 196, constraints 6 x 264 = 1584,
-# pulses 8 x 65 = 520; 2 + 49 + 196 + 1584 + 520 + 3 = 2354
-DFRBP_1_RUNS_NO_CENTRES = 2354
+#   total                                                   2 + 85 + 340 + 1826 + 632 + 3    = 2888
+DFRBP_1_RUNS = 2888
+# Without centres (and no proof points): clock 49, clear 4 x 49 = 196, constraints 6 x 264 + 3 x 20 = 1644,
+# pulses 8 x 65 + 8 = 528; 2 + 49 + 196 + 1644 + 528 + 3 = 2422
+DFRBP_1_RUNS_NO_CENTRES = 2422
 
 
 def test_the_counts_rest_on_these_grids_and_steps():
@@ -57,14 +70,14 @@ def test_the_counts_rest_on_these_grids_and_steps():
 def test_dfrbp_1_plan_on_the_starting_grids():
     plan = cell.plan(cell_function("sg13g2_dfrbp_1"), cell.Grids())
     assert (plan.timestep_runs, plan.clock_runs, plan.clear_runs, plan.constraint_runs, plan.pulse_runs,
-            plan.charge_runs) == (2, 85, 340, 1724, 616, 3)
+            plan.charge_runs) == (2, 85, 340, 1826, 632, 3)
     assert plan.total == DFRBP_1_RUNS
 
 
 def test_dfrbp_1_plan_without_centres():
     plan = cell.plan(cell_function("sg13g2_dfrbp_1"), cell.Grids(), centres=False)
     assert (plan.timestep_runs, plan.clock_runs, plan.clear_runs, plan.constraint_runs, plan.pulse_runs,
-            plan.charge_runs) == (2, 49, 196, 1584, 520, 3)
+            plan.charge_runs) == (2, 49, 196, 1644, 528, 3)
     assert plan.total == DFRBP_1_RUNS_NO_CENTRES
 
 
@@ -100,15 +113,18 @@ def test_slowest_state_of_no_state_raises():
 
 def test_ci_sample_is_under_its_budget():
     """CI's fresh sample (knetra sample): the clock family, the setup rise_constraint and hold fall_constraint
-    tables searched from their committed values, the pin charges; on the starting grids and on the committed
-    typ_1p20V_25C library's grids (13 x 8 clock, 8 x 8 setup, 12 x 10 hold)."""
+    tables searched from their committed values, the pin charges; on the starting grids and on the grids of the
+    typ_1p20V_25C library committed at 8dcd38c (13 x 8 clock, 8 x 8 setup, 12 x 10 hold), kept in
+    tests/cases/liberty/ because characterisation rewrites lib/."""
     from knetra.characterise import sample
     function = cell_function("sg13g2_dfrbp_1")
-    # 2 (time step) + 49 clock points + 2 tables x (2 x 16 interval ends + 4 far runs) + 3 pin charges = 126
-    assert sample.sample_plan(function, cell.Grids()) == 126
-    committed = sample.grids_of(read(ROOT / "lib/typ_1p20V_25C/sg13g2_dfrbp_1.lib").cells[0])
-    # 2 + 104 + (2 x 64 + 8) + (2 x 120 + 12) + 3 = 497
-    assert sample.sample_plan(function, committed) == 497 < 1500
+    # each table side: 2 interval ends a point from its setting lead-up, a check a point from each other distinct
+    # lead-up, a far run per related_pin_transition of each distinct lead-up; setup rise has 3 distinct lead-ups,
+    # hold fall 2. 2 (time step) + 49 clock points + (4 x 16 + 3 x 4) + (3 x 16 + 2 x 4) + 3 pin charges = 186
+    assert sample.sample_plan(function, cell.Grids()) == 186
+    committed = sample.grids_of(read(ROOT / "tests/cases/liberty/sg13g2_dfrbp_1_sample.lib").cells[0])
+    # 2 + 104 + (4 x 64 + 3 x 8) + (3 x 120 + 2 x 12) + 3 = 2 + 104 + 280 + 384 + 3 = 773
+    assert sample.sample_plan(function, committed) == 773 < 1500
 
 
 def test_dfrbp_2_and_sdfbbp_1_plans_on_the_starting_grids():
@@ -120,12 +136,22 @@ def test_dfrbp_2_and_sdfbbp_1_plans_on_the_starting_grids():
     #   constraints: D, SCD, SCE setup and hold, rise and fall, 2 side states each: 3 x 2 x 2 x 2 = 24 table
     #                side states x (264 + 24) = 6912; recovery and removal of RESET_B and SET_B: 2 x (264 + 24)
     #                + 2 x (264 + 20) = 1144; 6912 + 1144 = 8056
-    #   pulses: CLK rise and fall x 2 (storing 1, 0) + RESET_B and SET_B low x 16 sides = 36 x (65 + 12) = 2772
-    #   pin charges 6; total 2 + 340 + 2720 + 8056 + 2772 + 6 = 13896
+    #                other lead-ups, 34 runs each (20 grid + 14 proof): next_state = SCE ? SCD : D, storing 1 is
+    #                first stored by SCE = SCD = D = 1. A race storing 0 has the settled lead-up apart (SET_B
+    #                from time 0) and the clocked one as the search's: o = 1. A race storing 1 has the clocked one
+    #                apart, and the settled one unless the race levels are SCE = SCD = D = 1: o = 2, else 1.
+    #                D (SCE = 0): setup rise stores 1, 2 + 2; setup fall 1 + 1; hold rise 1 + 1; hold fall stores
+    #                1, 2 + 2: 12. SCD (SCE = 1): setup rise 2 + 2; setup fall 1 + 1; hold rise 1 + 1; hold fall
+    #                stores 1 at SCE = SCD = 1 with D = 1 (o = 1) or D = 0 (o = 2): 3; 11. SCE, sides (SCD 1, D 0)
+    #                and (SCD 0, D 1), each table stores 1 at one side and 0 at the other, 2 + 1 each: 12.
+    #                35 x 34 = 1190; 8056 + 1190 = 9246
+    #   pulses: CLK rise and fall x 2 (storing 1, 0) + RESET_B and SET_B low x 16 sides = 36 x (65 + 12) = 2772,
+    #           and the clocked lead-up of CLK's high pulse storing 1, 8 + 8: 2788
+    #   pin charges 6; total 2 + 340 + 2720 + 9246 + 2788 + 6 = 15102
     plan = cell.plan(cell_function("sg13g2_sdfbbp_1"), cell.Grids())
     assert (plan.timestep_runs, plan.clock_runs, plan.clear_runs, plan.constraint_runs, plan.pulse_runs,
-            plan.charge_runs) == (2, 340, 2720, 8056, 2772, 6)
-    assert plan.total == 13896
+            plan.charge_runs) == (2, 340, 2720, 9246, 2788, 6)
+    assert plan.total == 15102
 
 
 def test_grids_of_a_committed_library_reads_each_family_by_its_related_pin():

@@ -9,6 +9,7 @@ point and side state; one pin-charge deck per input pin.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from types import SimpleNamespace
 
 from ..kit.cells import CellFunction, constraint_arcs, delay_arcs
 from ..kit.corners import Corner
@@ -38,6 +39,8 @@ class Grids:
     constraint_tables: dict[str, list[list[float]]] = field(default_factory=dict)
     # a committed constraint table's values (ns), from which CI's sample starts each search: "pin:timing_type:edge" -> values
     committed_constraints: dict[str, list] = field(default_factory=dict)
+    # the lead-up that set each of those values, shaped as the values: "pin:timing_type:edge" -> names
+    committed_lead_ups: dict[str, list] = field(default_factory=dict)
     preset_slew_ns: list[float] = field(default_factory=lambda: list(SLEW_NS))
     preset_load_pf: list[float] = field(default_factory=lambda: list(LOAD_PF))
     data_slew_ns: list[float] = field(default_factory=lambda: list(SLEW_NS))  # a latch's data pins through the open latch
@@ -72,7 +75,7 @@ def plan(function: CellFunction, grids: Grids, timestep_tests: int = 1, centres:
     n = lambda a, b: len(a) * len(b) + centres * (len(a) - 1) * (len(b) - 1)
     if function.latch:
         return _latch_plan(function, grids, timestep_tests, n)
-    bench = CellBench(function, None, None, 0.0)
+    bench = CellBench(function, PLAN_CORNER, None, 0.0)
     p = flop.pins_of(bench)
     searches, pulses = _constraint_runs(bench, flop, p, grids, proof=centres)
     clears = len(flop.async_sides(p)) * n(grids.clear_slew_ns, grids.clear_load_pf)
@@ -90,22 +93,34 @@ def search_transients(spec: "constraints.Spec", point: tuple, latch_search: bool
     return 2 + flop.search_steps(*flop.search_bracket(kind, point[0] * NS, point[-1] * NS))
 
 
+# a plan compares lead-ups by their sources alone, which hold no corner's figure but the supply's
+PLAN_CORNER = SimpleNamespace(name="plan", vdd_v=1.0)
+
+
 def _constraint_runs(bench, decks, p, grids: Grids, proof: bool, only: set[str] | None = None) -> tuple[int, int]:
     """(setup/hold/recovery/removal transients, pulse-width transients) of the constraint tables on their
-    grids, with the proof points of each flip-flop table when `proof`; `only` as characterise's."""
+    grids, with the proof points of each flip-flop table when `proof`; `only` as characterise's. Each side
+    state's search runs from the search's own lead-up; every other distinct lead-up runs once at each point,
+    with a far run per related_pin_transition. A lead-up that fails there is searched after, and a proof point
+    that misses its bracket is searched: neither is known before."""
     totals = [0, 0]
     for spec in constraints.specs(bench.function):
         if only is not None and spec.group not in only:
             continue
         index_1, index_2 = constraints.start_index(grids, spec)
         points = constraints.points_of(index_1, index_2)
-        sides = constraints.Searcher(bench, None, decks, p, spec, 0.0).sides()
-        count = sum(search_transients(spec, point, decks is not flop) for point in points) * len(sides)
-        if proof and decks is flop:
-            # a bracket test at each proof point and a far run per related_pin_transition, each side state
-            proven = [point for _, point in constraints.proof_points(index_1, index_2)]
-            far = 0 if spec.kind == "removal" else len({point[0] for point in proven})
-            count += (2 * len(proven) + far) * len(sides)
+        searcher = constraints.Searcher(bench, None, decks, p, spec, 0.0)
+        latch_search = decks is not flop
+        far = (lambda wanted: 0) if spec.kind == "removal" else (lambda wanted: len({point[0] for point in wanted}))
+        count = 0
+        for at in range(len(searcher.sides())):
+            others = len(searcher.lead_ups(points[0], at)) - 1
+            count += sum(search_transients(spec, point, latch_search) for point in points) + others * (len(points) + far(points))
+            if proof and not latch_search:
+                # a bracket test at each proof point from one lead-up, the safe side alone from each other, and a
+                # far run per related_pin_transition of each
+                proven = [point for _, point in constraints.proof_points(index_1, index_2)]
+                count += (2 + others) * len(proven) + (1 + others) * far(proven)
         totals[spec.pulse] += count
     return totals[0], totals[1]
 
@@ -220,9 +235,11 @@ def _add_timings(arcs, related_pin, xs, ys, points, timings):
 
 def characterise(function: CellFunction, corner: Corner, netlist: Netlist, grids: Grids | None = None,
                  refine: bool = True, only: set[str] | None = None, log: list[str] | None = None,
-                 tmax_s: float | None = None) -> tuple[Library, dict]:
+                 tmax_s: float | None = None, seeds: dict[str, dict] | None = None) -> tuple[Library, dict]:
     """The cell at one corner. `only` limits the work to some groups (CI's sample): 'clock', 'clear',
-    'setup:rise', 'hold:rise', ..., 'capacitance'. Returns the library and a summary (step, counts)."""
+    'setup:rise', 'hold:rise', ..., 'capacitance'. `seeds`: {table key: {point: value (ns)}} of a committed
+    library, from which a flip-flop's constraint searches at those points start. Returns the library and a
+    summary (step, counts)."""
     grids, log, counter = grids or Grids(), log if log is not None else [], Counter()
     want = lambda group: only is None or group in only
     history = []
@@ -274,10 +291,11 @@ def characterise(function: CellFunction, corner: Corner, netlist: Netlist, grids
         _add_timings(arcs, pin, xs, ys, points, timings)
 
     proofs = []
-    _constraints(bench, counter, grids, timings, want, flop, p, refine, log, proofs)
+    _constraints(bench, counter, grids, timings, want, flop, p, refine, log, proofs, seeds or {})
     caps = _capacitances(bench, counter, flop, want)
     library, summary = _library(function, corner, grids, timings, caps, p.clock, counter, tmax_s, history, log)
     summary["constraint_proofs"] = [proof_record(result) for result in proofs]
+    summary["constraint_lead_ups"] = {result.spec.key: result.lead_ups for result in proofs}
     return library, summary
 
 
@@ -357,7 +375,7 @@ def _latch_tables(bench, counter, grids, arcs, timings, want, refine, log) -> di
     return _capacitances(bench, counter, latch, want)
 
 
-def _constraints(bench, counter, grids, timings, want, decks, p, refine=False, log=None, proofs=None) -> None:
+def _constraints(bench, counter, grids, timings, want, decks, p, refine=False, log=None, proofs=None, seeds=None) -> None:
     """The constraint and pulse-width tables of every constraint arc, from the search decks of `decks`
     (knetra/characterise/flop.py or latch.py); each entry the largest over the side states. A flip-flop's
     tables, when refining, are refined and proven (constraints.build); a table whose proof misses the
@@ -373,8 +391,11 @@ def _constraints(bench, counter, grids, timings, want, decks, p, refine=False, l
                 continue
             index_1, index_2 = constraints.start_index(grids, spec)
             searcher = constraints.Searcher(bench, counter, decks, p, spec, light_f)
+            sample = not refine and decks is flop
             result = constraints.build(searcher, index_1, index_2, prove, log, prove=prove,
-                                       committed=None if refine or decks is not flop else grids.committed_constraints.get(spec.key))
+                                       committed=grids.committed_constraints.get(spec.key) if sample else None,
+                                       committed_set_by=grids.committed_lead_ups.get(spec.key) if sample else None,
+                                       seeds=(seeds or {}).get(spec.key) if decks is flop else None)
             if proofs is not None:
                 proofs.append(result)
             if prove and not result.passed:

@@ -16,6 +16,7 @@ from . import cell as cellchar
 from . import constraints, definition, flop, grid, timestep
 from ..spice.stimuli import ramp_s
 from .bench import CellBench, extracted_netlist
+from ..spice.runner import RunError
 
 NS = 1e-9
 CELLS = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1"]
@@ -115,10 +116,17 @@ def prove_cell(cell: str, corner_name: str, library: str | None = None, tables: 
         named = {f"{spec.pin}:{'min_pulse_width' if spec.pulse else spec.kind}" for spec, _ in found}
         if set(tables) - named:
             raise ProofError(f"{path} has no constraint table of {sorted(set(tables) - named)}")
+    lead_ups = committed_lead_ups(path)
     records, searchers = [], {}
     for spec, table in found:
         searcher = constraints.Searcher(bench, counter, flop, p, spec, light_f)
         searchers[spec.key] = searcher
+        if spec.key not in lead_ups:
+            raise ProofError(f"{summary_of(path)} records no lead-up of {spec.key}")
+        try:
+            searcher.adopt(lead_ups[spec.key], table.index_1, table.index_2)
+        except RunError as error:
+            raise ProofError(f"{summary_of(path)}: {error}") from error
         errors = constraints.proof(searcher, table.index_1, table.index_2, table.values, search_all=search_all)
         result = constraints.TableResult(spec, table.index_1, table.index_2, table.values,
                                          max(grid.rounds_of(table.index_1, cellchar.CONSTRAINT_NS),
@@ -132,6 +140,9 @@ def prove_cell(cell: str, corner_name: str, library: str | None = None, tables: 
         record["search_transients_by_plan"] = sum(cellchar.search_transients(spec, point) for _, point
                                                   in constraints.proof_points(table.index_1, table.index_2)) * len(searcher.sides())
         record["method"] = "search" if search_all else "bracket"
+        record["lead_ups"] = list(searcher.applicable())
+        record["not_run"] = [{"side": at, "lead_up": history, "why": why} for (at, history), why in sorted(searcher.lead_up_notes.items())]
+        record["transients_by_lead_up"] = searcher.transients_by_lead_up()
         records.append(record)
     built = {spec.key for spec, _ in committed_tables(library_cell)}
     absent = [spec.key for spec in constraints.specs(function) if spec.key not in built and selected(spec, tables)]
@@ -146,9 +157,28 @@ def prove_cell(cell: str, corner_name: str, library: str | None = None, tables: 
             "transients": counter.transients, "cached_runs": len(counter.cached)}
 
 
+def summary_of(library: Path) -> Path:
+    return Path(library).with_suffix(".summary.json")
+
+
+def committed_lead_ups(library: Path) -> dict[str, dict]:
+    """{table key: lead-up record} from the summary committed beside a library; a missing or garbled summary,
+    or one without lead-up records, is an error naming it."""
+    path = summary_of(library)
+    try:
+        summary = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ProofError(f"{path}: no readable summary beside {library} ({error})") from error
+    found = summary.get("constraint_lead_ups") if isinstance(summary, dict) else None
+    if not isinstance(found, dict) or not all(isinstance(record, dict) for record in found.values()):
+        raise ProofError(f"{path}: no constraint_lead_ups of the library's tables")
+    return found
+
+
 def _definitions(bench, counter, p, found, light_f) -> list[dict]:
     """One definition check per timing type: the first pin's tables of that type, at definition_point,
-    every side state; it passes when every safe run stores and at least one unsafe run does not."""
+    every side state from each of its distinct lead-ups; it passes when every safe run stores and at least
+    one unsafe run does not."""
     checks, done = [], set()
     for spec, _ in found:
         kind = "min_pulse_width" if spec.pulse else spec.kind
@@ -163,13 +193,13 @@ def _definitions(bench, counter, p, found, light_f) -> list[dict]:
         point = definition_point(tables, admissible)
         for s, table in group:
             value = table_value(table, point)
-            sides = constraints.Searcher(bench, counter, flop, p, s, light_f).sides()
+            searcher = constraints.Searcher(bench, counter, flop, p, s, light_f)
             runs = [definition.check(bench, counter.run, s.timing_type, s.edge, s.pin, point[0] * NS,
-                                     None if s.pulse else point[1] * NS, value * NS, light_f, side or None)
-                    for side in sides]
+                                     None if s.pulse else point[1] * NS, value * NS, light_f, side or None, history)
+                    for at, side in enumerate(searcher.sides()) for history in searcher.lead_ups(point, at)]
             checks.append({"key": s.key, "timing_type": s.timing_type, "table": s.table, "point_ns": list(point),
                            "value_ns": value, "passed": all(r.safe_stores for r in runs) and any(not r.unsafe_stores for r in runs),
-                           "sides": [{"side": r.side, "safe_gap_ns": r.safe_gap_ns, "unsafe_gap_ns": r.unsafe_gap_ns,
+                           "sides": [{"side": r.side, "lead_up": r.history, "safe_gap_ns": r.safe_gap_ns, "unsafe_gap_ns": r.unsafe_gap_ns,
                                       "reference_delay_ns": r.reference_delay_ns, "safe_stores": r.safe_stores,
                                       "unsafe_stores": r.unsafe_stores} for r in runs]})
     return checks

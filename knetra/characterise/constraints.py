@@ -15,7 +15,7 @@ from ..spice.runner import RunError
 from . import flop, grid
 
 NS = 1e-9
-REFINE_MARGIN = 1.0  # a grid cell is split where its centre misses the bound itself
+REFINE_MARGIN = 1.0  # a grid cell is split where its centre or last-interval point misses the bound itself
 PREDICTION_BOUNDS = 2.0  # a predicted bracket reaches this many bounds to either side of the interpolated value
 PROOF_SEARCHES = 8  # searches a table's proof may add after failed bracket tests; past them it is undecided
 OFF_GRID = (0.3, 0.7)  # the proof's point off the grid: this far into the last interval of index_1, index_2
@@ -145,6 +145,7 @@ class TableResult:
     errors: list[PointError] = field(default_factory=list)
     transients: int = 0  # of this table's distinct decks: grid points, centres, proof point
     resolution_ps: float = 0.0  # the widest final bracket over the table's own points
+    lead_ups: dict = field(default_factory=dict)  # Searcher.lead_up_record of the table's grid
 
     @property
     def worst(self) -> PointError | None:
@@ -161,15 +162,18 @@ class ProofUndecided(RunError):
 
 
 class Searcher:
-    """The search decks of one table at its points, every side state of each; a point's value is the
-    largest over the side states (the table's rule). `decks` is flop or latch."""
+    """The search decks of one table at its points, every side state and every distinct lead-up of each; a
+    point's value is the largest over them (the table's rule). `decks` is flop or latch."""
 
     def __init__(self, bench, counter, decks, p, spec: Spec, light_load_f: float):
         self.bench, self.counter, self.decks, self.p, self.spec, self.light_load_f = bench, counter, decks, p, spec, light_load_f
         self.found: dict[tuple, float] = {}
-        self.keys: dict[tuple, list[str]] = {}
-        self.reference: dict[tuple, float] = {}
+        self.set_by: dict[tuple, tuple[str, int]] = {}  # point -> (lead-up, side index) whose value is the point's
+        self.by_lead_up: dict[tuple, dict] = {}  # point -> {(side index, lead-up): value (ns), or "stores" at the value}
+        self.keys: dict[tuple, list[str]] = {}  # (lead-up, what, ...) -> run keys
+        self.reference: dict[tuple, float] = {}  # (related, side index, lead-up) -> far-from-race delay (s)
         self.outcomes: dict[tuple, str] = {}
+        self.lead_up_notes: dict[tuple[int, str], str] = {}  # (side index, lead-up) -> why it is not run
 
     def sides(self) -> list[dict]:
         if self.spec.pulse:
@@ -178,9 +182,55 @@ class Searcher:
             return self.decks.race_sides(self.p, self.spec.pin)
         return [{}]
 
-    def deck(self, point, side, trials: dict | None = None):
+    def applicable(self) -> tuple[str, ...]:
+        """The lead-ups this table takes: setup and hold all three, a clock pulse width the search's and the
+        clocked one, recovery, removal and the clear's and preset's pulse widths their own alone (the pin
+        asserted from time 0); a latch's searches the search's alone."""
+        histories = getattr(self.decks, "HISTORIES", None)
+        if histories is None:
+            return ("search",)
+        if self.spec.kind in ("setup", "hold"):
+            return tuple(histories)
+        if self.spec.pulse and self.spec.pin == self.p.clock:
+            return ("search", "clocked")
+        return ("search",)
+
+    def lead_ups(self, point, at: int) -> list[str]:
+        """The distinct lead-ups of side state `at`, the search's first: one whose sources are those of an
+        earlier one is the same race and runs once; one that the cell cannot make is noted, never run."""
+        histories = self.applicable()
+        if histories == ("search",):
+            return ["search"]
+        side, seen, distinct = self.sides()[at], {}, []
+        for history in histories:
+            try:
+                cards = self.cards(point, side, history)
+            except self.decks.Unreachable as error:
+                self.lead_up_notes[(at, history)] = f"not reachable: {error}"
+                continue
+            text = repr(cards)
+            if text in seen:
+                self.lead_up_notes[(at, history)] = f"the same sources as the {seen[text]} lead-up"
+                continue
+            seen[text] = history
+            distinct.append(history)
+        if not distinct or distinct[0] != "search":
+            raise RunError(f"{self.spec.key}: the search's own lead-up is not among the distinct ones at side {at}")
+        return distinct
+
+    def cards(self, point, side, history):
+        s = self.spec
+        if s.pulse:
+            return self.decks.lead_up_cards(self.bench, s.timing_type, s.edge, point[0] * NS, None, self.light_load_f, s.pin,
+                                            side, history)
+        return self.decks.lead_up_cards(self.bench, s.timing_type, s.edge, point[0] * NS, point[1] * NS, self.light_load_f, s.pin,
+                                        side, history)
+
+    def deck(self, point, side, trials: dict | None = None, history: str = "search"):
         s = self.spec
         extra = {} if trials is None else {"trials": trials}  # a latch's searches run whole, with no trials
+        if history != "search":
+            extra["history"] = history
         if s.pulse:
             return self.decks.pulse(self.bench, s.pin, s.edge, point[0] * NS, self.light_load_f, **extra, **side)[0]
         return self.decks.search(self.bench, s.timing_type, s.edge, point[0] * NS, point[1] * NS, self.light_load_f,
@@ -189,44 +239,82 @@ class Searcher:
     def lattice(self, point) -> tuple[float, float, int]:
         return self.decks.lattice("min" if self.spec.pulse else self.spec.kind, point[0] * NS, point[-1] * NS)
 
-    def values(self, points: list[tuple], starts: dict[tuple, tuple[int, int]] | None = None) -> dict[tuple, float]:
-        """Each point's value (ns), the largest over the side states: a full search, or where `starts` gives
-        a point's predicted bracket (lattice indices, predicted_start), a search from it that finds the same
-        lattice point as the full search."""
+    def primary(self, point, at: int, setters: dict | None) -> str:
+        """The lead-up a point's search runs from: the one that set its committed value where `setters` names
+        one that side `at` has, else the search's own."""
+        wanted = (setters or {}).get(point, "search")
+        return wanted if wanted in self.lead_ups(point, at) else "search"
+
+    def values(self, points: list[tuple], starts: dict[tuple, tuple[int, int]] | None = None,
+               setters: dict[tuple, str] | None = None) -> dict[tuple, float]:
+        """Each point's value (ns), the largest over the side states and their distinct lead-ups. Each side
+        state is searched from one lead-up (the search's own, or where `setters` names the lead-up that set a
+        committed value, that one): a full search, or where `starts` gives a point's predicted bracket (lattice
+        indices, predicted_start), a search from it that finds the same lattice point as the full search.
+        Every other distinct lead-up then runs once at the point's value, and is searched from there only where
+        the cell fails to store."""
         todo = [point for point in dict.fromkeys(points) if point not in self.found]
-        sides = self.sides()
-        if todo:
-            starts = starts or {}
-            references = self.references([point for point in todo if point in starts])
-            decks = []
-            for point in todo:
-                for at, side in enumerate(sides):
-                    if point in starts:
-                        decks.append(self.deck(point, side, {"mode": "predicted", "start": starts[point],
-                                                             "reference_delay_s": references[(point[0], at)]}))
-                    else:
-                        decks.append(self.deck(point, side))
-            results = self.counter.run(decks)
-            found = constraint_values(results, self.spec.kind)
-            for at, point in enumerate(todo):
-                self.found[point] = max(found[at * len(sides):(at + 1) * len(sides)])
-                self.keys[point] = [result["key"] for result in results[at * len(sides):(at + 1) * len(sides)]]
+        if not todo:
+            return {point: self.found[point] for point in points}
+        starts, sides = starts or {}, self.sides()
+        plan = [(point, at, self.primary(point, at, setters)) for point in todo for at in range(len(sides))]
+        references = self.references([(point, at, history) for point, at, history in plan if point in starts])
+        decks = []
+        for point, at, history in plan:
+            if point in starts:
+                decks.append(self.deck(point, sides[at], {"mode": "predicted", "start": starts[point],
+                                                          "reference_delay_s": references[(point[0], at, history)]}, history))
+            else:
+                decks.append(self.deck(point, sides[at], history=history))
+        results = self.counter.run(decks)
+        best: dict[tuple, tuple[float, str, int]] = {}
+        for (point, at, history), value, result in _paired(plan, constraint_values(_counted(plan, results), self.spec.kind), results):
+            self._take(best, point, at, history, value, result, "search")
+        others = [(point, at, history) for point, at, primary in plan for history in self.lead_ups(point, at) if history != primary]
+        if others:
+            references = self.references(others)
+            decks = [self.deck(point, sides[at], {"mode": "check", "safe_s": on_lattice(best[point][0], *self.lattice(point)),
+                                                  "reference_delay_s": references[(point[0], at, history)]}, history)
+                     for point, at, history in others]
+            failed = []
+            for (point, at, history), result in _paired(others, _counted(others, self.counter.run(decks))):
+                self.keys[(history, "check", point, at)] = [result["key"]]
+                if check_outcome(result):
+                    self.by_lead_up.setdefault(point, {})[(at, history)] = "stores"
+                else:
+                    failed.append((point, at, history))
+            if failed:
+                decks = [self.deck(point, sides[at], {"mode": "predicted", "start": above_start(best[point][0], *self.lattice(point)),
+                                                      "reference_delay_s": references[(point[0], at, history)]}, history)
+                         for point, at, history in failed]
+                results = self.counter.run(decks)
+                for (point, at, history), value, result in _paired(failed, constraint_values(_counted(failed, results), self.spec.kind), results):
+                    self._take(best, point, at, history, value, result, "search")
+        for point in todo:
+            value, history, at = best[point]
+            self.found[point], self.set_by[point] = value, (history, at)
         return {point: self.found[point] for point in points}
 
-    def references(self, points: list[tuple]) -> dict[tuple, float]:
-        """The far-from-race reference delay (s) by (related_pin_transition, side index): one far run of each,
-        at the least constrained_pin_transition among the points that share it. Removal judges outputs that
-        stand, so it needs none (0)."""
-        sides = self.sides()
+    def _take(self, best, point, at, history, value, result, what):
+        self.keys[(history, what, point, at)] = [result["key"]]
+        self.by_lead_up.setdefault(point, {})[(at, history)] = value
+        if point not in best or value > best[point][0]:
+            best[point] = (value, history, at)
+
+    def references(self, wanted: list[tuple]) -> dict[tuple, float]:
+        """The far-from-race reference delay (s) by (related_pin_transition, side index, lead-up) of each
+        (point, side index, lead-up): one far run of each, at the least constrained_pin_transition among the
+        points that share it. Removal judges outputs that stand, so it needs none (0)."""
         if self.spec.kind == "removal":
-            return {(point[0], at): 0.0 for point in points for at in range(len(sides))}
+            return {(point[0], at, history): 0.0 for point, at, history in wanted}
         shared = {}
-        for point in sorted(points, key=lambda point: (point[0], point[-1])):
-            shared.setdefault(point[0], point)
-        wanted = [(related, at) for related in shared for at in range(len(sides)) if (related, at) not in self.reference]
-        if wanted:
-            results = self.counter.run([self.deck(shared[related], sides[at], {"mode": "far"}) for related, at in wanted])
-            for (related, at), result in zip(wanted, results):
+        for point, at, history in sorted(wanted, key=lambda item: (item[0][0], item[0][-1])):
+            shared.setdefault((point[0], at, history), point)
+        todo = [key for key in shared if key not in self.reference]
+        if todo:
+            sides = self.sides()
+            results = self.counter.run([self.deck(shared[key], sides[key[1]], {"mode": "far"}, key[2]) for key in todo])
+            for (related, at, history), result in _paired(todo, _counted(todo, results)):
                 v = result["values"]
                 for name in ("hi_ok", "reference_delay_s"):
                     if name not in v:
@@ -235,16 +323,41 @@ class Searcher:
                     raise RunError(f"{result['folder']}: the cell fails far from the race ({result['label']})")
                 if not v["reference_delay_s"] > 0:
                     raise RunError(f"{result['folder']}: the far run's reference delay is {v['reference_delay_s']} s ({result['label']})")
-                self.reference[(related, at)] = v["reference_delay_s"]
-                self.keys[("far", related, at)] = [result["key"]]
-        return {(point[0], at): self.reference[(point[0], at)] for point in points for at in range(len(sides))}
+                self.reference[(related, at, history)] = v["reference_delay_s"]
+                self.keys[(history, "far", related, at)] = [result["key"]]
+        return {(point[0], at, history): self.reference[(point[0], at, history)] for point, at, history in wanted}
 
-    def brackets(self, interpolated: dict[tuple, float]) -> dict[tuple, str]:
-        """The bracket test of each point's interpolated value (ns): pass, miss or reversed (bracket_outcome)."""
+    def adopt(self, record: dict, index_1, index_2):
+        """Take the lead-ups that set a committed table's grid points from its record (lead_up_record), for a
+        proof of that table; a record of another grid, or naming an unknown lead-up, is an error."""
+        if record.get("key") != self.spec.key:
+            raise RunError(f"{self.spec.key}: the lead-up record is of {record.get('key')!r}")
+        if record.get("index_1") != list(index_1) or record.get("index_2") != (None if index_2 is None else list(index_2)):
+            raise RunError(f"{self.spec.key}: the lead-up record is of another grid than the table's")
+        for point, history in committed_points(self.spec.key, index_1, index_2, record.get("set_by") or []).items():
+            if history not in self.applicable():
+                raise RunError(f"{self.spec.key}: the lead-up record names {history!r} at {point} ns, not one of "
+                               f"{', '.join(self.applicable())}")
+            self.set_by[point] = (history, 0)
+
+    def setter_near(self, point, index_1, index_2) -> str:
+        """The lead-up that set the grid point nearest `point` (the lower of two equally near), for a bracket test
+        between grid points; the search's own where that grid point was not searched here."""
+        def nearest(index, x):
+            return min(index, key=lambda v: (abs(v - x), v))
+        grid_point = (nearest(index_1, point[0]),) if index_2 is None else (nearest(index_1, point[0]), nearest(index_2, point[1]))
+        return self.set_by.get(grid_point, ("search", 0))[0]
+
+    def brackets(self, interpolated: dict[tuple, float], setters: dict[tuple, str] | None = None) -> dict[tuple, str]:
+        """The bracket test of each point's interpolated value (ns): pass, miss or reversed (bracket_outcome),
+        from the lead-up `setters` names for it (the search's own by default); every other distinct lead-up
+        runs its safe side alone, and a failure there is a miss."""
         todo = [point for point in interpolated if point not in self.outcomes]
         sides = self.sides()
         if todo:
-            references = self.references(todo)
+            plan = {point: [(at, history == self.primary(point, at, setters), history) for at in range(len(sides))
+                            for history in self.lead_ups(point, at)] for point in todo}
+            references = self.references([(point, at, history) for point in todo for at, _, history in plan[point]])
             decks = []
             for point in todo:
                 lo, hi, _ = self.lattice(point)
@@ -255,27 +368,92 @@ class Searcher:
                     # a pulse's search never finds a width at or below its own ramp, the hard end: the unsafe
                     # side holds there by construction, and only the safe side is run
                     unsafe_s = None
-                decks += [self.deck(point, side, {"mode": "bracket", "safe_s": safe_s, "unsafe_s": unsafe_s,
-                                                  "reference_delay_s": references[(point[0], at)]})
-                          for at, side in enumerate(sides)]
+                for at, first, history in plan[point]:
+                    reference = references[(point[0], at, history)]
+                    trials = ({"mode": "bracket", "safe_s": safe_s, "unsafe_s": unsafe_s, "reference_delay_s": reference} if first
+                              else {"mode": "check", "safe_s": safe_s, "reference_delay_s": reference})
+                    decks.append(self.deck(point, sides[at], trials, history))
             results = iter(self.counter.run(decks))
             for point in todo:
                 lo, hi, _ = self.lattice(point)
                 if bracket_gaps(interpolated[point], lo, hi)[0] is None:
                     self.outcomes[point] = "miss"  # the bound lies wholly outside the search's bracket
                     continue
-                runs = [next(results) for _ in sides]
-                self.outcomes[point] = bracket_outcome(runs)
-                self.keys[("bracket", point)] = [result["key"] for result in runs]
+                runs, checks = [], []
+                for at, first, history in plan[point]:
+                    result = next(results)
+                    self.keys[(history, "bracket" if first else "check", point, at)] = [result["key"]]
+                    (runs if first else checks).append(result)
+                outcome = bracket_outcome(runs)
+                if outcome == "pass" and not all(check_outcome(result) for result in checks):
+                    outcome = "miss"
+                self.outcomes[point] = outcome
         return {point: self.outcomes[point] for point in interpolated}
 
     def transients(self) -> int:
-        """Of every deck this table ran (searches, far runs, bracket tests), cached or not."""
-        return sum(self.counter.seen[key] for keys in self.keys.values() for key in keys)
+        """Of every distinct deck this table ran (searches, checks, far runs, bracket tests), cached or not."""
+        return sum(self.counter.seen[key] for key in {key for keys in self.keys.values() for key in keys})
+
+    def transients_by_lead_up(self) -> dict[str, int]:
+        """Transients of the distinct decks of each lead-up, cached or not."""
+        found: dict[str, set] = {}
+        for tag, keys in self.keys.items():
+            found.setdefault(tag[0], set()).update(keys)
+        return {history: sum(self.counter.seen[key] for key in keys) for history, keys in found.items()}
 
     def resolution_ps(self, points) -> float:
         kind = "min" if self.spec.pulse else self.spec.kind
         return max(flop.resolution_s(*flop.search_bracket(kind, point[0] * NS, point[-1] * NS)) for point in points) / 1e-12
+
+    def lead_up_record(self, index_1, index_2) -> dict:
+        """Which lead-up set each grid point (index_1 by index_2, or index_1 alone), the lead-ups this table took
+        on each side state and why any was not run."""
+        points = points_of(index_1, index_2)
+        missing = [point for point in points if point not in self.set_by]
+        if missing:
+            raise RunError(f"{self.spec.key}: no lead-up set grid point {missing[0]} ns")
+        names = [self.set_by[point][0] for point in points]
+        set_by = names if index_2 is None else [names[i * len(index_2):(i + 1) * len(index_2)] for i in range(len(index_1))]
+        sides = self.sides()
+        return {"key": self.spec.key, "index_1": list(index_1), "index_2": None if index_2 is None else list(index_2),
+                "set_by": set_by, "lead_ups": list(self.applicable()),
+                "not_run": [{"side": at, "lead_up": history, "why": why} for (at, history), why in sorted(self.lead_up_notes.items())
+                            if at < len(sides)],
+                "transients_by_lead_up": self.transients_by_lead_up()}
+
+
+def _counted(wanted: list, results: list[dict]) -> list[dict]:
+    """The runs of a batch, one a deck; a batch that came back short or long is an error."""
+    if len(results) != len(wanted):
+        raise RunError(f"{len(wanted)} decks ran and {len(results)} results came back")
+    return results
+
+
+def _paired(wanted: list, *columns):
+    return zip(wanted, *columns, strict=True)
+
+
+def check_outcome(result: dict) -> bool:
+    """A lead-up run once at a gap: True where the cell meets the definition; a garbled or missing outcome is
+    an error naming its run folder."""
+    v = result["values"]
+    if "safe_ok" not in v or v["safe_ok"] not in (0.0, 1.0):
+        raise RunError(f"{result['folder']}: the check wrote no 0 or 1 for safe_ok ({result['label']})")
+    return v["safe_ok"] > 0.5
+
+
+def on_lattice(value_ns: float, lo_s: float, hi_s: float, steps: int) -> float:
+    """A searched value (ns, as ngspice printed it, to six digits) as the lattice point it is (s)."""
+    k = min(max(round(flop.lattice_index(value_ns * NS, lo_s, hi_s, steps)), 0), 2 ** steps)
+    return lo_s + k * (hi_s - lo_s) / 2 ** steps
+
+
+def above_start(value_ns: float, lo_s: float, hi_s: float, steps: int) -> tuple[int, int]:
+    """The lattice interval just above a value at which a lead-up failed: its lower end is the value's own
+    lattice point, so that a search from it moves up."""
+    k = round(flop.lattice_index(value_ns * NS, lo_s, hi_s, steps))
+    k = min(max(k, 0), 2 ** steps - 1)
+    return (k, k + 1)
 
 
 def bracket_bound_s(interpolated_ns: float) -> float:
@@ -359,15 +537,19 @@ def _grid_values(index_1, index_2, found) -> list:
     return [[found[(x, y)] for y in index_2] for x in index_1]
 
 
-def _centre_misses(judged: list[PointError], index_2) -> list:
-    """Grid cells (i or (i, j)) whose centre, searched after its bracket test missed, misses the bound,
-    worst first; a centre that passed its bracket test is within it."""
-    misses = []
+def _cell_misses(judged: list[PointError], index_1, index_2) -> list:
+    """Grid cells (i or (i, j)) whose centre, or for the last cell the point in the last interval, misses the
+    bound once searched, worst first (the first of equals); a point that passed its bracket test is within it."""
+    misses, last = {}, len(index_1) - 2 if index_2 is None else (len(index_1) - 2, len(index_2) - 2)
     for at, error in enumerate(judged):
-        if not error.passed:
+        if error.passed:
+            continue
+        if error.where == "last interval":
+            cell = last
+        else:
             cell = at if index_2 is None else divmod(at, len(index_2) - 1)
-            misses.append((error.ratio, cell))
-    return [cell for _, cell in sorted(misses, key=lambda miss: -miss[0])]
+        misses[cell] = max(misses.get(cell, 0.0), error.ratio)
+    return [cell for cell, _ in sorted(misses.items(), key=lambda miss: -miss[1])]
 
 
 def predicted_starts(searcher: Searcher, points, index_1, index_2, values) -> dict[tuple, tuple[int, int]]:
@@ -379,30 +561,51 @@ def predicted_starts(searcher: Searcher, points, index_1, index_2, values) -> di
     return starts
 
 
+def committed_points(name: str, index_1, index_2, table) -> dict[tuple, object]:
+    """A committed table's entries (values, or the lead-ups that set them) by grid point; a table of another
+    shape is an error."""
+    points = points_of(index_1, index_2)
+    if index_2 is not None and (len(table) != len(index_1) or any(len(row) != len(index_2) for row in table)):
+        raise RunError(f"{name}: the committed table is not {len(index_1)} x {len(index_2)}")
+    flat = table if index_2 is None else [v for row in table for v in row]
+    if len(flat) != len(points):
+        raise RunError(f"{name}: the committed table has {len(flat)} entries for {len(points)} grid points")
+    return dict(zip(points, flat))
+
+
 def build(searcher: Searcher, index_1, index_2, refine: bool, log: list[str], prove: bool = True,
-          max_rounds: int = grid.MAX_ROUNDS, committed=None) -> TableResult:
-    """The table on its grid; when refining, grid cells whose centre misses the bound (judge) are split, at
-    most max_rounds rounds, each new grid point searched from the bracket that the grid before predicts;
-    when proving, the final table at its proof points. `committed`: the values of a committed table on this
-    grid, from which each point's search starts (CI's sample)."""
+          max_rounds: int = grid.MAX_ROUNDS, committed=None, committed_set_by=None, seeds=None) -> TableResult:
+    """The table on its grid; when refining, grid cells whose centre or last-interval point misses the bound
+    (judge) are split, at most max_rounds rounds, each new grid point searched from the bracket that the grid
+    before predicts; when proving, the final table at its proof points. `committed`: the values of a committed
+    table on this grid, from which each point's search starts (CI's sample), from the lead-up that
+    `committed_set_by` says set it. `seeds`: {point: value (ns)} of a committed table on any grid, from which a
+    search at one of those points starts, finding the value that a full search finds."""
     rounds, name = 0, f"{searcher.spec.pin} {searcher.spec.timing_type} {searcher.spec.table}"
     points = points_of(index_1, index_2)
-    starts = {}
+    starts, setters = {}, {}
     if committed is not None:
-        flat = committed if index_2 is None else [v for row in committed for v in row]
-        if len(flat) != len(points):
-            raise RunError(f"{name}: the committed table has {len(flat)} entries for {len(points)} grid points")
-        starts = {point: committed_start(value, *searcher.lattice(point)) for point, value in zip(points, flat)}
+        starts = {point: committed_start(value, *searcher.lattice(point))
+                  for point, value in committed_points(name, index_1, index_2, committed).items()}
+        if committed_set_by is not None:
+            setters = committed_points(name, index_1, index_2, committed_set_by)
+            bad = sorted({history for history in setters.values() if history not in flop.HISTORIES})
+            if bad:
+                raise RunError(f"{name}: the committed lead-ups name {', '.join(map(repr, bad))}, not one of {', '.join(flop.HISTORIES)}")
+    seeds = seeds or {}
+    seeded = lambda wanted: {point: committed_start(seeds[point], *searcher.lattice(point)) for point in wanted if point in seeds}
+    starts = starts or seeded(points)
     while True:
-        found = searcher.values(points_of(index_1, index_2), starts)
+        found = searcher.values(points_of(index_1, index_2), starts, setters)
         values = _grid_values(index_1, index_2, found)
         if not refine:
             break
-        judged = judge(searcher, index_1, index_2, values, centre_points(index_1, index_2), search_all=False)
-        cells = _centre_misses(judged, index_2)
+        judged = judge(searcher, index_1, index_2, values, proof_points(index_1, index_2), search_all=False)
+        cells = _cell_misses(judged, index_1, index_2)
         if not cells or rounds == max_rounds:
             if cells:
-                log.append(f"{name}: after {rounds} refinement rounds, centres still over {REFINE_MARGIN:g} x the bound: {len(cells)}")
+                log.append(f"{name}: after {rounds} refinement rounds, grid cells whose centre or last-interval point is still over "
+                           f"{REFINE_MARGIN:g} x the bound: {len(cells)}")
             break
         rounds += 1
         old = (index_1, index_2, values)
@@ -411,8 +614,9 @@ def build(searcher: Searcher, index_1, index_2, refine: bool, log: list[str], pr
         else:
             index_1, index_2 = grid.split(index_1, index_2, cells)
         new = [point for point in points_of(index_1, index_2) if point not in searcher.found]
-        starts = predicted_starts(searcher, new, *old)
-        log.append(f"{name}: refinement round {rounds}, centres over {REFINE_MARGIN:g} x the bound: {len(cells)}; grid now "
+        starts = predicted_starts(searcher, new, *old) | seeded(new)
+        log.append(f"{name}: refinement round {rounds}, grid cells whose centre or last-interval point is over {REFINE_MARGIN:g} x "
+                   f"the bound: {len(cells)}; grid now "
                    + (f"{len(index_1)}" if index_2 is None else f"{len(index_1)} x {len(index_2)}"))
     result = TableResult(searcher.spec, list(index_1), None if index_2 is None else list(index_2), values, rounds,
                          resolution_ps=searcher.resolution_ps(points_of(index_1, index_2)))
@@ -420,6 +624,7 @@ def build(searcher: Searcher, index_1, index_2, refine: bool, log: list[str], pr
         # the centres were judged in the last round; their searches stand, so no count is set here
         result.errors = proof(searcher, result.index_1, result.index_2, values, max_searches=None)
     result.transients = searcher.transients()
+    result.lead_ups = searcher.lead_up_record(result.index_1, result.index_2)
     return result
 
 
@@ -429,13 +634,14 @@ def judge(searcher: Searcher, index_1, index_2, values, points: list[tuple[str, 
     bracket where it misses or is reversed (for the error and for refinement); with search_all, a search
     everywhere. Past max_searches searches the proof is undecided, an error."""
     interpolated = {point: interpolate(index_1, index_2, values, point) for _, point in points}
-    outcomes = {} if search_all else searcher.brackets(interpolated)
+    setters = {point: searcher.setter_near(point, index_1, index_2) for point in interpolated}
+    outcomes = {} if search_all else searcher.brackets(interpolated, setters)
     searched = [point for _, point in points if search_all or outcomes[point] != "pass"]
     searched = list(dict.fromkeys(searched))
     if max_searches is not None and len(searched) > max_searches:
         raise ProofUndecided(f"{searcher.spec.pin} {searcher.spec.timing_type} {searcher.spec.table}: {len(searched)} proof "
                              f"points missed their bracket test, past the {max_searches} searches a proof may add: undecided")
-    found = searcher.values(searched, predicted_starts(searcher, searched, index_1, index_2, values))
+    found = searcher.values(searched, predicted_starts(searcher, searched, index_1, index_2, values), setters)
     return [PointError(where, point, interpolated[point], found.get(point), outcomes.get(point, ""))
             for where, point in points]
 

@@ -55,8 +55,27 @@ def rows_by_type(record: dict) -> list[dict]:
                      "proof_transients": sum(t["transients"] for t in tables),
                      "search_transients": sum(t["search_transients_by_plan"] for t in tables),
                      "grid_transients": sum(t["table_transients_by_plan"] for t in tables),
-                     "resolution_ps": max(t["resolution_ps"] for t in tables)})
+                     "resolution_ps": max(t["resolution_ps"] for t in tables),
+                     "by_lead_up": _by_lead_up(record, kind, tables)})
     return rows
+
+
+def _by_lead_up(record: dict, kind: str, tables: list[dict]) -> dict[str, int]:
+    """The proof's transients of a timing type's tables by lead-up; a table without them is an error."""
+    found: dict[str, int] = {}
+    for table in tables:
+        counts = table.get("transients_by_lead_up")
+        if not isinstance(counts, dict) or not counts:
+            raise ProofError(f"{record['cell']} {record['corner']} {table['key']}: no transients by lead-up in its proof record")
+        for history, count in counts.items():
+            found[history] = found.get(history, 0) + count
+    return found
+
+
+def _lead_up_text(row: dict) -> str:
+    order = ["search", "clocked", "settled"]
+    return ", ".join(f"{history} {row['by_lead_up'][history] / row['points']:.1f}"
+                     for history in sorted(row["by_lead_up"], key=lambda h: order.index(h) if h in order else len(order)))
 
 
 def write(out: str = "reports/constraints.md", records_dir: str = "build/constraint-proof",
@@ -91,14 +110,18 @@ def write(out: str = "reports/constraints.md", records_dir: str = "build/constra
              "(the same definition, side states and lattice as a full search, started from a predicted bracket), at most",
              "8 a table, past which the proof is undecided; `--search` searches every point. Error over the bound:",
              "|table - search| / max(5% of the search, 2 ps), the worst searched point of the timing type's tables; the",
-             "point in the last interval is used by no refinement. Transients: the proof's as run (cached runs",
+             "last grid cell is split where that point misses, as any grid cell where its centre does. Transients: the proof's as run (cached runs",
              "counted), beside what a search at every proof point takes by the run plan, and the tables' grid points by",
-             "the run plan (not re-run by the proof). Searches, proofs and definition checks all start from one lead-up",
-             "to the race, the search decks' (design review DR-29); a constraint that depends on the lead-up is not",
-             "judged here (signoff/pending).", "",
+             "the run plan (not re-run by the proof). Setup and hold take three lead-ups to the race (the search's own,",
+             "clocked and settled), a clock pulse width two (the search's own and clocked), recovery, removal and the",
+             "clear's and preset's pulse widths their own alone; lead-ups with the same sources run once, and one the cell",
+             "cannot make is named in the proof record. The bracket test runs from the lead-up that set the nearest grid",
+             "point, the safe side alone from each other distinct lead-up; the last column gives the proof's transients a",
+             "point by lead-up.", "",
              "| cell | corner | timing_type | tables | points: within by bracket, searched | worst over bound (searched) | at (table, point) "
-             "| last interval | passed | rounds | transients: proof (a search at every point) + grid | transients a point: proof (search) | resolution |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| last interval | passed | rounds | transients: proof (a search at every point) + grid | transients a point: proof (search) "
+             "| resolution | proof transients a point by lead-up |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for record in records:
         for row in rows_by_type(record):
             worst = row["worst"]
@@ -111,7 +134,7 @@ def write(out: str = "reports/constraints.md", records_dir: str = "build/constra
                          f"| {row['last_interval']} | {'yes' if row['passed'] else 'no'} | {row['rounds']} "
                          f"| {row['proof_transients']} ({row['search_transients']}) + {row['grid_transients']} "
                          f"| {row['proof_transients'] / row['points']:.1f} ({row['search_transients'] / row['points']:.1f}) "
-                         f"| {row['resolution_ps']:.3f} ps |")
+                         f"| {row['resolution_ps']:.3f} ps | {_lead_up_text(row)} |")
     lines += ["", "Resolution: the widest final bracket of a search at a table point (the value found is the last passing",
               "gap, within that width of the least passing one); the bisection runs until the bracket is 0.5 ps or",
               "narrower, at least 14 steps.", ""]
@@ -127,11 +150,12 @@ def write(out: str = "reports/constraints.md", records_dir: str = "build/constra
         lines += ["None: every constraint table of the three flip-flops is in its library."]
     lines += ["", "## Definitions checked by a second simulation", "",
               "One grid point per timing type (the first pin's tables of that type, where its rise and fall tables differ",
-              "most, or where a single table is largest in size), every side state: plain transients with the constrained",
+              "most, or where a single table is largest in size), every side state from each of its distinct lead-ups (the",
+              "runs column counts side states times lead-ups): plain transients with the constrained",
               "edge 3 ps on the safe side of the tabulated value must store the value at stake within 1.10 x its",
               "far-from-race delay (removal: the outputs stand within 10% of their rails), and with it 20% on the unsafe",
               "side at least one side state must not (knetra/characterise/definition.py).", "",
-              "| cell | corner | table | point | value | side states | safe stores | unsafe stores | passed |",
+              "| cell | corner | table | point | value | runs | safe stores | unsafe stores | passed |",
               "|---|---|---|---|---|---|---|---|---|"]
     for record in records:
         for check in record["definition_checks"]:

@@ -13,11 +13,7 @@ from .bench import CellBench
 
 SAFE_MARGIN_S = 3e-12  # the safe run's gap is the tabulated value plus this
 UNSAFE_FRACTION = 0.2  # the unsafe run's gap is this fraction of |value| on the unsafe side
-# Lead-up to the race: "search" as the search decks have it (the clear released, next_state at 1, a storing
-# clock pulse only where Q must start at 1); "clocked": a clock pulse always stores the other value first;
-# "settled": the race's levels held from time 0 and the clear released, no other edge (setup and hold
-# storing 1 only). The proof checks the search's lead-up; the others move a constraint (design review DR-29).
-HISTORIES = ("search", "clocked", "settled")
+HISTORIES = flop.HISTORIES
 NS = 1e-9
 
 
@@ -39,6 +35,7 @@ class Check:
     unsafe_stores: bool
     side: str  # side state as text
     folders: tuple[str, ...] = ()  # run folders of the far, safe and unsafe transients
+    history: str = "search"  # the lead-up to the race
 
     @property
     def passed(self) -> bool:
@@ -139,17 +136,7 @@ def _race(bench: CellBench, timing_type: str, edge: str, pin: str, related_slew_
         if value_before == value_after:
             raise ValueError(f"{pin} {edge} does not change next_state at {_levels_text(side)}: no race")
         stored = value_after if kind == "setup" else value_before
-        # Q holds the other value before the race: from the clear, or stored by a quick clock pulse
-        if history == "settled" and stored != 1:
-            raise ValueError(f"{pin} {edge} stores {stored}: a settled lead-up leaves Q cleared, so it stores 1 only")
-        pulsed = history == "clocked" or stored == 0
-        start = levels if history == "settled" else flop.store_levels(p, 1 - stored if history == "clocked" else 1)
-        src = flop.Sources(vdd, **flop._start(p, start, 1 - launching))
-        src.edge(p.clear, 0.3e-9, p.off(p.clear))
-        if pulsed:
-            src.edge(p.clock, 0.8e-9, launching)
-            src.edge(p.clock, 0.8e-9 + settle / 2, 1 - launching)
-        flop._set(src, levels, prefix)
+        src = flop.lead_up(p, vdd, history, levels, stored, launching, settle, prefix)
         src.edge(pin, moving_s, last, constrained_slew_s)
         src.edge(p.clock, launch, launching, related_slew_s)
         outputs, stand = [(p.q, stored)], False
@@ -332,4 +319,4 @@ def check(bench: CellBench, run: Callable[[list[Deck]], list[dict]], timing_type
                  None if constrained_slew_s is None else constrained_slew_s / NS, value_s / NS, safe_s / NS, unsafe_s / NS,
                  reference_s / NS, _stores(safe_result, safe, vdd), _stores(unsafe_result, unsafe, vdd),
                  _side_text(p, side),
-                 tuple(result.get("folder", "") for result in (far_result, safe_result, unsafe_result)))
+                 tuple(result.get("folder", "") for result in (far_result, safe_result, unsafe_result)), history)

@@ -261,8 +261,45 @@ def _stand_lines(pin: str, level: int, vdd: float, from_s: float, end_s: float) 
     return [f"meas tran high_{tag} max v({pin}) from={from_s:.9g} to={end_s:.9g}", f"if high_{tag} > {0.1 * vdd:.9g}", "let ok = 0", "end"]
 
 
+# Lead-ups to a race: "search", the clear released with next_state at 1 and a quick storing clock pulse only
+# where Q must start at 1; "clocked", a quick clock pulse always stores the other value first; "settled", the
+# race's levels held from time 0 and Q left at the other value by the clear (storing 1) or the preset (storing 0).
+HISTORIES = ("search", "clocked", "settled")
+
+
+class Unreachable(ValueError):
+    """A lead-up that the cell cannot make, such as a settled lead-up storing 0 in a cell with no preset."""
+
+
+def lead_up(p: Pins, vdd: float, history: str, levels: dict[str, int], stored: int, launching: int, settle: float,
+            prefix: float) -> Sources:
+    """Sources of a setup or hold race up to the race's levels, which stand from `prefix` on; Q holds 1 - stored."""
+    if history not in HISTORIES:
+        raise ValueError(f"lead-up {history!r}: one of {', '.join(HISTORIES)}")
+    idle = 1 - launching
+    if history == "settled":
+        if stored == 1:
+            src = Sources(vdd, **_start(p, levels, idle))
+            src.edge(p.clear, 0.3e-9, p.off(p.clear))
+        elif p.preset:
+            src = Sources(vdd, **_start(p, levels, idle, asserted=p.preset))
+            src.edge(p.preset, 0.3e-9, p.off(p.preset))
+        else:
+            raise Unreachable(f"a settled lead-up storing 0 needs a preset to leave Q at 1, and the cell has none")
+        return src
+    pulsed = history == "clocked" or stored == 0
+    src = Sources(vdd, **_start(p, store_levels(p, 1 - stored if history == "clocked" else 1), idle))
+    src.edge(p.clear, 0.3e-9, p.off(p.clear))
+    if pulsed:
+        src.edge(p.clock, 0.8e-9, launching)
+        src.edge(p.clock, 0.8e-9 + settle / 2, idle)
+    _set(src, levels, prefix)
+    return src
+
+
 def search(bench: CellBench, timing_type: str, edge: str, related_slew_s: float, constrained_slew_s: float,
-           light_load_f: float, pin: str | None = None, side: dict | None = None, trials: dict | None = None) -> tuple:
+           light_load_f: float, pin: str | None = None, side: dict | None = None, trials: dict | None = None,
+           history: str = "search") -> tuple:
     """One constraint value at one (related_pin_transition, constrained_pin_transition) point, by bisection
     of the gap between the launching (related) edge and the constrained edge inside one deck.
 
@@ -272,7 +309,23 @@ def search(bench: CellBench, timing_type: str, edge: str, related_slew_s: float,
     related and constrained transitions are the pin's own; the gap is the pulse width between 50% points.
     `pin`: the constrained pin (default: the first next_state pin for setup and hold, the clear for recovery
     and removal); `side`: the levels of the other next_state pins; `trials`: the same race as plain trials
-    instead of the full search (trials_deck)."""
+    instead of the full search (trials_deck); `history`: the lead-up (HISTORIES), which recovery and removal
+    have one of, their pin asserted and the levels held from time 0."""
+    src, launch_s, lo, hi, end_s, reference, criterion, pin, side = _search_race(
+        bench, timing_type, edge, related_slew_s, constrained_slew_s, light_load_f, pin, side, history)
+    return _search_deck(bench, timing_type, edge, related_slew_s, constrained_slew_s, light_load_f, src, launch_s, lo, hi,
+                        end_s, reference, criterion, pin=pin, state=_text(side), trials=trials, history=history)
+
+
+def lead_up_cards(bench: CellBench, timing_type: str, edge: str, related_slew_s: float, constrained_slew_s: float,
+                  light_load_f: float, pin: str, side: dict, history: str) -> list[dict]:
+    """The sources of a search deck from a lead-up: two lead-ups with the same sources are one race."""
+    if timing_type == "min_pulse_width":
+        return _pulse_race(bench, pin, edge, related_slew_s, light_load_f, history=history, **side)[0].cards()
+    return _search_race(bench, timing_type, edge, related_slew_s, constrained_slew_s, light_load_f, pin, side, history)[0].cards()
+
+
+def _search_race(bench, timing_type, edge, related_slew_s, constrained_slew_s, light_load_f, pin, side, history):
     p, vdd = pins_of(bench), bench.vdd_v
     kind = timing_type.split("_")[0]
     pin = pin or (p.data if kind in ("setup", "hold") else p.clear)
@@ -283,21 +336,17 @@ def search(bench: CellBench, timing_type: str, edge: str, related_slew_s: float,
     active, idle = (1, 0) if p.clock_active else (0, 1)
     prefix = 0.8e-9 + settle_s(light_load_f)  # after clear release and a storing clock edge
     launch = prefix + settle_s(light_load_f) + span + r_rel + r_con
-    src = Sources(vdd, **_start(p, store_levels(p, 1), idle))
-    src.edge(p.clear, 0.3e-9, _off(p))
     reference = None
+    if history not in HISTORIES:
+        raise ValueError(f"lead-up {history!r}: one of {', '.join(HISTORIES)}")
     if kind in ("setup", "hold"):
         # value stored by the launching edge: setup stores next_state after the constrained edge, hold before it
         before, after = (0, 1) if edge == "rise" else (1, 0)
         stored = evaluate(p.next_state, dict(side, **{pin: after if kind == "setup" else before}))
         if evaluate(p.next_state, dict(side, **{pin: before})) == evaluate(p.next_state, dict(side, **{pin: after})):
             raise ValueError(f"{pin} does not change next_state at {_text(side)}: no race")
-        q_before = 1 - stored
-        if q_before:  # store a 1 first
-            src.edge(p.clock, 0.8e-9, active)
-            src.edge(p.clock, 0.8e-9 + settle_s(light_load_f) / 2, idle)
         race = {name: (before if name == pin else side[name]) for name in p.data_pins}
-        _set(src, race, prefix)
+        src = lead_up(p, vdd, history, race, stored, active, settle_s(light_load_f), prefix)
         moving = f"{launch:.9g}-gap" if kind == "setup" else f"{launch:.9g}+gap"
         src.edge(pin, moving, after, constrained_slew_s)
         src.edge(p.clock, launch, active, related_slew_s)
@@ -305,6 +354,8 @@ def search(bench: CellBench, timing_type: str, edge: str, related_slew_s: float,
         launch_s = launch
     elif kind in ("recovery", "removal"):
         # next_state holds the value the pin does not force; the pin releases at launch -/+ gap
+        if history != "search":
+            raise ValueError(f"{timing_type}: one lead-up, the pin asserted from time 0, not {history!r}")
         forced = p.forced(pin)
         src = Sources(vdd, **_start(p, store_levels(p, 1 - forced), idle, asserted=pin))
         moving = f"{launch:.9g}-gap" if kind == "recovery" else f"{launch:.9g}+gap"
@@ -322,19 +373,29 @@ def search(bench: CellBench, timing_type: str, edge: str, related_slew_s: float,
     criterion = []
     for out, level, switch in outs:
         criterion += _switch_lines(out, level, vdd, end_s) if switch else _stand_lines(out, level, vdd, launch_s - r_rel / 2, end_s)
-    return _search_deck(bench, timing_type, edge, related_slew_s, constrained_slew_s, light_load_f, src, launch_s, lo, hi,
-                        end_s, reference, criterion, pin=pin, state=_text(side), trials=trials)
+    return src, launch_s, lo, hi, end_s, reference, criterion, pin, side
 
 
 def pulse(bench: CellBench, pin: str, edge: str, slew_s: float, light_load_f: float, stored: int = 1,
-          side: tuple = (0, 1), trials: dict | None = None) -> tuple:
+          side: tuple = (0, 1), trials: dict | None = None, history: str = "search") -> tuple:
     """min_pulse_width of `pin`: edge "rise" is the high pulse (rise_constraint), "fall" the low pulse.
 
     Clock pulse, storing `stored` (Q starts at the other level): a pulse that starts with the storing edge
     stores at its first edge and ends after the gap; one that ends with the storing edge rests at the
     storing level, leaves it for the gap and stores at its return. Clear pulse: Q = 1 with the clock and
     data pins at `side` = (clock level, data level), the clear asserts for the gap. Pass: the output at
-    stake reaches 50% within PUSHOUT of its delay with a long pulse and ends within 10% of its rail."""
+    stake reaches 50% within PUSHOUT of its delay with a long pulse and ends within 10% of its rail.
+    `history` "clocked": a clock pulse whose first edge stores 1 finds Q at 0 stored by a quick clock pulse,
+    not left by the clear; every other pulse has that lead-up already, and the clear's and preset's one."""
+    src, launch, lo, hi, end_s, reference, criterion, state = _pulse_race(bench, pin, edge, slew_s, light_load_f, stored, side,
+                                                                           history)
+    return _search_deck(bench, "min_pulse_width", edge, slew_s, slew_s, light_load_f, src, launch, lo, hi, end_s,
+                        reference, criterion, pin=pin, state=state, trials=trials, history=history)
+
+
+def _pulse_race(bench, pin, edge, slew_s, light_load_f, stored=1, side=(0, 1), history="search"):
+    if history not in ("search", "clocked"):
+        raise ValueError(f"a pulse width's lead-up is 'search' or 'clocked', not {history!r}")
     p, vdd = pins_of(bench), bench.vdd_v
     r = ramp_s(slew_s)
     lo, hi = search_bracket("min", slew_s, slew_s)
@@ -352,6 +413,12 @@ def pulse(bench: CellBench, pin: str, edge: str, slew_s: float, light_load_f: fl
                 src.edge(p.clock, 0.8e-9, active)
                 src.edge(p.clock, 0.8e-9 + settle / 2, idle)
                 _set(src, store_levels(p, 0), prefix)
+            elif history == "clocked":  # store a 0 first, then next_state = 1
+                src = Sources(vdd, **_start(p, store_levels(p, 0), idle))
+                src.edge(p.clear, 0.3e-9, _off(p))
+                src.edge(p.clock, 0.8e-9, active)
+                src.edge(p.clock, 0.8e-9 + settle / 2, idle)
+                _set(src, store_levels(p, 1), prefix)
             src.edge(p.clock, launch, active, slew_s)
             src.edge(p.clock, f"{launch:.9g}+gap", idle, slew_s)
         else:  # the clock rests at its storing level (storing the other value), leaves it and stores on return
@@ -382,8 +449,7 @@ def pulse(bench: CellBench, pin: str, edge: str, slew_s: float, light_load_f: fl
         criterion += _switch_lines(out, level, vdd, end_s)
     state = (f"storing {stored}" if pin == p.clock else
              f"{p.clock}={side[0]} " + (_text(side[1]) if isinstance(side[1], dict) else f"{p.data}={side[1]}"))
-    return _search_deck(bench, "min_pulse_width", edge, slew_s, slew_s, light_load_f, src, launch, lo, hi, end_s,
-                        reference, criterion, pin=pin, state=state, trials=trials)
+    return src, launch, lo, hi, end_s, reference, criterion, state
 
 
 def pulse_sides(bench: CellBench, pin: str, edge: str = "") -> list[dict]:
@@ -396,18 +462,24 @@ def pulse_sides(bench: CellBench, pin: str, edge: str = "") -> list[dict]:
     return [{"side": (c, levels)} for c, levels in async_sides(p)]
 
 
+LEAD_UP_NOTES = {"clocked": "lead-up: a quick clock pulse stores the other value first",
+                 "settled": "lead-up: the race's levels held from time 0, Q at the other value by the clear or the preset"}
+
+
 def _search_deck(bench, timing_type, edge, related_slew_s, constrained_slew_s, load_f, src, launch_s, lo, hi, end_s,
-                 reference, criterion, pin=None, state="", trials=None):
+                 reference, criterion, pin=None, state="", trials=None, history="search"):
     p = pins_of(bench)
     label = (f"{bench.netlist.cell} {pin} {timing_type} {edge}_constraint related {related_slew_s:.4g} "
-             f"constrained {constrained_slew_s:.4g}" + (f" {state}" if state else ""))
+             f"constrained {constrained_slew_s:.4g}" + (f" {state}" if state else "")
+             + ("" if history == "search" else f" {history} lead-up"))
+    lead = [] if history == "search" else [LEAD_UP_NOTES[history]]
     steps = search_steps(lo, hi)
     if trials is not None:
         return trials_deck(bench, trials, timing_type, edge, related_slew_s, constrained_slew_s, load_f, src, launch_s, lo, hi,
-                           end_s, reference, criterion, steps, pin, state, label)
+                           end_s, reference, criterion, steps, pin, state, label, lead)
     deck = bench.deck("search.sp.j2", SEARCH_NAMES, label, transients=2 + steps,
                       title=f"{timing_type} {edge}_constraint of {pin} (related {p.clock if pin != p.clear or timing_type != 'min_pulse_width' else pin})",
-                      notes=([f"side state: {state}"] if state else []) + [f"related_pin_transition {related_slew_s * 1e12:.6g} ps, constrained_pin_transition "
+                      notes=([f"side state: {state}"] if state else []) + lead + [f"related_pin_transition {related_slew_s * 1e12:.6g} ps, constrained_pin_transition "
                              f"{constrained_slew_s * 1e12:.6g} ps, load {load_f * 1e15:.6g} fF on each output",
                              f"pass: the stored value reaches 50% within {PUSHOUT:.2f} x its far-from-race delay and ends "
                              "within 10% of its rail; outputs that must stand stay within 10% of their rails"],
@@ -470,7 +542,7 @@ def kind_of(timing_type: str) -> str:
     return timing_type.split("_")[0]
 
 
-TRIAL_NAMES = {"far": ["hi_ok", "reference_delay_s"], "bracket": ["safe_ok", "unsafe_ok"],
+TRIAL_NAMES = {"far": ["hi_ok", "reference_delay_s"], "bracket": ["safe_ok", "unsafe_ok"], "check": ["safe_ok"],
                "predicted": ["lo_ok", "constraint_s", "failing_s", "widened"]}
 
 
@@ -486,9 +558,10 @@ def lattice_index(value_s: float, lo_s: float, hi_s: float, steps: int) -> float
 
 
 def trials_deck(bench, trials, timing_type, edge, related_slew_s, constrained_slew_s, load_f, src, launch_s, lo, hi, end_s,
-                reference, criterion, steps, pin, state, label):
+                reference, criterion, steps, pin, state, label, lead=()):
     """The race as plain trials (knetra/decks/trials.sp.j2). `trials["mode"]`: "far" (the easy end: hi_ok and the
-    reference delay), "bracket" (the gaps `safe_s` and `unsafe_s`, judged against `reference_delay_s`) or
+    reference delay), "bracket" (the gaps `safe_s` and `unsafe_s`, judged against `reference_delay_s`), "check"
+    (the gap `safe_s` alone: another lead-up run once at a value that one lead-up found) or
     "predicted" (a search on the full search's lattice from the points `start`, widened to the bracket's end
     when they do not straddle the value, so that it finds the value that the full search finds)."""
     mode = trials["mode"]
@@ -498,6 +571,8 @@ def trials_deck(bench, trials, timing_type, edge, related_slew_s, constrained_sl
               "unsafe_s": trials.get("unsafe_s", lo), "start": trials.get("start", (0, 2 ** steps))}
     if mode == "bracket" and values["unsafe_s"] is None and kind_of(timing_type) != "min":
         raise ValueError(f"{label}: only a pulse width's bracket may leave out its unsafe side")
+    if mode == "check" and not lo <= values["safe_s"] <= hi:
+        raise ValueError(f"{label}: a check at {values['safe_s']:.4g} s outside the search's {lo:.4g} to {hi:.4g} s")
     if mode == "bracket" and not lo <= (lo if values["unsafe_s"] is None else values["unsafe_s"]) < values["safe_s"] <= hi:
         raise ValueError(f"{label}: a bracket {values['unsafe_s']:.4g} to {values['safe_s']:.4g} s outside the search's "
                          f"{lo:.4g} to {hi:.4g} s")
@@ -508,8 +583,8 @@ def trials_deck(bench, trials, timing_type, edge, related_slew_s, constrained_sl
     p = pins_of(bench)
     # the most transients the deck can run: a bracket two, a far run one, a predicted search its two ends, a
     # run each time its bracket doubles (at most steps + 1 times) and the bisection of the widest bracket
-    most = {"far": 1, "bracket": 1 if values["unsafe_s"] is None else 2, "predicted": 2 + 2 * (steps + 1)}[mode]
-    notes = ([f"side state: {state}"] if state else []) + [
+    most = {"far": 1, "check": 1, "bracket": 1 if values["unsafe_s"] is None else 2, "predicted": 2 + 2 * (steps + 1)}[mode]
+    notes = ([f"side state: {state}"] if state else []) + list(lead) + [
         f"related_pin_transition {related_slew_s * 1e12:.6g} ps, constrained_pin_transition {constrained_slew_s * 1e12:.6g} ps, "
         f"load {load_f * 1e15:.6g} fF on each output",
         f"pass: the stored value reaches 50% within {PUSHOUT:.2f} x its far-from-race delay and ends within 10% of its rail; "

@@ -14,6 +14,7 @@ from ..liberty.reader import read
 from . import cell as cellchar
 from . import constraints
 from .bench import extracted_netlist
+from .constraint_proof import committed_lead_ups
 
 # one delay family (the clock's four tables of Q and Q_N), one setup and one hold table (the smaller hold
 # table, fall_constraint), the pin capacitances; each search starts from the committed value's lattice interval
@@ -51,20 +52,24 @@ def grids_of(cell: Cell) -> cellchar.Grids:
 def sample_plan(function, grids: cellchar.Grids, timestep_tests: int = 1) -> int:
     """Transient runs of the sample where every search finds its committed value again: the time-step
     test, the clock-to-output grid points (no centres, no refinement), for each sampled constraint table
-    the two ends of the committed value's lattice interval at each grid point and side state and a far run
-    per related_pin_transition and side state, the pin-charge decks. A search whose interval does not
-    straddle the value widens, and its deck prints the runs it added."""
+    the two ends of the committed value's lattice interval at each grid point and side state (from the lead-up
+    that set it), one run of each other distinct lead-up there, and a far run per related_pin_transition, side
+    state and distinct lead-up, the pin-charge decks. A search whose interval does not straddle the value
+    widens, and its deck prints the runs it added; a lead-up that fails its one run is searched."""
     whole = cellchar.plan(function, grids, timestep_tests, centres=False)
-    bench = cellchar.CellBench(function, None, None, 0.0)
+    bench = cellchar.CellBench(function, cellchar.PLAN_CORNER, None, 0.0)
     p = cellchar.flop.pins_of(bench)
     searches = 0
     for spec in constraints.specs(function):
         if spec.group not in SAMPLE:
             continue
         index_1, index_2 = constraints.start_index(grids, spec)
-        sides = len(constraints.Searcher(bench, None, cellchar.flop, p, spec, 0.0).sides())
-        far = 0 if spec.kind == "removal" else len(index_1)
-        searches += (2 * len(constraints.points_of(index_1, index_2)) + far) * sides
+        points = constraints.points_of(index_1, index_2)
+        searcher = constraints.Searcher(bench, None, cellchar.flop, p, spec, 0.0)
+        for at in range(len(searcher.sides())):
+            lead_ups = len(searcher.lead_ups(points[0], at))
+            far = 0 if spec.kind == "removal" else len(index_1) * lead_ups
+            searches += (2 + lead_ups - 1) * len(points) + far
     return whole.timestep_runs + whole.clock_runs + searches + whole.charge_runs
 
 
@@ -77,6 +82,11 @@ def rebuild(cell: str, corner_name: str, committed: str | None = None, out: str 
     function = cell_function(old.name)
     netlist = extracted_netlist(old.name)
     grids = grids_of(old)
+    lead_ups = committed_lead_ups(committed)
+    for key in grids.committed_constraints:
+        if key not in lead_ups:
+            raise cellchar.RunError(f"{committed}: its summary records no lead-up of {key}")
+        grids.committed_lead_ups[key] = lead_ups[key]["set_by"]
     print(f"sample of {old.name} at {corner.name}: {sample_plan(function, grids)} transient runs "
           "(one time-step test; more if the step must be halved)", flush=True)
     fresh, summary = cellchar.characterise(function, corner, netlist, copy.deepcopy(grids), refine=False, only=set(SAMPLE))
@@ -103,7 +113,8 @@ def rebuild(cell: str, corner_name: str, committed: str | None = None, out: str 
     library.comment = [f"CI's fresh sample of {old.name} at {corner.name}: the groups listed below re-characterised by",
                        f"`knetra sample --cell {old.name} --corner {corner.name}` on the committed grids ({summary['transients']} transient runs,",
                        f"time step {summary['tmax_s'] * 1e12:.4g} ps; each constraint search started from the committed value's lattice",
-                       f"interval and widened where its ends did not straddle the value); the others carried over from {committed}."]
+                       "interval, from the lead-up that set it, and widened where its ends did not straddle the value, each other",
+                       f"distinct lead-up run once at what it found); the others carried over from {committed}."]
     library.comment += [f"rebuilt: {line}" for line in rebuilt] + [f"carried: {line}" for line in carried]
     writer.write(library, out)
     log = out.with_suffix(".log")

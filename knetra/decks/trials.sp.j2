@@ -84,6 +84,13 @@ let unsafe_ok = ok
 {% endif %}
 echo "safe_ok = $&safe_ok"
 echo "unsafe_ok = $&unsafe_ok"
+{% elif mode == "check" %}
+* another lead-up once, at the value that the setting lead-up found: the cell must meet the definition
+let ref = {{ reference_delay_s | num }}
+let g = {{ safe_s | num }}
+{{ trial("") }}
+let safe_ok = ok
+echo "safe_ok = $&safe_ok"
 {% elif mode == "predicted" %}
 * the far run's reference delay at this related-pin transition; the far end passed there
 let ref = {{ reference_delay_s | num }}

@@ -57,7 +57,8 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
 
 ## The command line
 
-    knetra characterise --cell sg13g2_dfrbp_1 --corner typ_1p20V_25C   # whole Liberty of one cell and corner
+    knetra characterise --cell sg13g2_dfrbp_1 --corner typ_1p20V_25C   # whole Liberty of one cell and corner, its summary beside it
+    knetra characterise --cell C --corner K --constraints-only --seed lib/K/C.lib  # a flip-flop's constraint tables alone
     knetra sample                                                      # CI's fresh sample
     knetra runcount --cell sg13g2_dfrbp_1                              # transient runs per corner
     knetra library-join --corner typ_1p20V_25C                         # lib/<corner>/*.lib into one library
@@ -74,6 +75,7 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
     knetra constraint-proof --search --leave-out ...                   # and the library rewritten without each table that misses
     knetra constraint-leave-out --cell C --corner K --table PIN:TIMING_TYPE:EDGE --reason TEXT  # one table another check found missing
     knetra constraints-report                                          # reports/constraints.md
+    knetra cells-report --out reports/cells.md                         # from lib/ alone: each library, its summary where committed, its commit
     knetra runs-tally --since build/ci-stage.stamp                     # fresh runs, transients, CPU-s since a stamp
 
 ## How a cell is characterised
@@ -81,7 +83,11 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
 - Netlist: the kit layout extracted by `signoff extract` (Magic, C only), the very netlist sign-off simulates.
 - Decks: Jinja2 templates in `knetra/decks/`, with the same model sections and options as the sign-off's
   header. Each run has its own folder `build/runs/<sha256>/`, keyed on the content of the deck, the netlist,
-  the `.spiceinit`, the kit's model files and `ngspice --version`; `results.json` is written last.
+  the `.spiceinit`, the kit's model files and `ngspice --version`; `results.json` is written last. Each run is
+  made in a fresh folder under `build/runs/partial/` and renamed into its key folder once complete, so
+  workers and processes that run one deck at once end on one folder; a key folder that is not complete is
+  renamed aside under `build/runs/stale/` before it is removed, and a failed run keeps its folder as
+  `build/runs/failed/<key>/`, which the error names.
 - Time step: the largest maximum step (from 16 ps, halving) at which halving it moves every measure of the
   fastest clock-to-output deck by under 0.2%.
 - NLDM: delay at 50%, slew 20-80%, on input transition x output load starting 7 x 7; a grid cell whose centre
@@ -106,10 +112,23 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
   delay from one run per related_pin_transition. Two transients a point; a point that misses its bracket, or
   whose outcome is reversed, is searched for its error. A bracket gives no figure, so the report says
   "within the bound by bracket"; `knetra constraint-proof --search` (`make reference`) searches every point.
-  Searches, proofs and definition checks take one lead-up to the race (the clear released); from a
-  settled lead-up, the side state held from the start, sg13g2_sdfbbp_1's SCE setup rise at
-  fast_1p32V_m40C needs about 275 ps where the search found 247.7 ps at (0.3, 1) ns (`signoff run` found it;
-  the table is left out by `knetra constraint-leave-out`; design review DR-29, `signoff/pending`).
+  Lead-ups to the race: a setup or hold value is the largest over the side states and three lead-ups,
+  the search's own (the clear released, next_state at 1, a quick storing clock pulse only where Q must
+  start at 1), clocked (a quick clock pulse stores the other value first) and settled (the race's levels
+  held from time 0, Q at the other value by the clear, or by the preset where the cell has one; where it
+  has none a settled lead-up storing 0 is named unreachable in the record); a clock pulse width takes the
+  search's own and the clocked lead-up, recovery, removal and the clear's and preset's pulse widths their
+  own alone. Lead-ups with the same sources run once. Each side state is searched from one lead-up; every
+  other distinct lead-up runs once at the value found and is searched only where the cell fails there.
+  The lead-up that set each grid point is written to the summary beside the library
+  (`lib/CORNER/CELL.summary.json`, `constraint_lead_ups`), so that CI's sample starts that lead-up's
+  search from the committed value, and the proof's bracket test runs from it (for a point between grid
+  points, from the nearest grid point's), each other distinct lead-up running its safe side alone. A grid
+  cell is split where its centre misses, and the last one also where the point in the last interval does.
+  `knetra characterise --constraints-only --seed lib/CORNER/CELL.lib` re-characterises a flip-flop's
+  constraint tables alone, carrying every other group over from the library it rewrites (the header says
+  so) and starting each search at a grid point of the seed library from its value there, which moves no
+  value.
 - Pin capacitance: charge over swing of edges at 50 ps slew where no output switches.
 - Latches and the clock gate: every edge comes from the `latch` group (`enable`, `data_in`, `clear`) and
   each output's function. D to Q through the open latch is `combinational`; the opening edge is
