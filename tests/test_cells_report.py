@@ -68,6 +68,20 @@ def test_a_committed_summary_gives_its_row(repo):
     assert rows(repo) == [f"| {CELL} | {CORNER.name} | {library} | 16 | 3 x 2 | - | 2 x 2 | - | 3143 | 843 | 2288 | - | - |"]
 
 
+def test_a_constraints_only_summary_names_the_commit_its_other_groups_came_from(repo):
+    write_summary(repo, carried_from={"library": str(LIBRARY), "commit": "8dcd38c"})
+    commit(repo, LIBRARY, SUMMARY)
+    assert rows(repo)[0].split(" | ")[8] == "3143 (constraint tables; the rest carried from 8dcd38c)"
+
+
+@pytest.mark.parametrize("carried", [{"library": "lib/x.lib"}, "8dcd38c"])
+def test_a_carried_from_without_its_commit_fails(repo, carried):
+    write_summary(repo, carried_from=carried)
+    commit(repo, LIBRARY, SUMMARY)
+    with pytest.raises(ValueError, match=re.escape(SUMMARY) + ": carried_from .* names no commit"):
+        rows(repo)
+
+
 def test_a_library_without_summary_gives_its_header_and_tables(repo):
     library = commit(repo, LIBRARY)
     assert rows(repo) == [f"| {CELL} | {CORNER.name} | {library} | 16 | 3 x 2 | - | 2 x 2 | - | 3143 "

@@ -246,55 +246,45 @@ def test_a_search_with_the_constrained_edge_swapped_fails_the_check(tmp_path):
     assert not result["passed"], result
 
 
-# A listed miss (design review DR-29, signoff/pending): the searches' lead-up leaves Q at its cleared value
-# before a setup race where the stored value is 1; a lead-up that stores the other value with a clock pulse
-# first moves sg13g2_sdfbbp_1's D setup (rising, at 0.02 ns on both axes) later by about 3.7 ps, past the
-# check's 3 ps margin (sg13g2_dfrbp_1: about 2.4 ps, inside it).
+# Design review DR-29: a constraint depends on the lead-up to the race. Each point is checked, 3 ps on the safe
+# side of the re-characterised library's value there (the table's largest over the lead-ups), from the lead-up
+# that once set a value past it: a clocked lead-up moved sg13g2_sdfbbp_1's D setup about 3.7 ps later at 0.02 ns;
+# a settled one needed about 275 ps against 247.7 ps for its SCE setup rise at fast_1p32V_m40C and (0.3, 1) ns,
+# and did not store at 5 of 164 side-state checks of the libraries of commit 8dcd38c, all at slow_1p08V_125C.
+SCAN = "sg13g2_sdfbbp_1"
+LEAD_UP_CASES = [
+    ("typ_1p20V_25C", "D", (0.02, 0.02), {"SCE": 0, "SCD": 0}, "clocked"),
+    ("typ_1p20V_25C", "D", (0.02, 0.02), {"SCE": 0, "SCD": 1}, "clocked"),
+    ("fast_1p32V_m40C", "SCE", (0.3, 1.0), {"SCD": 1, "D": 0}, "settled"),
+    ("slow_1p08V_125C", "SCE", (2.5, 2.5), {"SCD": 1, "D": 0}, "settled"),
+    ("slow_1p08V_125C", "SCE", (2.5, 0.02), {"SCD": 1, "D": 0}, "settled"),
+    ("slow_1p08V_125C", "SCE", (0.02, 2.5), {"SCD": 1, "D": 0}, "settled"),
+    ("slow_1p08V_125C", "SCD", (0.02, 2.5), {"SCE": 1, "D": 0}, "settled"),
+    ("slow_1p08V_125C", "SCD", (0.02, 0.02), {"SCE": 1, "D": 0}, "settled"),
+]
 
-@pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="DR-29: the constraint depends on the lead-up; the searches take one lead-up, not the worst")
-@pytest.mark.parametrize("side", [0, 1])
-def test_sdfbbp_1_d_setup_meets_its_definition_after_a_clocked_lead_up(side):
-    cell_name = "sg13g2_sdfbbp_1"
-    corner, function, netlist = corner_by_name(LIMITS, CORNER), cell_function(cell_name), extracted_netlist(cell_name)
-    grids = cell.Grids()
-    step_s, _ = timestep.choose(lambda step: flop.clock_to_output(CellBench(function, corner, netlist, step),
-                                                                   grids.clock_slew_ns[0] * NS, grids.clock_load_pf[0] * PF)[0])
-    scan = CellBench(function, corner, netlist, step_s)
-    (timing,) = [t for t in read(ROOT / "lib" / CORNER / f"{cell_name}.lib").cells[0].pin("D").timings if t.timing_type == "setup_rising"]
+
+def _scan_value_ns(corner: str, pin: str, point: tuple) -> tuple[float, float]:
+    """(value ns, time step s) of sg13g2_sdfbbp_1's setup_rising rise_constraint of `pin` at a grid point; a table
+    left out of the library is a listed miss (signoff/pending)."""
+    lib = ROOT / "lib" / corner / f"{SCAN}.lib"
+    (timing,) = [t for t in read(lib).cells[0].pin(pin).timings if t.timing_type == "setup_rising"]
+    if "rise_constraint" not in timing.tables:
+        pytest.xfail(f"{pin} setup_rising rise_constraint is left out of {lib.name} at {corner} (signoff/pending)")
     table = timing.tables["rise_constraint"]
-    assert (table.index_1[0], table.index_2[0]) == (0.02, 0.02)
-    levels = flop.race_sides(flop.pins_of(scan), "D")[side]
-    found = definition.check(scan, run_decks, "setup_rising", "rise", "D", 20e-12, 20e-12, table.values[0][0] * NS, light_load_f(),
-                             levels, history="clocked")
-    assert found.safe_stores, found
-
-
-# A listed miss (design review DR-29, signoff/pending): sg13g2_sdfbbp_1's SCE setup rise at fast_1p32V_m40C,
-# (0.3, 1) ns, side state SCD=1 D=0, searched from the search decks' lead-up at 247.721 ps (the table's
-# value there before it was left out of the library). From a settled lead-up the cell does not store at that
-# value + 3 ps (one-off runs put the settled value near 275 ps); from the search's lead-up it does.
-SCE_FAST = dict(cell="sg13g2_sdfbbp_1", corner="fast_1p32V_m40C", related_s=0.3 * NS, constrained_s=1.0 * NS, value_s=247.721e-12)
-
-
-def _sce_fast_check(history):
-    c = SCE_FAST
-    corner, function, netlist = corner_by_name(LIMITS, c["corner"]), cell_function(c["cell"]), extracted_netlist(c["cell"])
-    step_ps = float(re.search(r"Maximum time step (\S+) ps", (ROOT / "lib" / c["corner"] / f"{c['cell']}.lib").read_text())[1])
-    scan = CellBench(function, corner, netlist, step_ps * 1e-12)
-    return definition.check(scan, run_decks, "setup_rising", "rise", "SCE", c["related_s"], c["constrained_s"], c["value_s"],
-                            light_load_f(), {"SCD": 1, "D": 0}, history=history)
+    value = table.values[table.index_1.index(point[0])][table.index_2.index(point[1])]
+    step_ps = float(re.search(r"Maximum time step (\S+) ps", lib.read_text())[1])
+    return value, step_ps * 1e-12
 
 
 @pytest.mark.ngspice
-def test_sdfbbp_1_sce_setup_at_fast_meets_its_definition_from_the_search_lead_up():
-    found = _sce_fast_check("search")
-    assert found.passed, found
-
-
-@pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="DR-29: from a settled lead-up sg13g2_sdfbbp_1's SCE setup at fast_1p32V_m40C is "
-                   "about 275 ps, not the searched 247.7 ps; the table is left out (signoff/pending)")
-def test_sdfbbp_1_sce_setup_at_fast_meets_its_definition_from_a_settled_lead_up():
-    found = _sce_fast_check("settled")
+@pytest.mark.parametrize("corner, pin, point, side, history", LEAD_UP_CASES,
+                         ids=[f"{c[0]}-{c[1]}-{c[2][0]:g},{c[2][1]:g}-{'-'.join(f'{k}{v}' for k, v in c[3].items())}-{c[4]}"
+                              for c in LEAD_UP_CASES])
+def test_sdfbbp_1_setup_meets_its_definition_from_the_lead_up_that_once_moved_it(corner, pin, point, side, history):
+    value_ns, step_s = _scan_value_ns(corner, pin, point)
+    function, netlist = cell_function(SCAN), extracted_netlist(SCAN)
+    scan = CellBench(function, corner_by_name(LIMITS, corner), netlist, step_s)
+    found = definition.check(scan, run_decks, "setup_rising", "rise", pin, point[0] * NS, point[1] * NS, value_ns * NS,
+                             light_load_f(), side, history=history)
     assert found.safe_stores, found

@@ -338,3 +338,21 @@ def test_a_check_deck_runs_one_transient_at_its_gap_and_refuses_a_gap_outside_th
     for safe_s in (lo - 1e-15, hi + 1e-15):
         with pytest.raises(ValueError, match="outside the search's"):
             check(safe_s)
+
+
+# a searched value back on its lattice
+
+def test_a_printed_value_at_either_end_of_the_bracket_is_that_end_of_the_lattice():
+    lo, hi, steps = flop.lattice("setup", 20e-12, 20e-12)
+    assert constraints.on_lattice(float(f"{hi / NS:.6g}"), lo, hi, steps) == hi
+    assert constraints.on_lattice(float(f"{lo / NS:.6g}"), lo, hi, steps) == lo
+    assert constraints.on_lattice(hi / NS * 1.001, lo, hi, steps) == hi  # clipped, never past the easy end
+
+
+@pytest.mark.parametrize("steps_above_lo, expected_steps", [(0, 1), (1, 1), (2, 2)])
+def test_a_pulse_search_that_reached_its_hard_end_gives_the_full_search_value_above_it(steps_above_lo, expected_steps):
+    s = searcher(plan_bench("sg13g2_dfrbp_1"), constraints.Spec("CLK", "CLK", "min_pulse_width", "rise"))
+    lo, hi, steps = s.lattice((0.3,))
+    cell = (hi - lo) / 2 ** steps
+    printed = float(f"{(lo + steps_above_lo * cell) / NS:.6g}")
+    assert s.as_full_search((0.3,), printed) == pytest.approx((lo + expected_steps * cell) / NS, abs=1e-6)  # six printed digits

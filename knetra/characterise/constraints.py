@@ -295,7 +295,17 @@ class Searcher:
             self.found[point], self.set_by[point] = value, (history, at)
         return {point: self.found[point] for point in points}
 
+    def as_full_search(self, point, value_ns: float) -> float:
+        """A search from a start that reached the hard end (a pulse as narrow as its own ramp) gives that end;
+        the full search, whose bisection keeps the hard end failing, gives the lattice point above it, which is
+        kept."""
+        lo, hi, steps = self.lattice(point)
+        if round(flop.lattice_index(value_ns * NS, lo, hi, steps)) > 0:
+            return value_ns
+        return (lo + (hi - lo) / 2 ** steps) / NS
+
     def _take(self, best, point, at, history, value, result, what):
+        value = self.as_full_search(point, value)
         self.keys[(history, what, point, at)] = [result["key"]]
         self.by_lead_up.setdefault(point, {})[(at, history)] = value
         if point not in best or value > best[point][0]:

@@ -98,6 +98,9 @@ def characterise_cell(cell: str, corner_name: str, netlist_path: str | None = No
     summary["cpu_s_main"], summary["wall_s"] = time.process_time() - started[0], time.time() - started[1]
     summary["cores"], summary["jobs"] = len(os.sched_getaffinity(0)), jobs()
     summary["command"] = command
+    # the proof points of each table stand in its proof record (knetra constraint-proof); here its outcome alone
+    summary["constraint_proofs"] = [{key: value for key, value in record.items() if key != "points"}
+                                    for record in summary["constraint_proofs"]]
     summary_path.write_text(json.dumps(summary, indent=1) + "\n")
     return path, summary
 
