@@ -215,8 +215,8 @@ of the stage and everything it waited for, summing to 4,550 against the architec
 |---|---|---|
 | tests | `make test` | 300 |
 | layers | `reports/layers.md` regenerated and compared | 50 |
-| sample | sg13g2_dfrbp_1 at typ_1p20V_25C re-characterised afresh into `build/rebuilt/`: the clock-to-output delay and transition tables, the setup `rise_constraint` and hold `fall_constraint` tables of D (each search started from the committed value's lattice interval), the pin capacitances; `signoff run` compares it with the committed library (`[[rebuilt]]`) | 600 |
-| proof | `knetra constraint-proof` by bracket tests of the same cell and corner's setup and hold tables of D and recovery and removal tables of RESET_B; fails on a point over the bound, an undecided proof or a failed definition check | 700 |
+| sample | sg13g2_dfrbp_1 at typ_1p20V_25C re-characterised afresh into `build/rebuilt/`: the clock-to-output delay and transition tables, the setup `rise_constraint` and hold `fall_constraint` tables of D (each search started from the committed value's lattice interval, from the lead-up that set it, each other distinct lead-up run once at what it finds), the pin capacitances; `signoff run` compares it with the committed library (`[[rebuilt]]`) | 600 |
+| proof | `knetra constraint-proof` by bracket tests of the same cell and corner's setup and hold tables of D and recovery and removal tables of RESET_B, from the lead-up that set each point and the safe side alone from each other distinct lead-up; fails on a point over the bound, an undecided proof or a failed definition check (each side state from each distinct lead-up) | 700 |
 | refit | sg13g2_dfrbp_1's driver, receivers and current source re-fitted afresh at typ_1p20V_25C into `build/refit/` and compared with `models/` (`knetra compare-models`, 1%); the other corners in `make fit` | 1100 |
 | signoff | `signoff run signoff/knetra.toml` whole; the benches judge the fixed sample of held-out points of `knetra/bench/heldout.py` (the domain's corners and the points that catch the planted faults), `make reference` every point | 1800 |
 
