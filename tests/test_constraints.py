@@ -295,8 +295,14 @@ def test_the_report_names_the_worst_point_and_fails_on_a_missing_record(tmp_path
     assert ("| sg13g2_dfrbp_1 | typ_1p20V_25C | setup | 1 | 2: 0, 2 | 0.800 | D rise_constraint, last interval (0.51, 1.52) ns "
             "| 0.800 | yes | 1 | 160 (328) + 256 | 80.0 (164.0) | 0.470 ps | search 50.0, clocked 20.0, settled 10.0 |") in text
     assert "abc1234" in text
-    # a library written under the proof needs its record
+    # a library proven from one lead-up, with no summary beside it, is listed as such
     (libs / "slow_1p08V_125C" / "sg13g2_dfrbp_1.lib").write_text(f"/* {constraints_report.PROVEN} */")
+    text = constraints_report.write(str(tmp_path / "y.md"), str(records), ["sg13g2_dfrbp_1"],
+                                    ["typ_1p20V_25C", "slow_1p08V_125C"], str(libs)).read_text()
+    assert "not characterised again over every lead-up yet" in text
+    assert f"- sg13g2_dfrbp_1 at slow_1p08V_125C ({libs}/slow_1p08V_125C/sg13g2_dfrbp_1.lib)" in text
+    # a library written over every lead-up (its summary beside it) needs its record
+    (libs / "slow_1p08V_125C" / "sg13g2_dfrbp_1.summary.json").write_text("{}")
     with pytest.raises(constraint_proof.ProofError, match="no proof record"):
         constraints_report.write(str(tmp_path / "x.md"), str(records), ["sg13g2_dfrbp_1"], ["slow_1p08V_125C"], str(libs))
 

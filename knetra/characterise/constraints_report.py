@@ -80,7 +80,7 @@ def _lead_up_text(row: dict) -> str:
 
 def write(out: str = "reports/constraints.md", records_dir: str = "build/constraint-proof",
           cells: list[str] = CELLS, corners: list[str] = CORNERS, libs_dir: str = "lib") -> Path:
-    records, unproven = [], []
+    records, unproven, one_lead_up = [], [], []
     for cell in cells:
         for corner in corners:
             path = Path(records_dir) / corner / f"{cell}.json"
@@ -88,6 +88,9 @@ def write(out: str = "reports/constraints.md", records_dir: str = "build/constra
             if not path.is_file():
                 if lib.is_file() and PROVEN not in lib.read_text():
                     unproven.append((cell, corner, str(lib)))
+                    continue
+                if lib.is_file() and not lib.with_suffix(".summary.json").is_file():
+                    one_lead_up.append((cell, corner, str(lib)))
                     continue
                 raise ProofError(f"no proof record {path}: run `knetra constraint-proof --cell {cell} --corner {corner}`")
             records.append(load_record(path))
@@ -168,6 +171,11 @@ def write(out: str = "reports/constraints.md", records_dir: str = "build/constra
         lines += ["Libraries written before the proof (4 x 4 tables, searched with 14 bisection steps, up to 1.08 ps wide",
                   "at 2.5 ns on both axes), not characterised again yet; each stands on signoff/pending:", ""]
         lines += [f"- {cell} at {corner} ({lib})" for cell, corner, lib in unproven]
+        lines += [""]
+    if one_lead_up:
+        lines += ["Libraries searched and proven from one lead-up to the race, with no summary beside them that names the",
+                  "lead-up that set each point, not characterised again over every lead-up yet; each stands on signoff/pending:", ""]
+        lines += [f"- {cell} at {corner} ({lib})" for cell, corner, lib in one_lead_up]
         lines += [""]
     lines += ["The latches' and the clock gate's constraint tables (sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1) are not",
               "refined or proven (signoff/pending).", ""]
