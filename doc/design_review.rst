@@ -252,7 +252,9 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
        sg13g2_sdfbbp_1's D setup and the settled lead-up of its SCE setup at fast_1p32V_m40C, and the five
        settled side-state checks of its SCE and SCD setup at slow_1p08V_125C, on the re-characterised
        libraries); the three flip-flops re-characterised at the three corners (``knetra characterise
-       --constraints-only``) and proven (``knetra constraint-proof``, ``reports/constraints.md``)
+       --constraints-only``) and proven (``knetra constraint-proof``, ``reports/constraints.md``), but for
+       sg13g2_sdfbbp_1 at typ_1p20V_25C and fast_1p32V_m40C, whose runs were stopped unfinished; pending:
+       ``brief:review:DR-29``
    * - DR-30
      - Constraint tables of 4 x 4 never checked between their points: the first grid cell's centre of
        sg13g2_dfrbp_1's tables at typ_1p20V_25C missed by up to 5.8 times the bound (hold_rising
