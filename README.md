@@ -15,7 +15,9 @@ while GATE_N is low, with a clear), and the integrated clock gate sg13g2_slgcp_1
 `clock_gating_integrated_cell` with its `statetable`; the driver and receiver models of sg13g2_dfrbp_1 and
 of the latches and the clock gate (`reports/drivers.md`); and the constraint tables of the three flip-flops
 sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 refined and proven between their grid points at the
-three corners (`reports/constraints.md`), each table that still misses left out of its library. Everything
+three corners (`reports/constraints.md`), each table that still misses left out of its library, each
+setup and hold value the largest over the side states and the lead-ups to the race (but for
+sg13g2_sdfbbp_1 at typ_1p20V_25C and fast_1p32V_m40C, still searched from one lead-up: `signoff/pending`). Everything
 not built yet, and every table left out with its measured error, stands in `signoff/pending`.
 
 ## Set-up and use, on a fresh machine
@@ -234,8 +236,10 @@ HOME (SIGNOFF PASS and a clean pending check both times):
 | 250bb6f | 8 | 1086 s | 3,665 | the same 1,777 |
 | 617dc58 | 8 | 963 s | 3,187 | the same 1,777 |
 | 617dc58 | 2 (`taskset -c 0,1`) | 1950 s | 3,391 | the same 1,777 |
+| aea9a8a | 8 (a two-worker constraint proof running beside it) | 895 s | 3,102 | 758 + 933 + 517 = 2,208 (every lead-up) |
 
-Per stage at af61b5f (8 cores), CPU-s: tests 119, layers 7, sample 355, proof 497, refit 824, signoff 1207; at
+At aea9a8a (8 cores), CPU-s: tests 137, layers 6, sample 495, proof 606, refit 711, signoff 1111, each within its budget; the
+2-core time of the lead-ups is not measured. Per stage at af61b5f (8 cores), CPU-s: tests 119, layers 7, sample 355, proof 497, refit 824, signoff 1207; at
 4c6201a (2 cores) 124, 6, 355, 489, 979, 1359; at 85575a4 (8 cores) 132, 8, 460, 581, 1052, 1586, the same runs
 taking 20 to 30% more CPU-s each, 36 s under the architecture's 20 minutes. At 250bb6f (8 cores, sg13g2_dfrbp_2's proven libraries in the signoff run): 128, 7, 413, 596,
 968, 1511. At 617dc58 (all three flip-flops' proven libraries in the signoff run): 123, 6, 350, 489, 855, 1332 on 8
