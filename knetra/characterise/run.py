@@ -22,11 +22,6 @@ from .bench import extracted_netlist
 from .sample import grids_of
 
 
-def summary_path_of(library: Path) -> Path:
-    """The summary committed beside a library: lib/<corner>/<cell>.summary.json."""
-    return Path(library).with_suffix(".summary.json")
-
-
 def seeds_of(cell) -> dict[str, dict]:
     """{table key: {point: value (ns)}} of every constraint table of a read Liberty cell."""
     from . import constraint_proof
@@ -93,7 +88,8 @@ def characterise_cell(cell: str, corner_name: str, netlist_path: str | None = No
                                      "value: a search from a start finds the lattice point that a full search finds."] if seed else []) + [
         f"Grid: {line}" for line in summary["log"]]
     writer.write(library, path)
-    summary_path = summary_path_of(path)
+    from .constraint_proof import summary_of
+    summary_path = summary_of(path)
     summary_path.parent.mkdir(parents=True, exist_ok=True)
     summary["cpu_s_main"], summary["wall_s"] = time.process_time() - started[0], time.time() - started[1]
     summary["cores"], summary["jobs"] = len(os.sched_getaffinity(0)), jobs()
