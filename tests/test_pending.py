@@ -87,7 +87,7 @@ def test_review_table_and_pending_rows_agree():
     import re
     text = Path("doc/design_review.rst").read_text()
     ids = re.findall(r"^   \* - (DR-\d+)$", text, re.M)
-    assert ids == [f"DR-{n}" for n in range(1, 40)]
+    assert ids == [f"DR-{n}" for n in range(1, 41)]
     named = set(re.findall(r"``brief:review:(DR-\d+)``", text))
     rows = {line.split()[0].removeprefix("brief:review:") for line in Path("signoff/pending").read_text().splitlines()
             if line.startswith("brief:review:")}
