@@ -28,9 +28,9 @@ the data grid that of a latch's D through the open latch.
 | sg13g2_dfrbp_2 | typ_1p20V_25C | 0623c8c | 16 | 7 x 7 | - | 7 x 7 | - | 5587 (constraint tables; the rest carried from a39c023) | 806 | 3880 | - | - |
 | sg13g2_dfrbp_2 | slow_1p08V_125C | 0623c8c | 16 | 7 x 7 | - | 7 x 7 | - | 4365 (constraint tables; the rest carried from a39c023) | 327 | 2983 | - | - |
 | sg13g2_dfrbp_2 | fast_1p32V_m40C | 0623c8c | 16 | 7 x 7 | - | 7 x 7 | - | 4980 (constraint tables; the rest carried from a39c023) | 512 | 3622 | - | - |
-| sg13g2_sdfbbp_1 | typ_1p20V_25C | 9678232 | 16 | 13 x 8 | - | 7 x 7 | 13 x 10 | 42293 | not committed | not committed | - | - |
+| sg13g2_sdfbbp_1 | typ_1p20V_25C | d98ab52 | 16 | 13 x 8 | - | 7 x 7 | 13 x 10 | 39785 (constraint tables; the rest carried from 9678232) | 2089 | 34672 | - | - |
 | sg13g2_sdfbbp_1 | slow_1p08V_125C | 5ade78c | 16 | 13 x 8 | - | 7 x 7 | 11 x 8 | 32838 (constraint tables; the rest carried from a4a17d2) | 10279 | 26376 | - | - |
-| sg13g2_sdfbbp_1 | fast_1p32V_m40C | caa2def | 16 | 7 x 7 | - | 7 x 7 | 12 x 10 | 41992 | not committed | not committed | - | - |
+| sg13g2_sdfbbp_1 | fast_1p32V_m40C | d98ab52 | 16 | 7 x 7 | - | 7 x 7 | 12 x 10 | 35727 (constraint tables; the rest carried from caa2def) | 841 | 30966 | - | - |
 | sg13g2_dlhq_1 | typ_1p20V_25C | 306fa58 | 16 | 7 x 7 | 7 x 7 | - | - | 1326 | not committed | not committed | - | - |
 | sg13g2_dlhq_1 | slow_1p08V_125C | 306fa58 | 16 | 7 x 7 | 7 x 7 | - | - | 1326 | not committed | not committed | - | - |
 | sg13g2_dlhq_1 | fast_1p32V_m40C | 306fa58 | 16 | 7 x 7 | 7 x 7 | - | - | 1326 | not committed | not committed | - | - |
