@@ -152,7 +152,7 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
      - C_eff only on a single line, charge from the source's own t0, design loads to 1.25 times the longest
        route; coupled lines use the current-source driver
      - ``tests/test_driver.py`` (C_eff of a lumped load, of series R into C against a hand calculation, the round limit);
-       the design loads' top from the longest route (``knetra/characterise/driver_fit.py``); coupled lines:
+       the design loads' top from the longest route (``knetra/drivers/driver_fit.py``); coupled lines:
        pending ``brief:review:DR-23``
    * - DR-20
      - The decoupling is not exact at k = -1 for real pair-identical cells (rise and fall R_D differ): the

@@ -1,4 +1,3 @@
-"""The knetra command line: one subcommand per stage, each reading and writing files."""
 from __future__ import annotations
 
 import argparse
@@ -23,6 +22,9 @@ def cmd_runcount(args) -> int:
     from .characterise import run
     for line in run.run_counts(args.cell):
         print(line)
+    if Path(f"models/typ_1p20V_25C/{args.cell}.csm.json").is_file():
+        from .drivers import csm
+        print(f"{args.cell}: current-source tables: {csm.plan(args.cell)} transient runs per corner (knetra fit-csm)")
     return 0
 
 
@@ -73,7 +75,7 @@ def cmd_library_join(args) -> int:
 
 
 def cmd_fit_driver(args) -> int:
-    from .characterise import driver_fit
+    from .drivers import driver_fit
     path, section = driver_fit.write(args.cell, args.corner, Path(args.models))
     for edge, found in section["edges"].items():
         print(f"{edge}: R_D {found['r_driver_ohm']:.1f} ohm ({found['share_of_cap']:.3f} of its cap "
@@ -95,7 +97,7 @@ def cmd_bench_driver(args) -> int:
 
 
 def cmd_fit_csm(args) -> int:
-    from .characterise import csm
+    from .drivers import csm
     path, section = csm.write(args.cell, args.corner, Path(args.models))
     print(f"C_out {section['c_out_f'] * 1e15:.3f} fF, fit worst {section['fit_worst_over_bound']:.3f} of the bound "
           f"over {section['fit_points']} lumped design points")
@@ -127,7 +129,7 @@ def cmd_bench_csm(args) -> int:
 
 
 def cmd_fit_receiver(args) -> int:
-    from .characterise import receiver
+    from .drivers import receiver
     path, section = receiver.fit(args.cell, args.corner, root=Path(args.models))
     for pin, edges in section["pins"].items():
         for edge, found in edges.items():
@@ -142,7 +144,7 @@ def cmd_bench_receiver(args) -> int:
 
 
 def cmd_compare_models(args) -> int:
-    from .characterise import models
+    from .drivers import models
     committed = sorted(path for cell in args.cells for path in Path("models").glob(f"*/{cell}.json")
                        if not args.corners or path.parent.name in args.corners)
     if not committed:
@@ -161,7 +163,7 @@ def cmd_compare_models(args) -> int:
 
 
 def cmd_drivers_report(args) -> int:
-    from .characterise import drivers_report
+    from .drivers import drivers_report
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(drivers_report.report(args.cells, args.corners))
@@ -351,10 +353,10 @@ def main(argv=None) -> int:
         from .kit.corners import KitError
         from .liberty.reader import LibertyError
         from .bench.environment import BenchError
-        from .characterise.driver import DriverError
-        from .characterise.models import ModelError
-        from .characterise.receiver import ReceiverError
-        from .characterise.drivers_report import ReportError
+        from .drivers.driver import DriverError
+        from .drivers.models import ModelError
+        from .drivers.receiver import ReceiverError
+        from .drivers.drivers_report import ReportError
         from .line.response import ResponseError
         from .pul.magic_check import MagicError
         from .spice.runner import RunError

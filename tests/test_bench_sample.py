@@ -7,7 +7,7 @@ import pytest
 from knetra import cli
 from knetra.bench import heldout, receiver
 from knetra.bench.environment import BenchError
-from knetra.characterise import driver_fit
+from knetra.drivers import driver_fit
 
 PS = 1e-12
 KINDS = ("driver", "csm")

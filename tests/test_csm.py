@@ -1,6 +1,3 @@
-"""The current-source driver (knetra/characterise/csm.py, knetra/line/sources.py): the table's sign from the
-deck's own run, interpolation off the grid, the time-shift interpolation between transitions, C_out
-recovered from synthetic data, and garbled or missing deck output failing."""
 import json
 import math
 from pathlib import Path
@@ -8,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from knetra.characterise import csm, driver
+from knetra.drivers import csm, driver
 from knetra.line.response import Load
 from knetra.line.sources import CurrentTable, SourceError, TableSource, TransitionTables, time_shift
 
@@ -19,8 +16,6 @@ CORNER, CELL = "typ_1p20V_25C", "sg13g2_dfrbp_1"
 def table_of(times, levels, function):
     return CurrentTable(tuple(times), tuple(levels), tuple(tuple(function(t, v) for t in times) for v in levels))
 
-
-# --- the committed tables ----------------------------------------------------------------------------
 
 def test_a_pin_held_at_half_vdd_before_a_rising_edge_sinks_current_and_sources_after_it():
     # the table deck's own run at typ: i(vhold) is the current the cell delivers into its pin
@@ -46,8 +41,6 @@ def test_the_current_source_launches_every_arc_of_q():
     assert [launch.arc for launch in csm.launches(CELL)] == ["CLK rising_edge", "RESET_B clear"]
     assert [launch.arc for launch in csm.launches("sg13g2_sdfbbp_1")] == ["CLK rising_edge", "RESET_B clear", "SET_B preset"]
 
-
-# --- interpolation -----------------------------------------------------------------------------------
 
 def test_table_interpolates_off_the_grid_in_both_axes_and_in_the_last_interval():
     # corners all differ: I = 1 + 2 t/ps + 3 V + t V / ps at the grid points, bilinear between them
@@ -112,8 +105,6 @@ def test_time_shift_at_1_6_ns_stays_within_the_bound_of_the_run_there():
     assert all(check[edge]["interpolated_vs_run"]["worst_over_bound"] < 1 for edge in ("rise", "fall"))
 
 
-# --- C_out -------------------------------------------------------------------------------------------
-
 def test_c_out_is_recovered_from_synthetic_data():
     # a saturating driver: I = 200 uA x (1 - V / 1.2) after an edge at 0; "measured" figures made with C_out = 3 fF
     times = (-100 * PS, 0.0, 1 * PS, 400 * PS)
@@ -129,8 +120,6 @@ def test_c_out_is_recovered_from_synthetic_data():
     assert found["c_out_f"] == pytest.approx(3e-15, rel=1e-3)
     assert found["fit_worst_over_bound"] < 1e-2
 
-
-# --- deck output -------------------------------------------------------------------------------------
 
 def test_a_missing_or_garbled_deck_output_fails(tmp_path):
     with pytest.raises(csm.CsmError, match="wrote no such file"):

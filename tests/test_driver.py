@@ -1,11 +1,9 @@
-"""knetra/characterise/driver.py and driver_fit.py: the (t0, tau) solve, the cap on R_D, the C_eff rule
-and its round limit, the table's interpolation, the worst-over-bound figure, the load lists. No ngspice."""
 import math
 
 import pytest
 
-from knetra.characterise import driver, driver_fit
-from knetra.characterise.driver import DriverError, Table
+from knetra.drivers import driver, driver_fit
+from knetra.drivers.driver import DriverError, Table
 from knetra.line import response
 from knetra.line.response import Load
 
@@ -150,7 +148,7 @@ def test_the_planted_r_d_swap_reaches_the_bench_model_with_no_fit_exception(tmp_
     import subprocess
     from pathlib import Path
     from knetra.bench import driver as bench
-    from knetra.characterise import models
+    from knetra.drivers import models
     patch = Path("tests/faults/rd_swapped_dfrbp_1.patch")
     assert patch.read_text().startswith("Deliberate test bug")
     shutil.copytree("models", tmp_path / "models")
@@ -219,7 +217,7 @@ FLOPS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1")
 @pytest.mark.parametrize("cell", FLOPS)
 def test_the_launches_are_the_liberty_delay_arcs_of_q(cell):
     from pathlib import Path
-    from knetra.characterise import models
+    from knetra.drivers import models
     arcs = [launch.arc for launch in driver_fit.launches(cell)]
     for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"):
         lib = Path(f"lib/{corner}/{cell}.lib")
@@ -240,7 +238,7 @@ def test_a_planted_missing_arc_fails_the_comparison_with_the_liberty(tmp_path):
     shutil.copytree(root / "knetra", tmp_path / "knetra", ignore=shutil.ignore_patterns("__pycache__"))
     done = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    script = ("import sys; from pathlib import Path; from knetra.characterise import driver_fit as d; "
+    script = ("import sys; from pathlib import Path; from knetra.drivers import driver_fit as d; "
               "arcs = [l.arc for l in d.launches('sg13g2_sdfbbp_1')]; "
               f"print(d.arc_mismatch('sg13g2_sdfbbp_1', arcs, Path('{root}/lib/typ_1p20V_25C/sg13g2_sdfbbp_1.lib')))")
     found = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True, env={"PYTHONPATH": str(tmp_path)})

@@ -1,8 +1,7 @@
-"""knetra/characterise/drivers_report.py: a bench's log read back, and a missing or garbled one failing."""
 import pytest
 
-from knetra.characterise import drivers_report
-from knetra.characterise.drivers_report import ReportError
+from knetra.drivers import drivers_report
+from knetra.drivers.drivers_report import ReportError
 
 
 def write_log(root, text, bench="driver_dfrbp_1", corner="typ_1p20V_25C"):

@@ -1,11 +1,9 @@
-"""knetra/characterise/models.py: a section written leaves the others, a file of another cell fails, and the
-comparison of a fresh fit with the committed file finds each kind of difference and nothing else."""
 import json
 
 import pytest
 
-from knetra.characterise import models
-from knetra.characterise.models import ModelError
+from knetra.drivers import models
+from knetra.drivers.models import ModelError
 
 
 def test_a_section_written_leaves_the_other(tmp_path):

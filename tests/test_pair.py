@@ -1,11 +1,9 @@
-"""The coupled pair of the current-source bench (knetra/characterise/pair.py, knetra/bench/driver_csm.py): the
-ladder's values, each mode's data and neighbour table, and the decoupled line the paper's model gets."""
 import re
 
 import pytest
 
 from knetra.bench import driver_csm
-from knetra.characterise import csm, pair
+from knetra.drivers import csm, pair
 from knetra.kit.corners import LIMITS, corner_by_name
 
 TYP = corner_by_name(LIMITS, "typ_1p20V_25C")
@@ -21,7 +19,7 @@ def test_the_ladder_holds_the_line_once_on_each_side():
     assert sum(v for k, v in values.items() if k.startswith("cga")) == pytest.approx(line.c_g_f)
     assert sum(v for k, v in values.items() if re.fullmatch(r"cc\d+", k)) == pytest.approx(line.c_c_f)
     assert values["crxa"] == values["crxb"] == pair.RECEIVER_F
-    circuit = driver_csm.pair_circuit(line, 2.5e-15, 3e-15, "pair")
+    circuit = pair.pair_circuit(line, 2.5e-15, 3e-15, "pair")
     # total capacitance to ground of line a: C_out + C_g + receiver (the coupling adds none to ground)
     a = [circuit.index(f"a{k}") for k in range(pair.SEGMENTS + 1)]
     b = [circuit.index(f"b{k}") for k in range(pair.SEGMENTS + 1)]
@@ -57,11 +55,11 @@ def test_an_unlike_neighbour_gets_its_own_data_pins_and_its_preset_held_off():
 def test_each_mode_picks_the_neighbours_table():
     model = csm.load("typ_1p20V_25C", "sg13g2_dfrbp_1")
     rise, fall = (model.tables("CLK", edge).at(pair.TRANSITION_S) for edge in ("rise", "fall"))
-    assert driver_csm.pair_tables(model, model, "in_phase", "rise")[1] == rise
-    assert driver_csm.pair_tables(model, model, "out_of_phase", "rise")[1] == fall
-    assert driver_csm.pair_tables(model, model, "out_of_phase", "fall")[1] == rise
-    low = driver_csm.pair_tables(model, model, "quiet_low", "fall")[1]
-    high = driver_csm.pair_tables(model, model, "quiet_high", "rise")[1]
+    assert pair.pair_tables(model, model, "in_phase", "rise")[1] == rise
+    assert pair.pair_tables(model, model, "out_of_phase", "rise")[1] == fall
+    assert pair.pair_tables(model, model, "out_of_phase", "fall")[1] == rise
+    low = pair.pair_tables(model, model, "quiet_low", "fall")[1]
+    high = pair.pair_tables(model, model, "quiet_high", "rise")[1]
     # held low: the rising table before its edge, no current at 0 V and a pull-down at VDD/2; held high the mirror
     assert abs(low.at(5e-9, 0.0)[0]) < 1e-6 and low.at(5e-9, 0.6)[0] < -50e-6
     assert abs(high.at(5e-9, 1.2)[0]) < 1e-6 and high.at(5e-9, 0.6)[0] > 50e-6

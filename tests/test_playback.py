@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from knetra.characterise.playback import PlaybackError, check_span, source_cards, span_measures, table2d_text
+from knetra.drivers.playback import PlaybackError, check_span, source_cards, span_measures, table2d_text
 from knetra.line.sources import CurrentTable, SourceError
 from knetra.spice.runner import Deck, run_deck
 
@@ -52,8 +52,6 @@ def echo(name: str, measure: str) -> list[str]:
     return [f"meas tran {name} {measure}", f'echo "{name} = $&{name}"']
 
 
-# --- the table file ----------------------------------------------------------------------------
-
 def test_the_file_gives_back_every_number():
     times, levels = (-3.25e-12, 1.5e-11, 2.75e-9), (-0.6, 0.05, 0.7, 1.8)
     current = tuple(tuple(-1.234567890123e-5 * (1 + k) + 1e-7 * j + 3.3e-9 * j * k for k in range(3)) for j in range(4))
@@ -81,8 +79,6 @@ def test_a_title_of_two_lines_fails():
     with pytest.raises(PlaybackError, match="more than one line"):
         table2d_text(source_table(0.0, 1.2, (0.0, 1.2)), "drv\n3")
 
-
-# --- the cards ---------------------------------------------------------------------------------
 
 def test_the_time_input_is_held_at_the_table_edges():
     table = source_table(0.0, 1.2, (0.0, 1.2), last_s=50 * PS)
@@ -116,8 +112,6 @@ def test_a_name_that_could_clash_or_break_the_card_fails(name):
         source_cards(name, "pin", "drv.tbl", EVENT_S, source_table(0.0, 1.2, (0.0, 1.2)))
 
 
-# --- the span check ----------------------------------------------------------------------------
-
 SPAN_V = (-0.6, 1.8)
 
 
@@ -145,8 +139,6 @@ def test_the_measures_echo_the_names_they_return():
     assert lines == ["meas tran drv_max_v max v(pin)", "meas tran drv_min_v min v(pin)",
                      'echo "drv_max_v = $&drv_max_v"', 'echo "drv_min_v = $&drv_min_v"']
 
-
-# --- playback in ngspice -----------------------------------------------------------------------
 
 @pytest.mark.ngspice
 def test_a_constant_current_charges_the_pin_at_i_over_c(tmp_path):

@@ -6,9 +6,9 @@ import pytest
 
 from knetra.bench import receiver as bench
 from knetra.bench.environment import BenchError
-from knetra.characterise import models, receiver
 from knetra.characterise.bench import CellBench
-from knetra.characterise.models import ModelError
+from knetra.drivers import models, receiver
+from knetra.drivers.models import ModelError
 from knetra.kit.cells import CellFunction, Latch, cell_function
 from knetra.kit.corners import LIMITS, corner_by_name, header_lines
 from knetra.liberty.reader import read

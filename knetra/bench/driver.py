@@ -6,7 +6,7 @@ error over max(5% of ngspice, 2 ps) of each form over the arcs is printed, and t
 judged figure."""
 from __future__ import annotations
 
-from ..characterise import driver, driver_fit, models
+from ..drivers import driver, driver_fit, models
 from ..spice.runner import run_decks
 from . import heldout
 from .environment import BenchError, from_environment, print_figures

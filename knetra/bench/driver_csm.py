@@ -1,23 +1,13 @@
-"""The current-source driver bench of the sign-off: at its corner, the transistor netlist on the held-out
-points of its sample (knetra/bench/heldout.py) on every arc of the model and on a coupled pair (the cell on
-one line and sg13g2_dfrbp_1 on the other, 1 mm of Metal3 at minimum spacing, in phase, out of phase and
-quiet-held low and high, the victim rising and falling), each case given twice by the committed
-current-source model: through Knetra's network solver and played back in ngspice with XSPICE table2D. Per
-quantity (driver-pin arrival, far-end arrival, far-end slew) and edge the worst error over max(5% of
-ngspice, 2 ps) of each form is printed, and the larger of the two as the judged figure; an arc, edge or pair
-mode that knetra fit-csm left out is printed and not judged. The paper's Thevenin model is played on the
-pair as decoupled lines (k = +1, -1, 0) where its edge is in the model, as a figure beside, never judged
-here."""
 from __future__ import annotations
 
 import math
 import time
 
-from ..characterise import csm, driver, driver_fit, models, pair, playback
 from ..characterise.bench import Netlist, extracted_netlist
-from ..line import network
+from ..drivers import csm, driver, driver_fit, models, pair, playback
+from ..drivers.pair import clock_pin, pair_reference_body, pair_solve, pair_tables
 from ..line.response import Load
-from ..line.sources import CurrentTable, TableSource
+from ..line.sources import CurrentTable
 from ..spice.runner import run_decks
 from . import heldout
 from .environment import from_environment, print_figures
@@ -26,14 +16,6 @@ QUANTITIES = {"pin_arrival": "pin_delay_s", "far_arrival": "far_delay_s", "far_s
 FORMS = ("solver", "playback")
 K_OF_MODE = {"in_phase": 1, "out_of_phase": -1, "quiet_low": 0, "quiet_high": 0}
 
-
-def holding(table: CurrentTable) -> CurrentTable:
-    """The table's holding current alone (its first time), as a table that never moves."""
-    column = [row[0] for row in table.current_a]
-    return CurrentTable((table.times_s[0], table.times_s[0] + 1e-12), table.levels_v, tuple((i, i) for i in column))
-
-
-# --- held-out loads ----------------------------------------------------------------------------------
 
 def playback_load_body(points, table: CurrentTable, c_out_f: float, edge: str, vdd_v: float, table_file: str,
                        span_v) -> tuple[list[str], list[str]]:
@@ -55,50 +37,6 @@ def playback_load_body(points, table: CurrentTable, c_out_f: float, edge: str, v
         more = playback.span_measures(f"{point.name}_{edge}_span", "pin", span_v)
         lines, names = lines + more[0], names + more[1]
     return lines + ["quit", ".endc"], names
-
-
-# --- the pair ----------------------------------------------------------------------------------------
-
-NEIGHBOUR = "sg13g2_dfrbp_1"  # every cell's pair has this cell on the other line: unlike drivers but for itself
-
-
-def pair_circuit(line: pair.Line, c_out_a_f: float, c_out_b_f: float, name: str):
-    nodes = [f"{side}{k}" for side in "ab" for k in range(pair.SEGMENTS + 1)]
-    resistors = [(f"{side}{k - 1}", f"{side}{k}", line.r_ohm / pair.SEGMENTS) for side in "ab" for k in range(1, pair.SEGMENTS + 1)]
-    capacitors = [("a0", "0", c_out_a_f), ("b0", "0", c_out_b_f)]
-    capacitors += [(f"{side}{k}", "0", line.c_g_f / pair.SEGMENTS) for side in "ab" for k in range(1, pair.SEGMENTS + 1)]
-    capacitors += [(f"a{k}", f"b{k}", line.c_c_f / pair.SEGMENTS) for k in range(1, pair.SEGMENTS + 1)]
-    capacitors += [(pair.far(side), "0", pair.RECEIVER_F) for side in "ab"]
-    return network.build(name, nodes, resistors, capacitors)
-
-
-def clock_pin(model: csm.Model) -> str:
-    return csm.launches(model.cell, model.side)[0].related_pin
-
-
-def pair_tables(model: csm.Model, neighbour: csm.Model, mode: str, edge: str) -> tuple[CurrentTable, CurrentTable]:
-    """(victim's table, neighbour's table) at the pair's transition, each cell's clock arc: the neighbour
-    switches with the victim, against it, or is held low (a rising table's holding current) or high (a
-    falling table's)."""
-    other = "fall" if edge == "rise" else "rise"
-    victim = model.tables(clock_pin(model), edge).at(pair.TRANSITION_S)
-    tables = neighbour.tables
-    if mode == "in_phase":
-        return victim, tables(clock_pin(neighbour), edge).at(pair.TRANSITION_S)
-    if mode == "out_of_phase":
-        return victim, tables(clock_pin(neighbour), other).at(pair.TRANSITION_S)
-    held = "rise" if mode == "quiet_low" else "fall"
-    return victim, holding(tables(clock_pin(neighbour), held).at(pair.TRANSITION_S))
-
-
-def pair_solve(model: csm.Model, neighbour: csm.Model, line: pair.Line, mode: str, edge: str, vdd_v: float) -> dict[str, float]:
-    victim, other = pair_tables(model, neighbour, mode, edge)
-    name = f"pair {mode}, victim {edge}"
-    solution = network.solve(pair_circuit(line, model.c_out_f, neighbour.c_out_f, name),
-                             [TableSource("a0", victim, 0.0), TableSource("b0", other, 0.0)])
-    pin = solution.delay_and_slew("a0", edge, vdd_v, 0.0)
-    far = solution.delay_and_slew(pair.far("a"), edge, vdd_v, 0.0)
-    return {"pin_delay_s": pin[0], "pin_slew_s": pin[1], "far_delay_s": far[0], "far_slew_s": far[1]}
 
 
 def pair_playback_body(model: csm.Model, neighbour: csm.Model, line: pair.Line, mode: str, edge: str, vdd_v: float,
@@ -123,20 +61,6 @@ def pair_playback_body(model: csm.Model, neighbour: csm.Model, line: pair.Line, 
     return lines + ["quit", ".endc"], names, files
 
 
-def pair_reference_body(setting, model: csm.Model, neighbour: csm.Model, neighbour_netlist: Netlist, mode: str,
-                        line: pair.Line) -> tuple[list[str], list[str], dict, dict]:
-    """The transistor pair: the bench's cell on line a, the neighbour cell on line b, the shared clock and
-    clear, each line's next_state pins, the coupled lines."""
-    victim, other = pair.driver_of(setting.cell, model.side), pair.driver_of(neighbour.cell, neighbour.side)
-    window = pair.window_s(line)
-    body = [*pair.stimulus_cards(mode, window, setting.corner.vdd_v, victim, other), *pair.ladder_cards(line), "", ".control",
-            "set noaskquit"]
-    more, names = pair.measure_cards(f"p_{mode}", setting.corner.vdd_v, window, {"pin": "a0", "far": pair.far("a")})
-    instances = {"xa": pair.pin_names(setting.ports, victim, "a")}
-    others = {"xb": (neighbour_netlist, pair.pin_names(neighbour_netlist.ports, other, "b"))}
-    return body + more + ["quit", ".endc"], names, instances, others
-
-
 def thevenin_pair(section: dict, line: pair.Line, related_pin: str, mode: str, edge: str) -> dict[str, float] | None:
     """The paper's decoupled line of the mode (C_g + (1 - k) C_c per section, k = +1, -1 or 0), driven by the
     Thevenin model with C_eff; None where the model has no such edge."""
@@ -150,17 +74,21 @@ def thevenin_pair(section: dict, line: pair.Line, related_pin: str, mode: str, e
     return {"pin_delay_s": found.pin_delay_s, "far_delay_s": found.far_delay_s, "far_slew_s": found.far_slew_s}
 
 
-# --- the bench ---------------------------------------------------------------------------------------
-
 def main(cell: str, sample: str) -> int:
+    """The transistor netlist on the sample's held-out points on every arc and on the coupled pair (the cell
+    on line a, pair.NEIGHBOUR on line b, in each mode, the victim rising and falling), each case given twice by
+    the committed current-source model: through Knetra's solver and played back with XSPICE table2D. Per
+    quantity and edge the worst error over max(5% of ngspice, 2 ps) of each form is printed, and the larger of the two is
+    the judged figure. What knetra fit-csm left out is printed and not judged; the Thevenin model on the
+    pair's decoupled lines (k = +1, -1, 0) is a figure beside, never judged."""
     points = heldout.chosen_points("csm", sample)
     setting = from_environment(cell)
     corner = setting.corner
     model = csm.load(corner.name, cell)
-    neighbour = model if cell == NEIGHBOUR else csm.load(corner.name, NEIGHBOUR)
+    neighbour = model if cell == pair.NEIGHBOUR else csm.load(corner.name, pair.NEIGHBOUR)
     # the neighbour's netlist: the sign-off's own where it is the bench's cell, else signoff extract's
-    neighbour_netlist = (Netlist(cell, setting.netlist_text, setting.ports) if cell == NEIGHBOUR
-                         else extracted_netlist(NEIGHBOUR))
+    neighbour_netlist = (Netlist(cell, setting.netlist_text, setting.ports) if cell == pair.NEIGHBOUR
+                         else extracted_netlist(pair.NEIGHBOUR))
     arcs = csm.launches(cell, model.side)
     line = pair.line_values(corner)
     vdd = corner.vdd_v
@@ -179,7 +107,7 @@ def main(cell: str, sample: str) -> int:
                   f"{found['worst_over_bound']:.3f} of the bound at {found['point']} in knetra fit-csm's pair check; not judged here")
     paired = all(m.has(clock_pin(m), edge) for m in (model, neighbour) for edge in ("rise", "fall"))
     if not paired:
-        print(f"# the pair is not played at {corner.name}: a clock edge of {cell} or {NEIGHBOUR} is left out")
+        print(f"# the pair is not played at {corner.name}: a clock edge of {cell} or {pair.NEIGHBOUR} is left out")
     print(heldout.note(sample, points, len(driver_fit.heldout_points())) + (", and every pair case" if paired else ""))
 
     # decks: transistor references, playback

@@ -1,13 +1,13 @@
 from __future__ import annotations
 
-from ..characterise import driver_fit
-from ..characterise.driver import Point
+from ..drivers import driver_fit
+from ..drivers.driver import Point
 from .environment import BenchError
 
 # the sign-off's [vars] bench_sample, passed to every bench as --sample
 SAMPLES = ("ci", "all")
 
-# CI's sample of driver_fit.heldout_points() (architecture, section 12); `make reference` judges all of them.
+# CI's sample of driver_fit.heldout_points(); `make reference` judges all of them.
 # h<i>_<k>: transition i (0: 50 ps, 1: 600 ps), load k (0: lumped 2 fF, 4: lumped 2100 fF, 5: series 1 kohm
 # into 1 pF, 6: line 150 um, 8: line 2000 um at 0.46 fF/um, 9: the TopMetal1 line, 1500 um at 0.011 ohm/um).
 DOMAIN_CORNERS = ("h0_0", "h1_0", "h0_4", "h1_4", "h0_6", "h1_6", "h0_8", "h1_8", "h0_9", "h1_9")

@@ -5,15 +5,16 @@ from __future__ import annotations
 import os
 import sys
 
-from ..characterise import receiver
 from ..characterise.bench import CellBench
-from ..characterise.models import MODELS, ModelError
+from ..drivers import receiver
+from ..drivers.models import MODELS, ModelError
+from ..drivers.setting import BenchSetting
 from ..kit.cells import cell_function
 from ..kit.corners import KitError
 from ..line.response import ResponseError
 from ..spice.runner import RunError, run_decks
 from . import heldout
-from .environment import BenchError, BenchSetting, from_environment, print_figures
+from .environment import BenchError, from_environment, print_figures
 
 PS = 1e-12
 RESISTOR_OHM = 20e3  # not among the fit's resistors

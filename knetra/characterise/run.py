@@ -1,5 +1,3 @@
-"""One cell at one corner characterised into its whole Liberty file, with the summary that the cells
-report reads; and the run counts of a cell, stated before any run."""
 from __future__ import annotations
 
 import copy
@@ -133,7 +131,4 @@ def run_counts(cell: str) -> list[str]:
     lines = [f"{cell}: starting grids: {start.total} transient runs per corner ({start.__dict__})"]
     for lib in sorted(Path("lib").glob(f"*/{cell}.lib")):
         lines.append(f"{lib}: {cellchar.plan(function, grids_of(read(lib).cells[0])).total} transient runs for its grids")
-    if Path(f"models/typ_1p20V_25C/{cell}.csm.json").is_file():
-        from . import csm
-        lines.append(f"{cell}: current-source tables: {csm.plan(cell)} transient runs per corner (knetra fit-csm)")
     return lines

@@ -1,23 +1,19 @@
-"""The driver fit of one cell's output at one corner: the design and held-out loads, the fit deck (every
-point in one .control block), the tables and R_D, C_D of each edge, the model file's driver section.
-
-Design and held-out loads are two disjoint lists; the held-out ones lie between and beyond the design ones
-and include lines of lengths and capacitance per um that no fit uses (a test holds both)."""
 from __future__ import annotations
 
 import math
 from pathlib import Path
 
+from ..characterise import flop, latch
+from ..characterise.bench import CellBench, extracted_netlist
 from ..kit.cells import cell_function, delay_arcs
 from ..kit.corners import LIMITS, Corner, corner_by_name
 from ..line.response import Load
 from ..liberty.reader import read
 from ..pul import copper
 from ..spice.runner import run_decks
-from . import driver, flop, latch, models
-from .bench import CellBench, extracted_netlist
+from . import driver, models
 
-LONGEST_ROUTE_UM = 2000.0  # no route is longer (architecture, section 8)
+LONGEST_ROUTE_UM = 2000.0  # no route is longer
 RECEIVERS_F = 20e-15  # the receivers a route's load adds, an allowance above four D pins
 TOP_MARGIN = 1.25
 TMAX_S = 16e-12  # the characterisation's time step (its halving test)
@@ -38,7 +34,8 @@ def line_load(length_um: float, ohm_per_um: float, ff_per_um: float) -> Load:
 # RC design loads: series R into C (no more R than a 2 mm Metal3 route's, 880 ohm, with its vias), and lines
 DESIGN_RC = [Load("series 500 ohm into 200 fF", r_series_ohm=500, c_far_f=200e-15),
              Load("series 900 ohm into 450 fF", r_series_ohm=900, c_far_f=450e-15)] + [line_load(*line) for line in DESIGN_LINES]
-# held-out loads: lumped between the design ones; series R and lines of other lengths and C per um
+# held-out loads, disjoint from the design ones: lumped between them; series R and lines of other lengths and
+# C per um, which no fit uses
 HELDOUT_LUMPED_FF = [2, 20, 220, 1000, 2100]
 HELDOUT_RC = [Load("series 1 kohm into 1 pF", r_series_ohm=1000, c_far_f=1e-12)] + [line_load(*line) for line in HELDOUT_LINES]
 HELDOUT_TRANSITIONS_S = [50e-12, 600e-12]  # between the Liberty's clock transitions
@@ -317,7 +314,7 @@ def write(cell: str, corner_name: str, root: Path = models.MODELS) -> tuple[str,
             section["left_out"][edge] = {name: q for name, q in quantities.items() if q["worst_over_bound"] > 1}
             del section["edges"][edge]
     path = models.write_section(corner_name, cell, "driver", section,
-                                f"knetra fit-driver --cell {cell} --corner {corner_name} (knetra/characterise/driver_fit.py)", root)
+                                f"knetra fit-driver --cell {cell} --corner {corner_name} (knetra/drivers/driver_fit.py)", root)
     return str(path), section
 
 

@@ -1,5 +1,3 @@
-"""Receiver fit: the load C_L that each input pin presents to a route, per edge and corner, from the pin's
-50% delay behind series resistors, fitted to the single-pole response of the ideal source's ramp."""
 from __future__ import annotations
 
 import hashlib
@@ -9,14 +7,15 @@ from dataclasses import dataclass
 import lmfit
 import numpy as np
 
+from ..characterise import flop, latch, timestep
+from ..characterise.bench import CellBench, Netlist, extracted_netlist
 from ..kit.cells import cell_function, evaluate, levels_making
 from ..kit.corners import LIMITS, Corner, corner_by_name
 from ..line.response import single_pole_crossing
 from ..spice import measures
 from ..spice.runner import Deck, RunError, run_decks
 from ..spice.stimuli import Edge, pwl, ramp_s
-from . import flop, latch, models, timestep
-from .bench import CellBench, Netlist, extracted_netlist
+from . import models
 
 PS, FF = 1e-12, 1e-15
 RESISTORS_OHM = (3e3, 6e3, 12e3, 25e3, 40e3)  # the bench's 20 kohm is left out: it is the held-out point
@@ -284,7 +283,9 @@ def run_count(halving_tests: int = 1, resistors_ohm=RESISTORS_OHM, sequences: in
 
 
 def characterise(cell: str, corner: Corner, netlist: Netlist) -> dict:
-    """The receiver section of the cell's model file at this corner."""
+    """The receiver section of the cell's model file at this corner: per input pin and edge the C_L it
+    presents to a route, fitted from the pin's 50% delay behind series resistors to the single-pole response
+    of the ideal source's ramp."""
     function = cell_function(cell)
     tried: dict[float, Deck] = {}
 

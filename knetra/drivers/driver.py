@@ -1,15 +1,3 @@
-"""The paper's driver with a source that follows the load (architecture, section 5, "Driver fit"): per
-output edge and corner one R_D and one C_D, and a source ramp (t0, tau) tabulated over (related-pin
-transition, load), solved at each lumped design load so that the ramp through R_D into C_D + C_k gives the
-cell's own 50% delay and 20-80% slew there. t0 is counted from the related pin's 50% point; the ramp runs
-from 0 to the full swing in tau (from the full swing to 0 for a falling output).
-
-tau >= 0 at every table point caps R_D at slew / (ln 4 (C_k + C_D)); R_D = share x cap and C_D are fitted
-with lmfit on the RC design loads, through the C_eff rule and the closed-form response that routes use. A
-line load is reduced to C_eff: the charge the source delivered beyond C_D from its t0 up to the pin's 50%
-point, over half the swing; rounds end when C_eff moves by under 0.1%, at most 12 rounds (a secant step
-between rounds, see predict).
-"""
 from __future__ import annotations
 
 import bisect
@@ -54,8 +42,6 @@ def worst_over_bound(points: list[tuple[str, float, float]]) -> tuple[float, str
     return worst, name, len(points)
 
 
-# --- the single pole: (t0, tau) at a lumped load -----------------------------------------------------
-
 def single_pole_delay_slew(a: float) -> tuple[float, float]:
     """(50% point, 20-80% slew) in time constants of a single pole driven by a ramp of a time constants."""
     return single_pole_crossing(0.5, a), single_pole_crossing(0.8, a) - single_pole_crossing(0.2, a)
@@ -80,7 +66,9 @@ def solve_ramp(delay_s: float, slew_s: float, time_constant_s: float, where: str
 
 @dataclass
 class Table:
-    """t0 and tau (s) on index_1 = related-pin transition (s) x index_2 = load (F), values[i][j]."""
+    """t0 and tau (s) on index_1 = related-pin transition (s) x index_2 = load (F), values[i][j]. t0 counts
+    from the related pin's 50% point; the source ramps from 0 to the full swing in tau (from the full swing
+    to 0 for a falling output)."""
 
     index_1: list[float]
     index_2: list[float]
@@ -121,8 +109,6 @@ def solve_table(r_driver_ohm: float, c_driver_f: float, transitions_s: list[floa
             t0[i][k], tau[i][k] = solve_ramp(delays_s[i][k], slews_s[i][k], r_driver_ohm * (c_driver_f + load), where)
     return Table(list(transitions_s), list(loads_f), t0, tau)
 
-
-# --- a load through the chain ------------------------------------------------------------------------
 
 @dataclass
 class Prediction:
@@ -175,8 +161,6 @@ def predict(r_driver_ohm: float, c_driver_f: float, table: Table, transition_s: 
     raise DriverError(f"load {load.name}: C_eff has not settled within {rounds} rounds (last {c_eff * 1e15:.4g} fF, "
                       f"moved {moved * 100:.3g}%)")
 
-
-# --- the fit -----------------------------------------------------------------------------------------
 
 @dataclass
 class EdgeData:
@@ -235,8 +219,6 @@ def fit_edge(arcs: dict[str, EdgeData], c_driver_start_f: float = 5e-15, share_s
             "fit_evaluations": result.nfev, "fit_worst_over_bound": float(np.max(np.abs(errors))),
             "fit_rms_over_bound": float(np.sqrt(np.mean(errors ** 2))), "tables": tables}
 
-
-# --- decks -------------------------------------------------------------------------------------------
 
 SEGMENTS = 10  # L-sections of every distributed load, in ngspice and in the closed form alike
 QUICK_SLEW_S = 50e-12

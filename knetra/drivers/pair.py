@@ -1,26 +1,31 @@
-"""The coupled pair of the current-source bench: two instances of one cell on one clock, each driving one
-line of a Metal3 pair at minimum width and spacing, 1 mm, in ten RC sections with a 2 fF receiver at each
-far end. Line a is the victim; line b's data pin makes the mode. Per mode one transient holds three clock
-edges E0, E1, E2 (E_k = t1 + k windows): a stores 0, 1, 0, so it rises at E1 and falls at E2.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass
+from typing import TYPE_CHECKING
 
+from ..characterise import flop
+from ..characterise.bench import CellBench, Netlist
 from ..kit.cells import cell_function
 from ..kit.corners import Corner
+from ..line import network
+from ..line.sources import CurrentTable, TableSource
 from ..pul import copper
-from . import driver, flop
-from .bench import CellBench
+from . import driver, driver_fit
+from .setting import BenchSetting
 
+if TYPE_CHECKING:
+    from .csm import Model
+
+# the coupled lines
 LAYER, WIDTH_UM, SPACING_UM, LENGTH_UM = "Metal3", 0.2, 0.21, 1000.0
 SEGMENTS = 10
 RECEIVER_F = 2e-15
+NEIGHBOUR = "sg13g2_dfrbp_1"  # on line b of every cell's pair: unlike drivers but for itself
 TRANSITION_S = 50e-12  # the clock's 20-80% transition, a held-out one
 # line b's data before E0, E1 and E2; line a's is always (0, 1, 0)
 MODES = {"in_phase": (0, 1, 0), "out_of_phase": (1, 0, 1), "quiet_low": (0, 0, 0), "quiet_high": (1, 1, 1)}
 VICTIM_DATA = (0, 1, 0)
-EVENTS = (("rise", 1), ("fall", 2))  # (victim edge, clock edge k)
+EVENTS = (("rise", 1), ("fall", 2))  # (victim edge, clock edge k): line a stores 0, 1, 0
 
 
 class PairError(Exception):
@@ -64,6 +69,7 @@ def far(side: str) -> str:
 
 
 def clock_edge_s(k: int, window: float) -> float:
+    """E_k, the k-th of the transient's three clock edges."""
     return 0.8e-9 + TRANSITION_S / 0.6 + k * window
 
 
@@ -146,3 +152,62 @@ def pin_names(ports: tuple[str, ...], line_driver: Driver, side: str) -> dict[st
     nodes = {p.q: f"{side}0"}
     nodes.update({port: f"{port}_{side}" for port in ports if port not in (p.clock, p.clear, p.q, "VDD", "VSS")})
     return nodes
+
+
+def holding(table: CurrentTable) -> CurrentTable:
+    """The table's holding current alone (its first time), as a table that never moves."""
+    column = [row[0] for row in table.current_a]
+    return CurrentTable((table.times_s[0], table.times_s[0] + 1e-12), table.levels_v, tuple((i, i) for i in column))
+
+
+def pair_circuit(line: Line, c_out_a_f: float, c_out_b_f: float, name: str):
+    nodes = [f"{side}{k}" for side in "ab" for k in range(SEGMENTS + 1)]
+    resistors = [(f"{side}{k - 1}", f"{side}{k}", line.r_ohm / SEGMENTS) for side in "ab" for k in range(1, SEGMENTS + 1)]
+    capacitors = [("a0", "0", c_out_a_f), ("b0", "0", c_out_b_f)]
+    capacitors += [(f"{side}{k}", "0", line.c_g_f / SEGMENTS) for side in "ab" for k in range(1, SEGMENTS + 1)]
+    capacitors += [(f"a{k}", f"b{k}", line.c_c_f / SEGMENTS) for k in range(1, SEGMENTS + 1)]
+    capacitors += [(far(side), "0", RECEIVER_F) for side in "ab"]
+    return network.build(name, nodes, resistors, capacitors)
+
+
+def clock_pin(model: Model) -> str:
+    return driver_fit.launches(model.cell, model.side)[0].related_pin
+
+
+def pair_tables(model: Model, neighbour: Model, mode: str, edge: str) -> tuple[CurrentTable, CurrentTable]:
+    """(victim's table, neighbour's table) at the pair's transition, each cell's clock arc: the neighbour
+    switches with the victim, against it, or is held low (a rising table's holding current) or high (a
+    falling table's)."""
+    other = "fall" if edge == "rise" else "rise"
+    victim = model.tables(clock_pin(model), edge).at(TRANSITION_S)
+    tables = neighbour.tables
+    if mode == "in_phase":
+        return victim, tables(clock_pin(neighbour), edge).at(TRANSITION_S)
+    if mode == "out_of_phase":
+        return victim, tables(clock_pin(neighbour), other).at(TRANSITION_S)
+    held = "rise" if mode == "quiet_low" else "fall"
+    return victim, holding(tables(clock_pin(neighbour), held).at(TRANSITION_S))
+
+
+def pair_solve(model: Model, neighbour: Model, line: Line, mode: str, edge: str, vdd_v: float) -> dict[str, float]:
+    victim, other = pair_tables(model, neighbour, mode, edge)
+    name = f"pair {mode}, victim {edge}"
+    solution = network.solve(pair_circuit(line, model.c_out_f, neighbour.c_out_f, name),
+                             [TableSource("a0", victim, 0.0), TableSource("b0", other, 0.0)])
+    pin = solution.delay_and_slew("a0", edge, vdd_v, 0.0)
+    far_figures = solution.delay_and_slew(far("a"), edge, vdd_v, 0.0)
+    return {"pin_delay_s": pin[0], "pin_slew_s": pin[1], "far_delay_s": far_figures[0], "far_slew_s": far_figures[1]}
+
+
+def pair_reference_body(setting: BenchSetting, model: Model, neighbour: Model, neighbour_netlist: Netlist, mode: str,
+                        line: Line) -> tuple[list[str], list[str], dict, dict]:
+    """The transistor pair: the setting's cell on line a, the neighbour cell on line b, the shared clock and
+    clear, each line's next_state pins, the coupled lines."""
+    victim, other = driver_of(setting.cell, model.side), driver_of(neighbour.cell, neighbour.side)
+    window = window_s(line)
+    body = [*stimulus_cards(mode, window, setting.corner.vdd_v, victim, other), *ladder_cards(line), "", ".control",
+            "set noaskquit"]
+    more, names = measure_cards(f"p_{mode}", setting.corner.vdd_v, window, {"pin": "a0", "far": far("a")})
+    instances = {"xa": pin_names(setting.ports, victim, "a")}
+    others = {"xb": (neighbour_netlist, pin_names(neighbour_netlist.ports, other, "b"))}
+    return body + more + ["quit", ".endc"], names, instances, others

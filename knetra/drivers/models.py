@@ -1,6 +1,3 @@
-"""Model files `models/<corner>/<cell>.json`: one section per fitted model (driver, receiver), each written
-by its own command with its generator, the digests of the runs it came from and its residuals. A file is
-written whole and atomically; a section is replaced, never merged into."""
 from __future__ import annotations
 
 import json
@@ -41,7 +38,8 @@ def section(corner: str, cell: str, name: str, root: Path = MODELS) -> dict:
 
 
 def write_section(corner: str, cell: str, name: str, content: dict, generator: str, root: Path = MODELS) -> Path:
-    """Replace one section; the others stay as they were. `generator` is the command that made it."""
+    """Replace one section, never merging into it; the others stay as they were and the file is written whole
+    and atomically. `generator` is the command that made it."""
     path = path_of(corner, cell, root)
     data = read(corner, cell, root) if path.is_file() else {"cell": cell, "corner": corner}
     data["comment"] = (f"Generated: each section by the command named in it, from Knetra's own ngspice runs; "
