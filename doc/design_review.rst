@@ -210,7 +210,8 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
      - Route-driving arcs only, 13 levels, 4 transitions with time-shift interpolation, both clock edges in
        one deck, times kept only where the current moves, committed while under 200 kB per cell and corner,
        counted in the run count
-     - the flip-flops: 117, 117 and 173 transients and 28 to 40 kB per cell and corner (``knetra fit-csm``,
+     - the flip-flops: 234, 234 and 325 to 377 table transients and 35 to 52 kB per cell and corner, the
+       transition axis refined mid-way where the time shift misses (``knetra fit-csm``,
        ``knetra runcount``, ``tests/test_runcount.py``, ``tests/test_csm.py``); the latches and clock gate:
        pending ``brief:review:DR-26``
    * - DR-27

@@ -24,7 +24,8 @@ def cmd_runcount(args) -> int:
         print(line)
     if Path(f"models/typ_1p20V_25C/{args.cell}.csm.json").is_file():
         from .drivers import csm
-        print(f"{args.cell}: current-source tables: {csm.plan(args.cell)} transient runs per corner (knetra fit-csm)")
+        print(f"{args.cell}: current-source tables: {csm.plan(args.cell)} transient runs per corner before refinement, "
+              f"{len(csm.LEVELS_VDD) * 2} more for each table a round adds (knetra fit-csm)")
     return 0
 
 
@@ -101,12 +102,20 @@ def cmd_fit_csm(args) -> int:
     path, section = csm.write(args.cell, args.corner, Path(args.models))
     print(f"C_out {section['c_out_f'] * 1e15:.3f} fF, fit worst {section['fit_worst_over_bound']:.3f} of the bound "
           f"over {section['fit_points']} lumped design points")
-    for edge, checks in section["interpolation_check"].items():
-        if edge == "transition_ns":
-            continue
-        for label, found in checks.items():
-            print(f"{edge}: time shift at {section['interpolation_check']['transition_ns']} ns, {label}: "
-                  f"{found['worst_over_bound']:.3f} of the bound at {found['point']}")
+    for record in section["time_shift_checks"]:
+        worst = "; ".join(f"{edge} {found['worst_over_bound']:.3f} at {found['point']}" for edge, found in record["edges"].items())
+        print(f"{record['arc']}: time shift at {record['transition_ns']:g} ns (round {record['round']}, between "
+              f"{record['interval_ns'][0]:g} and {record['interval_ns'][1]:g} ns): {worst}; {record['outcome']}")
+    for arc, transitions in section["table_transitions_ns"].items():
+        print(f"{arc}: tables at {', '.join(f'{t:g}' for t in transitions)} ns")
+    for arc, edges in section["design_check"].items():
+        for edge, quantities in edges.items():
+            for quantity, found in quantities.items():
+                print(f"{arc}, {edge}: design loads {quantity}: {found['worst_over_bound']:.3f} of the bound at {found['point']}")
+    for found in section["left_out_ranges"]:
+        print(f"left out: {found['related_pin']} {found['edge']}: transitions above {found['above_ns']} and below "
+              f"{found['below_ns']} ns, loads under {found['load_ff_below']} fF ({found['check']}, "
+              f"{found['worst_over_bound']:.3f} of the bound at {found['point']})")
     for arc, edges in section["heldout_check"].items():
         for edge, quantities in edges.items():
             for quantity, found in quantities.items():
@@ -228,7 +237,7 @@ def cmd_runs_tally(args) -> int:
 
 def cmd_pending(args) -> int:
     from . import pending
-    return pending.main([args.path])
+    return pending.main([args.path], args.models)
 
 
 def main(argv=None) -> int:
@@ -304,6 +313,7 @@ def main(argv=None) -> int:
     tally.set_defaults(run=cmd_runs_tally)
     four = sub.add_parser("pending-check", help="fail on an accuracy row or a garbled row in the pending list")
     four.add_argument("path", nargs="?", default="signoff/pending")
+    four.add_argument("--models", default="models", help="the model files whose recorded misses must lie in what they leave out")
     four.set_defaults(run=cmd_pending)
     fit = sub.add_parser("fit-driver", help="fit the driver model of a cell's output at a corner into models/")
     fit.add_argument("--cell", default="sg13g2_dfrbp_1")

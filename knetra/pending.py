@@ -29,9 +29,13 @@ A row fails:
 from __future__ import annotations
 
 import fnmatch
+import hashlib
+import json
 import re
 import sys
 from pathlib import Path
+
+from .drivers import domain
 
 SIGNOFF_NAME = "knetra"
 BRIEF_NAME = "brief"
@@ -155,22 +159,87 @@ def check(path: str | Path) -> list[str]:
     return problems
 
 
+def model_problems(root: str | Path) -> list[str]:
+    """Measured misses that stand in a domain a model file still claims: a Thevenin held-out quantity over the
+    bound on an edge the file keeps; a current-source miss (time shift, design loads, held-out loads) that no
+    left-out range holds on an edge the file keeps; a pair check over the bound in a mode and edge the file
+    keeps. A missing, garbled or unreadable model or tables file is a problem too."""
+    root = Path(root)
+    if not root.is_dir():
+        return [f"{root}: no model folder"]
+    paths = sorted(path for path in root.glob("*/*.json") if not path.name.endswith(".csm.json"))
+    if not paths:
+        return [f"{root}: no model file"]
+    problems = []
+    for path in paths:
+        try:
+            data = json.loads(path.read_text(encoding="utf-8"))
+            if not isinstance(data, dict):
+                raise TypeError("not an object")
+            if "driver" in data:
+                problems += _thevenin_problems(path, data["driver"])
+            if "current_source" in data:
+                problems += _current_source_problems(path, data["current_source"])
+        except (OSError, ValueError, KeyError, TypeError, AttributeError, domain.DomainError) as error:
+            problems.append(f"{path}: garbled or unreadable model file ({error!r})")
+    return problems
+
+
+def _over(found: dict) -> float:
+    value = found["worst_over_bound"]
+    if not isinstance(value, (int, float)) or value != value:
+        raise TypeError(f"worst_over_bound {value!r}")
+    return float(value)
+
+
+def _thevenin_problems(path: Path, section: dict) -> list[str]:
+    left_out = section["left_out"]
+    return [f"{path}: driver {edge} {quantity}: {_over(found):.3f} x the bound at {found['point']} stands in the domain the file keeps"
+            for edge, quantities in section["heldout_check"].items() if edge not in left_out
+            for quantity, found in quantities.items() if _over(found) > 1]
+
+
+def _current_source_problems(path: Path, section: dict) -> list[str]:
+    problems = []
+    tables = path.parent / section["tables_file"]
+    if not tables.is_file():
+        problems.append(f"{path}: its current tables {tables} are missing")
+    elif hashlib.sha256(tables.read_bytes()).hexdigest() != section["tables_sha256"]:
+        problems.append(f"{path}: the digest of {tables} differs from the one the file names")
+    if not isinstance(section.get("misses"), list) or not isinstance(section.get("left_out_ranges"), list):
+        return problems + [f"{path}: current_source records no misses or no left-out ranges (rebuild it with knetra fit-csm)"]
+    where = str(path)
+    ranges = [domain.range_of(item, where) for item in section["left_out_ranges"]]
+    whole = {(item["related_pin"], item["edge"]) for item in section["left_out_edges"]}
+    misses = [domain.miss_of(item, where) for item in section["misses"]]
+    problems += [f"{path}: current_source {m.related_pin} {m.edge} {m.check}: {m.over_bound:.3f} x the bound at {m.point} "
+                 f"({m.transition_ns:g} ns, {m.load_ff:g} fF) stands in the domain the file keeps"
+                 for m in domain.uncovered(misses, ranges, whole)]
+    pair_left_out = section["pair_left_out"]
+    problems += [f"{path}: current_source pair {mode}, victim {edge}: {_over(found):.3f} x the bound stands in a mode the file keeps"
+                 for mode, edges in section["pair_check"].items() for edge, found in edges.items()
+                 if _over(found) > 1 and edge not in pair_left_out.get(mode, {})]
+    return problems
+
+
 def _row_count(path: Path) -> int:
     lines = path.read_text(encoding="utf-8").splitlines()
     return sum(1 for line in lines if line.strip() and not line.strip().startswith("#"))
 
 
-def main(argv: list[str] | None = None) -> int:
-    """Print the problems of each pending list named (default `signoff/pending`); 1 if any."""
+def main(argv: list[str] | None = None, models: str | Path = "models") -> int:
+    """Print the problems of each pending list named (default `signoff/pending`) and of the model files under
+    `models`; 1 if any."""
     paths = list(sys.argv[1:] if argv is None else argv) or ["signoff/pending"]
-    problems = [problem for path in paths for problem in check(path)]
+    problems = [problem for path in paths for problem in check(path)] + model_problems(models)
     for problem in problems:
         print(problem)
     if problems:
         print(f"pending: {len(problems)} problem(s) in {', '.join(paths)}")
         return 1
     rows = sum(_row_count(Path(path)) for path in paths)
-    print(f"pending: {rows} row(s) in {', '.join(paths)}, no accuracy, garbled or duplicate row")
+    print(f"pending: {rows} row(s) in {', '.join(paths)}, no accuracy, garbled or duplicate row; no measured miss in a "
+          f"domain that a model file under {models} keeps")
     return 0
 
 

@@ -1,11 +1,12 @@
 import json
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from knetra.drivers import csm, driver
+from knetra.drivers import csm, domain, driver
 from knetra.line.response import Load
 from knetra.line.sources import CurrentTable, SourceError, TableSource, TransitionTables, time_shift
 
@@ -84,25 +85,45 @@ def test_time_shift_between_two_transitions_puts_the_edge_at_the_blend_of_both()
         both.at(101 * PS, "a route")
 
 
-def interpolation_check(cell=CELL, corner=CORNER):
-    # knetra fit-csm ran the table deck at 1.6 ns too and recorded the comparison on the lumped design loads
-    return json.loads(Path(f"models/{corner}/{cell}.json").read_text())["current_source"]["interpolation_check"]
+def current_source(cell=CELL, corner=CORNER):
+    return json.loads(Path(f"models/{corner}/{cell}.json").read_text())["current_source"]
 
 
-def test_the_time_shift_check_ran_at_its_transition_on_every_lumped_load():
-    check = interpolation_check()
-    assert check["transition_ns"] == csm.CHECK_TRANSITION_NS
-    assert csm.TABLE_TRANSITIONS_NS[2] < csm.CHECK_TRANSITION_NS < csm.TABLE_TRANSITIONS_NS[3]
-    for edge in ("rise", "fall"):
-        assert check[edge]["interpolated_vs_run"]["points"] == 24  # 12 lumped loads, delay and slew
+def test_every_interval_of_the_tables_was_checked_mid_way_on_every_lumped_load():
+    section = current_source()
+    for arc, transitions in section["table_transitions_ns"].items():
+        checked = {tuple(record["interval_ns"]) for record in section["time_shift_checks"] if record["arc"] == arc}
+        left = {tuple(record["interval_ns"]) for record in section["time_shift_checks"]
+                if record["arc"] == arc and record["outcome"] == "left out"}
+        for a, b in zip(transitions, transitions[1:]):
+            assert (a, b) in checked or any(lo <= a and b <= hi for lo, hi in left), (arc, a, b)
+        for record in section["time_shift_checks"]:
+            if record["arc"] == arc:
+                assert record["transition_ns"] == csm.midway_ns(*record["interval_ns"])
+                assert all(found["points"] == 24 for found in record["edges"].values())  # 12 lumped loads, delay and slew
+    assert max(record["round"] for record in section["time_shift_checks"]) <= csm.CSM_ROUNDS + 1
 
 
-@pytest.mark.xfail(strict=True, reason="a listed miss (signoff/pending brief:step2:csm:time-shift:sg13g2_dfrbp_1:typ_1p20V_25C): "
-                                       "mid-way between 0.45 and 2.5 ns the interpolated table is 1.05 to 1.09 of the bound "
-                                       "from the run there on the 1 fF delay")
-def test_time_shift_at_1_6_ns_stays_within_the_bound_of_the_run_there():
-    check = interpolation_check()
-    assert all(check[edge]["interpolated_vs_run"]["worst_over_bound"] < 1 for edge in ("rise", "fall"))
+def test_the_model_refuses_a_point_inside_what_its_file_leaves_out_naming_the_range():
+    ranged = domain.Range("CLK", "fall", 0.9, None, 30.0, "design loads", 2.9, "CLK: lumped 1 fF, 1600 ps")
+    model = csm.Model("sg13g2_dfrbp_1", CORNER, "Q", 2.5e-15, {}, 0, (ranged,))
+    light, heavy = Load("lumped 1 fF", c_pin_f=1e-15), Load("lumped 30 fF", c_pin_f=30e-15)
+    with pytest.raises(csm.CsmError, match="above 0.9 ns to the last on loads under 30 fF"):
+        model.table_for("CLK", "fall", 1.6e-9, light, "a route")
+    assert model.refusal("CLK", "fall", 1.6e-9, heavy) is None
+    assert model.refusal("CLK", "fall", 0.9e-9, light) is None
+    assert model.refusal("CLK", "rise", 1.6e-9, light) is None
+    assert model.refusal("CLK", "fall", 2.5e-9, light) is ranged
+
+
+def test_a_model_file_without_its_left_out_ranges_fails_to_load(tmp_path):
+    shutil.copytree(Path("models") / CORNER, tmp_path / CORNER)
+    path = tmp_path / CORNER / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    del data["current_source"]["left_out_ranges"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(csm.CsmError, match="left_out_ranges"):
+        csm.load(CORNER, CELL, tmp_path)
 
 
 def test_c_out_is_recovered_from_synthetic_data():

@@ -214,15 +214,15 @@ def test_no_module_of_the_package_imports_the_command_line():
 
 
 def test_dfrbp_1_current_source_tables_per_corner():
-    # 13 levels x (4 table transitions x 2 arcs (CLK to Q, both edges in one deck; RESET_B clear) + the time-shift
-    # check deck at 1.6 ns of the CLK arc) = 13 x 9 = 117
+    # before refinement: 13 levels x (4 starting table transitions + 3 mid-way checks) x 2 arcs (CLK to Q, both
+    # edges in one deck; RESET_B clear) = 13 x 14 = 182
     from knetra.drivers import csm
-    assert csm.plan("sg13g2_dfrbp_1") == 117
+    assert csm.plan("sg13g2_dfrbp_1") == 182
 
 
 def test_the_other_flip_flops_current_source_tables_per_corner():
-    # sg13g2_dfrbp_2: as sg13g2_dfrbp_1; sg13g2_sdfbbp_1: 13 x (4 x 3 arcs (CLK, RESET_B, SET_B) + 1) = 169, and the
-    # clock side-state probe, one transient for each of its 4 side states: 173
+    # sg13g2_dfrbp_2: as sg13g2_dfrbp_1; sg13g2_sdfbbp_1: 13 x 7 x 3 arcs (CLK, RESET_B, SET_B) = 273, and the
+    # clock side-state probe, one transient for each of its 4 side states: 277
     from knetra.drivers import csm
-    assert csm.plan("sg13g2_dfrbp_2") == 117
-    assert csm.plan("sg13g2_sdfbbp_1") == 173
+    assert csm.plan("sg13g2_dfrbp_2") == 182
+    assert csm.plan("sg13g2_sdfbbp_1") == 277

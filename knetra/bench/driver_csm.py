@@ -105,6 +105,10 @@ def main(cell: str, sample: str) -> int:
         for edge, found in edges.items():
             print(f"# pair {mode}, victim {edge} left out of the current source's use at {corner.name}: "
                   f"{found['worst_over_bound']:.3f} of the bound at {found['point']} in knetra fit-csm's pair check; not judged here")
+    for found in model.ranges:
+        print(f"# left out of the current source at {corner.name}: {found.text()}; its points are not judged here")
+    claimed = {(launch.arc, edge): [point for point in points if model.refusal(launch.related_pin, edge, point.transition_s, point.load) is None]
+               for launch in arcs for edge in kept[launch.arc]}
     paired = all(m.has(clock_pin(m), edge) for m in (model, neighbour) for edge in ("rise", "fall"))
     if not paired:
         print(f"# the pair is not played at {corner.name}: a clock edge of {cell} or {pair.NEIGHBOUR} is left out")
@@ -118,9 +122,9 @@ def main(cell: str, sample: str) -> int:
                                   f"{cell} csm bench {launch.arc} {corner.name}", len(points)))
         plan.append(("reference", launch, None, None))
         for edge in kept[launch.arc]:
-            for transition in sorted({point.transition_s for point in points}):
+            for transition in sorted({point.transition_s for point in claimed[(launch.arc, edge)]}):
                 table = model.tables(launch.related_pin, edge).at(transition, f"{launch.arc} {edge}")
-                chosen = [point for point in points if point.transition_s == transition]
+                chosen = [point for point in claimed[(launch.arc, edge)] if point.transition_s == transition]
                 body, names = playback_load_body(chosen, table, model.c_out_f, edge, vdd, "drv.tab", span)
                 decks.append(setting.deck(f"{cell} current source played back, {launch.arc}, {edge}, {transition * 1e12:g} ps", body,
                                           names, f"{cell} csm playback {launch.arc} {edge} {corner.name}", len(chosen), cell=False,
@@ -153,9 +157,9 @@ def main(cell: str, sample: str) -> int:
             reference_cpu_s += result.get("cpu_s", math.nan)
             reference_cases += len(points)
             for edge in kept[launch.arc]:
-                for point in points:
+                for point in claimed[(launch.arc, edge)]:
                     label = f"{launch.related_pin}: {point.name} ({point.load.name}, {point.transition_s * 1e12:g} ps)"
-                    table = model.tables(launch.related_pin, edge).at(point.transition_s, label)
+                    table = model.table_for(launch.related_pin, edge, point.transition_s, point.load, label)
                     started = time.process_time()
                     figures = csm.predict(table, model.c_out_f, point.load, vdd, edge, label)
                     solver_s += time.process_time() - started

@@ -126,18 +126,36 @@ def csm_report(cell: str, corners: list[str], root: Path = SIGNOFF) -> list[str]
     short = cell.removeprefix("sg13g2_")
     lines = [f"### {cell}: current-source driver beside the Thevenin model", "",
              f"Tables of `knetra fit-csm` (models/<corner>/{cell}.csm.json, summary in the model file's current_source",
-             "section): the output held at 13 levels from -0.5 to 1.5 VDD at 4 transitions of the related pin, per arc",
-             f"and edge; C_out fitted on the lumped design loads of the Thevenin fit. The bench driver_csm_{short} runs",
+             "section): the output held at 13 levels from -0.5 to 1.5 VDD at 4 starting transitions of the related pin, per",
+             "arc and edge, with a table added mid-way between two where the time shift misses there (at most 3 rounds);",
+             "C_out fitted on the lumped design loads of the Thevenin fit that the model keeps. What still misses is left",
+             f"out of the model file as a range of transitions and loads, listed below the table. The bench driver_csm_{short} runs",
              "the held-out loads of every arc and the coupled pair (1 mm Metal3, W 0.2 um, S 0.21 um, clock 50 ps);",
              "the Thevenin columns are the driver bench's on the same held-out loads and the paper's decoupled line",
              "(k = +1, -1, 0) on the pair, where the Thevenin model has the edge.", "",
-             "| corner | C_out fF | fit worst / bound | time shift at 1.6 ns, worst / bound (against the run there) | table transients | tables bytes |",
-             "|---|---|---|---|---|---|"]
+             "| corner | C_out fF | fit worst / bound | tables added | time shift, worst / bound of the last checks (against the run there) | design loads kept, worst / bound | table transients | tables bytes |",
+             "|---|---|---|---|---|---|---|---|"]
+    ranges = []
     for corner in corners:
         section = models.section(corner, cell, "current_source")
-        shift = max(section["interpolation_check"][edge]["interpolated_vs_run"]["worst_over_bound"] for edge in ("rise", "fall"))
-        lines.append(f"| {corner} | {section['c_out_f'] * 1e15:.3f} | {section['fit_worst_over_bound']:.3f} | {shift:.3f} | "
-                     f"{section['transients']} | {section['tables_bytes']} |")
+        last = max(record["round"] for record in section["time_shift_checks"])
+        shift = max(found["worst_over_bound"] for record in section["time_shift_checks"] if record["round"] == last
+                    for found in record["edges"].values())
+        added = sum(record["outcome"] == "table added" for record in section["time_shift_checks"])
+        kept = [found["worst_over_bound"] for edges in section["design_check"].values() for quantities in edges.values()
+                for found in quantities.values()]
+        lines.append(f"| {corner} | {section['c_out_f'] * 1e15:.3f} | {section['fit_worst_over_bound']:.3f} | {added} | {shift:.3f} | "
+                     f"{max(kept):.3f} | {section['transients']} | {section['tables_bytes']} |")
+        ranges += [(corner, found) for found in section["left_out_ranges"]]
+    if ranges:
+        lines += ["", "Left out of the model files (the loader refuses a point inside; the benches do not judge it):", "",
+                  "| corner | related pin | edge | transitions ns | loads | check | worst / bound | at |", "|---|---|---|---|---|---|---|---|"]
+        for corner, found in ranges:
+            lines.append(f"| {corner} | {found['related_pin']} | {found['edge']} | "
+                         f"{'' if found['above_ns'] is None else '> ' + format(found['above_ns'], 'g')} "
+                         f"{'' if found['below_ns'] is None else '< ' + format(found['below_ns'], 'g')} | "
+                         f"{'every load' if found['load_ff_below'] is None else 'under ' + format(found['load_ff_below'], 'g') + ' fF'} | "
+                         f"{found['check']} | {found['worst_over_bound']:.3f} | {found['point']} |")
     lines += ["", "Held-out loads and pair, worst error over max(5% of ngspice, 2 ps) per quantity and edge; at most 1 passes:", "",
               "| corner | quantity | edge | current source, solver | current source, playback | Thevenin, closed form | Thevenin, playback |",
               "|---|---|---|---|---|---|---|"]

@@ -185,19 +185,23 @@ imports none of it, and the sign-off's benches in `knetra/bench/` import the mod
 The three flip-flops have a second driver model for coupled lines, where the paper's linear source cannot
 follow the output stage (`knetra fit-csm`, `make fit`): a table I(t, V) of the current the output Q delivers
 into its pin held at a DC level, per delay arc (CLK to Q both edges, RESET_B to Q, SET_B to Q) and output
-edge, and one output capacitance C_out per cell and corner. An arc and edge that misses on the held-out
-loads is left out of the tables and named in the model file's `left_out`.
+edge, and one output capacitance C_out per cell and corner. Each model file keeps only the domain its
+checks pass: a range of related-pin transitions and loads where the model misses is written into the model
+file's `left_out_ranges` with its error, and the loader refuses a point inside it, naming the range; an arc
+and edge that misses on the held-out loads it claims is left out whole (`left_out`). `knetra pending-check`
+reads every model file and fails where a recorded miss stands in what the file keeps.
 
 | part | what it is |
 |---|---|
-| table decks | Q held by `vhold` at 13 levels (-0.5, -0.2, 0, 0.15, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1, 1.2, 1.5 VDD), one deck per arc and related-pin transition (0.02, 0.08, 0.45, 2.5 ns), both clock edges in one deck, Q_N open; `i(vhold)` written with `wrdata` |
+| table decks | Q held by `vhold` at 13 levels (-0.5, -0.2, 0, 0.15, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1, 1.2, 1.5 VDD), one deck per arc and related-pin transition (starting at 0.02, 0.08, 0.45, 2.5 ns), both clock edges in one deck, Q_N open; `i(vhold)` written with `wrdata` |
 | table | current from 100 ps before the related pin's 50% point (or its ramp's start) until every level has settled, on times kept only where a line between neighbours misses by over 0.2% of the largest current |
 | voltage | the 13 measured levels refined by a monotone cubic onto a uniform grid of 0.05 VDD that holds every one of them (41 levels), linear between those and outside them; uniform, so that table2D's slope for Newton is the table's own |
-| transition | between two tabulated transitions, time-shift interpolation anchored where the current at the starting level makes half its change; checked against a run at 1.6 ns |
-| C_out | lmfit on the lumped design loads of the Thevenin fit at the four table transitions |
+| transition | between two tabulated transitions, time-shift interpolation anchored where the current at the starting level makes half its change; every interval checked mid-way against a table deck run there on the lumped design loads, the run becoming a table where an edge misses, at most 3 rounds; an interval that still misses is left out |
+| C_out | lmfit on the lumped design loads of the Thevenin fit at the four starting transitions, then again on those the model keeps |
+| domain | the model against the transistor netlist on every design point of every arc (each Liberty transition, lumped and series-R loads): where an edge misses, one range holding every miss, to the nearest passing transitions and the next heavier design load, is left out |
 | solver | `knetra/line/network.py`: G and C matrices, trapezoidal steps of 1 ps with Newton on the pins while a current moves, exact propagation on the settled characteristic's pieces after, stop at settling |
 | playback | XSPICE `table2D` fed by a PWL time input clamped to the table (`knetra/drivers/playback.py`) |
-| run count | 117 transients per corner for sg13g2_dfrbp_1 and sg13g2_dfrbp_2, 173 for sg13g2_sdfbbp_1 (its side-state probe included), counted with the cell's (`knetra runcount`) |
+| run count | before refinement 182 transients per corner for sg13g2_dfrbp_1 and sg13g2_dfrbp_2, 277 for sg13g2_sdfbbp_1 (its side-state probe included), and 26 more for each table a round adds, counted with the cell's (`knetra runcount`) |
 
 Where the tables live: `models/<corner>/<cell>.csm.json`, 28 to 40 kB per cell and corner, committed (the
 limit is 200 kB per cell and corner); the model file's `current_source` section holds C_out, the span, the
