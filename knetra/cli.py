@@ -98,7 +98,7 @@ def cmd_bench_driver(args) -> int:
 
 
 def cmd_fit_csm(args) -> int:
-    from .drivers import csm
+    from .drivers import csm, domain
     path, section = csm.write(args.cell, args.corner, Path(args.models))
     print(f"C_out {section['c_out_f'] * 1e15:.3f} fF, fit worst {section['fit_worst_over_bound']:.3f} of the bound "
           f"over {section['fit_points']} lumped design points")
@@ -113,9 +113,7 @@ def cmd_fit_csm(args) -> int:
             for quantity, found in quantities.items():
                 print(f"{arc}, {edge}: design loads {quantity}: {found['worst_over_bound']:.3f} of the bound at {found['point']}")
     for found in section["left_out_ranges"]:
-        print(f"left out: {found['related_pin']} {found['edge']}: transitions above {found['above_ns']} and below "
-              f"{found['below_ns']} ns, loads under {found['load_ff_below']} fF ({found['check']}, "
-              f"{found['worst_over_bound']:.3f} of the bound at {found['point']})")
+        print(f"left out: {domain.range_of(found, str(path)).text()}")
     for arc, edges in section["heldout_check"].items():
         for edge, quantities in edges.items():
             for quantity, found in quantities.items():

@@ -9,8 +9,7 @@ class DomainError(Exception):
 
 
 def load_ff(load) -> float:
-    """A load's whole capacitance (fF): at the pin, along the line and at its far end."""
-    return (load.c_pin_f + load.c_line_f + load.c_far_f) * 1e15
+    return load.total_f * 1e15
 
 
 @dataclass(frozen=True)
