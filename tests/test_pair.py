@@ -3,10 +3,11 @@ import re
 import pytest
 
 from knetra.bench import driver_csm
-from knetra.drivers import csm, pair
+from knetra.drivers import csm, domain, pair
 from knetra.kit.corners import LIMITS, corner_by_name
 
 TYP = corner_by_name(LIMITS, "typ_1p20V_25C")
+LINE = pair.line_values(TYP)
 
 
 def test_the_ladder_holds_the_line_once_on_each_side():
@@ -55,11 +56,11 @@ def test_an_unlike_neighbour_gets_its_own_data_pins_and_its_preset_held_off():
 def test_each_mode_picks_the_neighbours_table():
     model = csm.load("typ_1p20V_25C", "sg13g2_dfrbp_1")
     rise, fall = (model.tables("CLK", edge).at(pair.TRANSITION_S) for edge in ("rise", "fall"))
-    assert pair.pair_tables(model, model, "in_phase", "rise")[1] == rise
-    assert pair.pair_tables(model, model, "out_of_phase", "rise")[1] == fall
-    assert pair.pair_tables(model, model, "out_of_phase", "fall")[1] == rise
-    low = pair.pair_tables(model, model, "quiet_low", "fall")[1]
-    high = pair.pair_tables(model, model, "quiet_high", "rise")[1]
+    assert pair.pair_tables(model, model, "in_phase", "rise", LINE)[1] == rise
+    assert pair.pair_tables(model, model, "out_of_phase", "rise", LINE)[1] == fall
+    assert pair.pair_tables(model, model, "out_of_phase", "fall", LINE)[1] == rise
+    low = pair.pair_tables(model, model, "quiet_low", "fall", LINE)[1]
+    high = pair.pair_tables(model, model, "quiet_high", "rise", LINE)[1]
     # held low: the rising table before its edge, no current at 0 V and a pull-down at VDD/2; held high the mirror
     assert abs(low.at(5e-9, 0.0)[0]) < 1e-6 and low.at(5e-9, 0.6)[0] < -50e-6
     assert abs(high.at(5e-9, 1.2)[0]) < 1e-6 and high.at(5e-9, 0.6)[0] > 50e-6
@@ -70,3 +71,32 @@ def test_the_papers_decoupled_line_takes_c_g_plus_1_minus_k_c_c():
     section = {"edges": {}}
     assert driver_csm.thevenin_pair(section, line, "CLK", "in_phase", "rise") is None
     assert driver_csm.K_OF_MODE == {"in_phase": 1, "out_of_phase": -1, "quiet_low": 0, "quiet_high": 0}
+
+
+def test_the_pair_line_counts_as_its_ground_and_coupling_capacitance_and_receiver():
+    # C_g 34.97 fF + C_c 228.36 fF + the receiver's 2 fF, each by hand from the ladder test above
+    assert domain.load_ff(pair.line_load(LINE)) == pytest.approx(34.97 + 228.36 + 2.0, rel=1e-3)
+
+
+def _ranged(edge: str, load_ff_below: float) -> csm.Model:
+    model = csm.load("typ_1p20V_25C", "sg13g2_dfrbp_1")
+    ranged = domain.Range("CLK", edge, 0.02, 0.08, load_ff_below, "design loads", 1.7, "CLK: lumped 1 fF, 50 ps")
+    return csm.Model(model.cell, model.corner, model.output, model.c_out_f, model.arcs, model.side, (ranged,))
+
+
+def test_the_pair_refuses_a_table_that_its_model_file_leaves_out_at_the_pair_load():
+    pair_ff = domain.load_ff(pair.line_load(LINE))
+    left = _ranged("rise", pair_ff * 1.001)
+    with pytest.raises(csm.CsmError, match="leaves out CLK rise"):
+        pair.pair_tables(left, left, "quiet_low", "rise", LINE)
+    kept = _ranged("rise", pair_ff * 0.999)
+    assert pair.pair_tables(kept, kept, "quiet_low", "rise", LINE)[0] == kept.tables("CLK", "rise").at(pair.TRANSITION_S)
+
+
+def test_the_pair_refuses_the_neighbours_left_out_edge_too():
+    left = _ranged("fall", 1000.0)
+    pair.pair_tables(left, left, "in_phase", "rise", LINE)
+    with pytest.raises(csm.CsmError, match="leaves out CLK fall"):
+        pair.pair_tables(left, left, "out_of_phase", "rise", LINE)
+    with pytest.raises(csm.CsmError, match="leaves out CLK fall"):
+        pair.pair_tables(left, left, "quiet_high", "rise", LINE)

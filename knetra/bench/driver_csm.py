@@ -41,7 +41,7 @@ def playback_load_body(points, table: CurrentTable, c_out_f: float, edge: str, v
 
 def pair_playback_body(model: csm.Model, neighbour: csm.Model, line: pair.Line, mode: str, edge: str, vdd_v: float,
                        prefix: str) -> tuple[list[str], list[str], dict[str, str]]:
-    victim, other = pair_tables(model, neighbour, mode, edge)
+    victim, other = pair_tables(model, neighbour, mode, edge, line)
     event = 0.2e-9 - min(victim.times_s[0], other.times_s[0])
     files = {"victim.tab": playback.table2d_text(victim, f"victim {edge}"),
              "neighbour.tab": playback.table2d_text(other, f"neighbour, {mode}")}

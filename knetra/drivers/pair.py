@@ -8,6 +8,7 @@ from ..characterise.bench import CellBench, Netlist
 from ..kit.cells import cell_function
 from ..kit.corners import Corner
 from ..line import network
+from ..line.response import Load
 from ..line.sources import CurrentTable, TableSource
 from ..pul import copper
 from . import driver, driver_fit
@@ -174,23 +175,33 @@ def clock_pin(model: Model) -> str:
     return driver_fit.launches(model.cell, model.side)[0].related_pin
 
 
-def pair_tables(model: Model, neighbour: Model, mode: str, edge: str) -> tuple[CurrentTable, CurrentTable]:
+def line_load(line: Line) -> Load:
+    """The load that each driver of the pair sees, as the model files' ranges count it: the line's ground and
+    coupling capacitance (the coupling once, as with a quiet neighbour) and the receiver."""
+    return Load("coupled pair line", r_line_ohm=line.r_ohm, c_line_f=line.c_g_f + line.c_c_f, segments=SEGMENTS,
+                c_far_f=RECEIVER_F)
+
+
+def pair_tables(model: Model, neighbour: Model, mode: str, edge: str, line: Line) -> tuple[CurrentTable, CurrentTable]:
     """(victim's table, neighbour's table) at the pair's transition, each cell's clock arc: the neighbour
     switches with the victim, against it, or is held low (a rising table's holding current) or high (a
-    falling table's)."""
+    falling table's). A table that its model file leaves out at this transition and load is refused."""
     other = "fall" if edge == "rise" else "rise"
-    victim = model.tables(clock_pin(model), edge).at(TRANSITION_S)
-    tables = neighbour.tables
+    load = line_load(line)
+
+    def table(m: Model, which: str) -> CurrentTable:
+        return m.table_for(clock_pin(m), which, TRANSITION_S, load, f"pair {mode}, {m.cell} {which}")
+
+    victim = table(model, edge)
     if mode == "in_phase":
-        return victim, tables(clock_pin(neighbour), edge).at(TRANSITION_S)
+        return victim, table(neighbour, edge)
     if mode == "out_of_phase":
-        return victim, tables(clock_pin(neighbour), other).at(TRANSITION_S)
-    held = "rise" if mode == "quiet_low" else "fall"
-    return victim, holding(tables(clock_pin(neighbour), held).at(TRANSITION_S))
+        return victim, table(neighbour, other)
+    return victim, holding(table(neighbour, "rise" if mode == "quiet_low" else "fall"))
 
 
 def pair_solve(model: Model, neighbour: Model, line: Line, mode: str, edge: str, vdd_v: float) -> dict[str, float]:
-    victim, other = pair_tables(model, neighbour, mode, edge)
+    victim, other = pair_tables(model, neighbour, mode, edge, line)
     name = f"pair {mode}, victim {edge}"
     solution = network.solve(pair_circuit(line, model.c_out_f, neighbour.c_out_f, name),
                              [TableSource("a0", victim, 0.0), TableSource("b0", other, 0.0)])
