@@ -194,9 +194,25 @@ def _over(found: dict) -> float:
 
 def _thevenin_problems(path: Path, section: dict) -> list[str]:
     left_out = section["left_out"]
-    return [f"{path}: driver {edge} {quantity}: {_over(found):.3f} x the bound at {found['point']} stands in the domain the file keeps"
-            for edge, quantities in section["heldout_check"].items() if edge not in left_out
-            for quantity, found in quantities.items() if _over(found) > 1]
+    problems = [f"{path}: driver {edge} {quantity}: {_over(found):.3f} x the bound at {found['point']} stands in the domain the file keeps"
+                for edge, quantities in section["heldout_check"].items() if edge not in left_out
+                for quantity, found in quantities.items() if _over(found) > 1]
+    # a miss measured outside the route domain is the form's limit only where the file records the refusal
+    outside = section.get("outside_domain")
+    if outside is None or "domain" not in section:
+        return problems + [f"{path}: driver records no route domain or no loads outside it (rebuild it with knetra fit-driver)"]
+    loads, refusals = outside["loads"], outside["refusal"]
+    if not isinstance(loads, list) or not isinstance(refusals, list) or len(loads) != len(refusals):
+        raise TypeError("outside_domain: loads and refusals do not pair")
+    problems += [f"{path}: driver measured on {load} outside the route domain, but the file records no refusal of it"
+                 for load, refusal in zip(loads, refusals) if not (isinstance(refusal, str) and load in refusal)]
+    for edge, quantities in outside["measured"].items():
+        for quantity, found in quantities.items():
+            _over(found)
+            if not any(load in found["point"] for load in loads):
+                problems.append(f"{path}: driver {edge} {quantity} outside the domain at {found['point']}, a load the file "
+                                "does not list as outside")
+    return problems
 
 
 def _current_source_problems(path: Path, section: dict) -> list[str]:

@@ -119,17 +119,28 @@ def test_worst_over_bound_just_past_1_and_of_nothing():
         driver.worst_over_bound([("p", math.nan, 98 * PS)])
 
 
-def test_design_and_held_out_loads_are_disjoint_and_held_out_lines_are_new():
-    design = {load.name: load for load in driver_fit.DESIGN_RC}
-    design_ff = set(driver_fit.DESIGN_LUMPED_FF)
-    assert not design_ff & set(driver_fit.HELDOUT_LUMPED_FF)
-    assert not set(design) & {load.name for load in driver_fit.HELDOUT_RC}
-    design_lines, held_lines = driver_fit.DESIGN_LINES, driver_fit.HELDOUT_LINES
-    assert not set(design_lines) & set(held_lines)
-    assert {length for length, _, _ in held_lines} - {length for length, _, _ in design_lines}  # lengths no fit used
-    assert {c for _, _, c in held_lines} - {c for _, _, c in design_lines}  # C per um no fit used
-    assert max(held_lines)[0] > max(design_lines)[0] and min(held_lines)[0] < min(design_lines)[0]  # beyond both ends
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"])
+def test_design_and_held_out_loads_are_disjoint_inside_the_domain_and_held_out_lines_are_new(corner):
+    from knetra.drivers import route_domain
+    from knetra.kit.corners import LIMITS, corner_by_name
+    at = corner_by_name(LIMITS, corner)
+    design = driver_fit.design_lumped(at) + driver_fit.design_rc(at)
+    held = driver_fit.heldout_loads(at)
+    assert not {load.name for load in design} & {load.name for load in held}
+    assert not {(load.c_pin_f, load.r_series_ohm, load.r_line_ohm, load.c_line_f, load.c_far_f) for load in design} & {
+        (load.c_pin_f, load.r_series_ohm, load.r_line_ohm, load.c_line_f, load.c_far_f) for load in held}
+    assert all(route_domain.refusal(load, at) is None for load in design)
+    inside, outside = held[:-len(driver_fit.HELDOUT_OUTSIDE)], held[-len(driver_fit.HELDOUT_OUTSIDE):]
+    assert all(route_domain.refusal(load, at) is None for load in inside)
+    assert [load.name for load in outside] == ["series 1 kohm into 1 pF"]
+    assert all(route_domain.refusal(load, at) is not None for load in outside)
+    design_lines = [load for load in design if load.r_line_ohm > 0]
+    held_lines = [load for load in inside if load.r_line_ohm > 0]
+    assert {load.length_um for load in held_lines} - {load.length_um for load in design_lines}  # lengths no fit used
+    assert max(load.length_um for load in held_lines) > max(load.length_um for load in design_lines)
+    assert min(load.length_um for load in held_lines) < min(load.length_um for load in design_lines)
     # the lumped held-out loads lie between design loads, inside the table
+    design_ff = set(driver_fit.DESIGN_LUMPED_FF)
     assert all(min(design_ff) < ff < max(design_ff) for ff in driver_fit.HELDOUT_LUMPED_FF[:-1])
 
 
@@ -154,13 +165,15 @@ def test_the_planted_r_d_swap_reaches_the_bench_model_with_no_fit_exception(tmp_
     shutil.copytree("models", tmp_path / "models")
     done = subprocess.run(["patch", "-p1", "-i", str(patch.resolve())], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    points = driver_fit.heldout_points()
+    from knetra.kit.corners import LIMITS, corner_by_name
+    slow = corner_by_name(LIMITS, "slow_1p08V_125C")
+    points = driver_fit.in_domain(driver_fit.heldout_points(slow), slow)[0]
     launch = driver_fit.launches("sg13g2_dfrbp_1")[0]
     clean = models.section("slow_1p08V_125C", "sg13g2_dfrbp_1", "driver")
     swapped = models.section("slow_1p08V_125C", "sg13g2_dfrbp_1", "driver", tmp_path / "models")
     assert swapped["edges"]["rise"]["r_driver_ohm"] == clean["edges"]["fall"]["r_driver_ohm"]
-    before, _ = bench.closed_form(clean, points, launch, ("rise", "fall"))
-    after, _ = bench.closed_form(swapped, points, launch, ("rise", "fall"))
+    before, _ = bench.closed_form(clean, points, launch, ("rise", "fall"), slow)
+    after, _ = bench.closed_form(swapped, points, launch, ("rise", "fall"), slow)
     assert set(before) == set(after) and all(math.isfinite(value) for value in after.values())
     assert max(abs(after[name] - before[name]) / driver.bound_s(before[name]) for name in before) > 1
 

@@ -57,12 +57,40 @@ def test_a_range_holds_only_its_edge_its_transitions_and_its_loads(tmp_path):
     assert pending.model_problems(tmp_path / "y") == []
 
 
+SERIES = "series 1 kohm into 1 pF"
+REFUSAL = f"load '{SERIES}' at typ_1p20V_25C: series 1000 ohm ahead of its capacitance, over the route layers' largest via stack, 38.2 ohm"
+
+
+def _thevenin(heldout: dict, left_out: dict, measured=None, refusal=REFUSAL) -> dict:
+    return {"heldout_check": heldout, "left_out": left_out, "domain": {"series_ohm_most": 38.2},
+            "outside_domain": {"loads": [SERIES], "refusal": [refusal], "measured": measured or {}}}
+
+
 def test_a_thevenin_miss_on_a_kept_edge_fails_and_on_a_left_out_edge_passes(tmp_path):
-    found = {"pin_arrival": {"worst_over_bound": 1.2, "point": "CLK: series 1 kohm into 1 pF, 50 ps"}}
-    _write(tmp_path / "a", [], [], thevenin={"heldout_check": {"fall": found}, "left_out": {}})
+    found = {"pin_arrival": {"worst_over_bound": 1.2, "point": "CLK: line Metal3 W 0.2 um S 0.21 um, 2000 um, 50 ps"}}
+    _write(tmp_path / "a", [], [], thevenin=_thevenin({"fall": found}, {}))
     assert len(pending.model_problems(tmp_path / "a")) == 1
-    _write(tmp_path / "b", [], [], thevenin={"heldout_check": {"fall": found}, "left_out": {"fall": found}})
+    _write(tmp_path / "b", [], [], thevenin=_thevenin({"fall": found}, {"fall": found}))
     assert pending.model_problems(tmp_path / "b") == []
+
+
+def test_a_thevenin_miss_outside_the_domain_is_a_limit_only_where_the_file_records_its_refusal(tmp_path):
+    outside = {"fall": {"far_slew": {"worst_over_bound": 4.0, "point": f"CLK: {SERIES}, 50 ps"}}}
+    _write(tmp_path / "a", [], [], thevenin=_thevenin({}, {}, outside))
+    assert pending.model_problems(tmp_path / "a") == []
+    _write(tmp_path / "b", [], [], thevenin=_thevenin({}, {}, outside, refusal=None))
+    assert "records no refusal" in pending.model_problems(tmp_path / "b")[0]
+    unlisted = {"fall": {"far_slew": {"worst_over_bound": 4.0, "point": "CLK: series 500 ohm into 1 pF, 50 ps"}}}
+    _write(tmp_path / "c", [], [], thevenin=_thevenin({}, {}, unlisted))
+    assert "does not list as outside" in pending.model_problems(tmp_path / "c")[0]
+    bare = _thevenin({}, {})
+    del bare["outside_domain"]
+    _write(tmp_path / "d", [], [], thevenin=bare)
+    assert "no route domain" in pending.model_problems(tmp_path / "d")[0]
+    garbled = _thevenin({}, {})
+    garbled["outside_domain"]["refusal"] = []
+    _write(tmp_path / "e", [], [], thevenin=garbled)
+    assert "garbled" in pending.model_problems(tmp_path / "e")[0]
 
 
 def test_a_pair_miss_in_a_kept_mode_fails(tmp_path):

@@ -64,10 +64,19 @@ def test_a_transfer_the_form_does_not_hold_raises(poles, residues, match):
 
 @pytest.mark.parametrize("kwargs", [dict(c_pin_f=-1e-15), dict(r_series_ohm=100, c_far_f=0.0),
                                     dict(r_line_ohm=100, c_line_f=0.0), dict(c_pin_f=1e-15, c_far_f=1e-15),
-                                    dict(r_series_ohm=100, c_far_f=1e-15, r_line_ohm=5, c_line_f=1e-15)])
+                                    dict(r_series_ohm=100, c_line_f=1e-15, c_far_f=1e-15)])
 def test_a_garbled_load_raises(kwargs):
     with pytest.raises(ResponseError, match="nokit_load"):
         Load("nokit_load", **kwargs)
+
+
+def test_a_via_stack_ahead_of_a_line_joins_its_first_section():
+    line = Load("line", r_series_ohm=18.0, r_line_ohm=400.0, c_line_f=100e-15, segments=10, c_far_f=2e-15)
+    network, far = response.driver_network(1e3, 5e-15, line)
+    assert far == "n10"
+    resistors = {(a, b): r for a, b, r in network.resistors}
+    assert resistors[("pin", "n1")] == pytest.approx(18.0 + 40.0) and resistors[("n1", "n2")] == pytest.approx(40.0)
+    assert sum(network.caps_f.values()) == pytest.approx(5e-15 + 100e-15 + 2e-15)
 
 
 def test_a_ramp_with_negative_tau_raises():

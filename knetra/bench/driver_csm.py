@@ -81,9 +81,10 @@ def main(cell: str, sample: str) -> int:
     quantity and edge the worst error over max(5% of ngspice, 2 ps) of each form is printed, and the larger of the two is
     the judged figure. What knetra fit-csm left out is printed and not judged; the Thevenin model on the
     pair's decoupled lines (k = +1, -1, 0) is a figure beside, never judged."""
-    points = heldout.chosen_points("csm", sample)
+    heldout.check_sample("csm", sample)
     setting = from_environment(cell)
     corner = setting.corner
+    points = heldout.chosen_points("csm", sample, corner)
     model = csm.load(corner.name, cell)
     neighbour = model if cell == pair.NEIGHBOUR else csm.load(corner.name, pair.NEIGHBOUR)
     # the neighbour's netlist: the sign-off's own where it is the bench's cell, else signoff extract's
@@ -112,7 +113,7 @@ def main(cell: str, sample: str) -> int:
     paired = all(m.has(clock_pin(m), edge) for m in (model, neighbour) for edge in ("rise", "fall"))
     if not paired:
         print(f"# the pair is not played at {corner.name}: a clock edge of {cell} or {pair.NEIGHBOUR} is left out")
-    print(heldout.note(sample, points, len(driver_fit.heldout_points())) + (", and every pair case" if paired else ""))
+    print(heldout.note(sample, points, len(driver_fit.heldout_points(corner))) + (", and every pair case" if paired else ""))
 
     # decks: transistor references, playback
     decks, plan = [], []

@@ -404,9 +404,9 @@ def build_tables(runs: TableRuns, grid: dict[str, list[float]]) -> dict:
 
 def load_circuit(load, c_out_f: float, name: str):
     """(circuit, far node) of a load on the pin: C_out and the load's own capacitance at the pin, then series R
-    into C, or a line in its sections with its far capacitance."""
+    into C, or a line in its sections (behind its via stack) with its far capacitance."""
     nodes, resistors, capacitors = ["pin"], [], [("pin", "0", c_out_f + load.c_pin_f)]
-    if load.r_series_ohm > 0:
+    if load.r_series_ohm > 0 and load.r_line_ohm == 0:
         nodes.append("far")
         resistors.append(("pin", "far", load.r_series_ohm))
         capacitors.append(("far", "0", load.c_far_f))
@@ -415,7 +415,7 @@ def load_circuit(load, c_out_f: float, name: str):
     for at in range(load.segments if load.r_line_ohm > 0 else 0):
         node = f"n{at + 1}"
         nodes.append(node)
-        resistors.append((previous, node, load.r_line_ohm / load.segments))
+        resistors.append((previous, node, load.r_line_ohm / load.segments + (load.r_series_ohm if at == 0 else 0.0)))
         capacitors.append((node, "0", load.c_line_f / load.segments))
         previous = node
     if previous != "pin":
@@ -488,7 +488,7 @@ def heldout_references(cell: str, corner: Corner, arcs: list[driver.Launch]) -> 
     """The transistor netlist on the Thevenin bench's held-out points, one deck per arc (cached by content:
     the Thevenin fit's held-out check runs the same decks for its arcs)."""
     bench = CellBench(cell_function(cell), corner, extracted_netlist(cell), driver_fit.TMAX_S)
-    points, decks = driver_fit.heldout_points(), []
+    points, decks = driver_fit.heldout_points(corner), []
     for launch in arcs:
         body, names = driver.cell_body(points, launch, corner.vdd_v, driver_fit.TMAX_S)
         decks.append(bench.deck("lines.sp.j2", names, f"{cell} {launch.output} held-out loads, {launch.arc}, at {corner.name}",
@@ -531,7 +531,7 @@ def heldout_check(model: Model, corner: Corner, arcs: list[driver.Launch], refer
     left out."""
     found, over, skipped = {}, [], []
     for launch, reference in zip(arcs, references):
-        found[launch.arc], more, left = design_check(model, corner, launch, driver_fit.heldout_points(), reference["values"], "held out")
+        found[launch.arc], more, left = design_check(model, corner, launch, driver_fit.heldout_points(corner), reference["values"], "held out")
         over += more
         skipped += left
     return found, over, skipped

@@ -4,16 +4,14 @@ import bisect
 import math
 from dataclasses import dataclass
 
-import lmfit
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize
 
 from ..line.response import Load, ResponseError, delay_and_slew, driver_network, single_pole_crossing
 
 LN4 = math.log(4)
 CEFF_TOLERANCE = 1e-3  # relative move of C_eff that ends the rounds
 CEFF_ROUNDS = 12  # a count
-FIT_EVALUATIONS = 300  # lmfit's max_nfev, a count
 BOUND_PCT, BOUND_S = 5.0, 2e-12
 SHARE_MIN = 0.3  # R_D at least this share of its cap
 C_D_MAX_F = 50e-15
@@ -174,8 +172,9 @@ class EdgeData:
     rc_points: list[tuple[float, Load, dict]]  # (transition, load, {"pin_delay_s", "far_delay_s", "far_slew_s"})
 
 
-def residuals(r_driver_ohm: float, c_driver_f: float, arcs: dict[str, EdgeData]) -> tuple[np.ndarray, dict[str, Table]]:
-    """Errors over the bound of every RC design point of every arc of one output edge, and each arc's table."""
+def residuals(r_driver_ohm: float, c_driver_f: float, arcs: dict[str, EdgeData]) -> tuple[list[tuple[str, float]], dict[str, Table]]:
+    """(label, signed error over the bound) of every quantity at every RC design point of every arc of one
+    output edge, and each arc's table."""
     tables, found = {}, []
     for arc, data in arcs.items():
         table = solve_table(r_driver_ohm, c_driver_f, data.transitions_s, data.loads_f, data.delays_s, data.slews_s,
@@ -184,8 +183,8 @@ def residuals(r_driver_ohm: float, c_driver_f: float, arcs: dict[str, EdgeData])
         for transition, load, measured in data.rc_points:
             model = predict(r_driver_ohm, c_driver_f, table, transition, load)
             for name, value in (("pin_delay_s", model.pin_delay_s), ("far_delay_s", model.far_delay_s), ("far_slew_s", model.far_slew_s)):
-                found.append((value - measured[name]) / bound_s(measured[name]))
-    return np.array(found), tables
+                found.append((f"{arc}: {load.name}, {transition * 1e12:g} ps, {name}", (value - measured[name]) / bound_s(measured[name])))
+    return found, tables
 
 
 def shared_cap(arcs: dict[str, EdgeData], c_driver_f: float) -> float:
@@ -195,29 +194,82 @@ def shared_cap(arcs: dict[str, EdgeData], c_driver_f: float) -> float:
     return min(r_cap_ohm(c_driver_f, data.transitions_s, data.loads_f, data.slews_s) for data in arcs.values())
 
 
-def fit_edge(arcs: dict[str, EdgeData], c_driver_start_f: float = 5e-15, share_start: float = 0.9) -> dict:
-    """R_D and C_D of one output edge, shared by every arc that launches it (`arcs`, by related pin), by
-    lmfit (least squares, bounded, fixed start values, max_nfev a count) on the RC design loads; R_D = share
-    x its cap at the trial C_D, the cap being the least over the arcs, so every trial has every table."""
-    def cap(c_driver_f):
-        return shared_cap(arcs, c_driver_f)
+# minimax: a grid over the share of R_D's cap and C_D, then Nelder-Mead from the grid's best
+FIT_SHARES = tuple(round(0.30 + 0.05 * i, 2) for i in range(15))  # 0.30 to 1.00
+FIT_C_D_LEAST_FF = 0.1  # a pin without capacitance has no network: C_D starts above 0
+FIT_C_D_FF = (FIT_C_D_LEAST_FF, 5.0, 10.0, 20.0, 30.0, 40.0, 50.0)
+FIT_REFINE_EVALUATIONS = 80  # Nelder-Mead's evaluations after the grid, a count
 
-    params = lmfit.Parameters()  # C_D in fF, so that both parameters are of order 1
-    params.add("c_driver_ff", value=c_driver_start_f * 1e15, min=0.0, max=C_D_MAX_F * 1e15)
-    params.add("share", value=share_start, min=SHARE_MIN, max=1.0)
 
-    def objective(p):
-        c_d = p["c_driver_ff"].value * 1e-15
-        return residuals(p["share"].value * cap(c_d), c_d, arcs)[0]
+@dataclass(frozen=True)
+class Candidate:
+    share: float
+    c_driver_ff: float
+    worst: float  # the worst |error| over the bound on the design loads
+    rms: float
+    binding: str  # the design point that gives the worst
 
-    result = lmfit.minimize(objective, params, method="least_squares", max_nfev=FIT_EVALUATIONS, diff_step=1e-3)
-    c_d, share = result.params["c_driver_ff"].value * 1e-15, result.params["share"].value
-    r_d = share * cap(c_d)
-    errors, tables = residuals(r_d, c_d, arcs)
+
+def better(a: Candidate | None, b: Candidate | None) -> Candidate | None:
+    """The candidate with the lower worst (then the lower RMS; then the first); None loses to any."""
+    if a is None or b is None:
+        return a if b is None else b
+    return b if (b.worst, b.rms) < (a.worst, a.rms) else a
+
+
+def fit_edge(arcs: dict[str, EdgeData]) -> dict:
+    """R_D and C_D of one output edge, shared by every arc that launches it (`arcs`, by related pin): the pair
+    that minimises the worst error over the bound on the RC design loads (minimax), R_D = share x its cap at
+    the trial C_D, the cap being the least over the arcs, so every trial has every table. The grid of
+    FIT_SHARES x FIT_C_D_FF is evaluated whole, then Nelder-Mead runs FIT_REFINE_EVALUATIONS evaluations from
+    its best. A trial whose closed form fails (C_eff unsettled) is no candidate; it is counted."""
+    failed = []
+
+    def evaluate(share: float, c_driver_ff: float) -> Candidate | None:
+        share, c_driver_ff = min(max(share, SHARE_MIN), 1.0), min(max(c_driver_ff, FIT_C_D_LEAST_FF), C_D_MAX_F * 1e15)
+        c_d = c_driver_ff * 1e-15
+        try:
+            errors, _ = residuals(share * shared_cap(arcs, c_d), c_d, arcs)
+        except (DriverError, ResponseError) as error:
+            failed.append(f"share {share:.4g}, C_D {c_driver_ff:.4g} fF: {error}")
+            return None
+        if not errors:
+            raise DriverError("no RC design point to fit on")
+        label, worst = max(((label, abs(value)) for label, value in errors), key=lambda item: item[1])
+        return Candidate(share, c_driver_ff, worst, float(np.sqrt(np.mean([value ** 2 for _, value in errors]))), label)
+
+    best, count = None, 0
+    for share in FIT_SHARES:
+        for c_driver_ff in FIT_C_D_FF:
+            best, count = better(best, evaluate(share, c_driver_ff)), count + 1
+    if best is None:
+        raise DriverError(f"no (R_D, C_D) of the grid gives a closed form on every design point: {failed[0]}")
+    seen: dict[tuple[float, float], Candidate | None] = {}
+
+    def objective(x):
+        nonlocal best
+        key = (round(float(x[0]), 9), round(float(x[1]), 9))
+        if key not in seen and len(seen) >= FIT_REFINE_EVALUATIONS:
+            return math.inf  # past the count: not evaluated
+        if key not in seen:
+            seen[key] = evaluate(*key)
+            best = better(best, seen[key])
+        return math.inf if seen[key] is None else seen[key].worst
+
+    start = np.array([best.share, best.c_driver_ff])
+    # the simplex's steps point into the bounds
+    simplex = np.array([start, start + [0.05 if best.share < 0.95 else -0.05, 0.0],
+                        start + [0.0, 5.0 if best.c_driver_ff < C_D_MAX_F * 1e15 - 5 else -5.0]])
+    minimize(objective, start, method="Nelder-Mead", bounds=[(SHARE_MIN, 1.0), (FIT_C_D_LEAST_FF, C_D_MAX_F * 1e15)],
+             options={"maxfev": FIT_REFINE_EVALUATIONS, "initial_simplex": simplex, "xatol": 1e-4, "fatol": 1e-4})
+    c_d = best.c_driver_ff * 1e-15
+    r_d = best.share * shared_cap(arcs, c_d)
+    _, tables = residuals(r_d, c_d, arcs)
     edge = next(iter(arcs.values())).edge
-    return {"edge": edge, "r_driver_ohm": r_d, "r_cap_ohm": cap(c_d), "share_of_cap": share, "c_driver_f": c_d,
-            "fit_evaluations": result.nfev, "fit_worst_over_bound": float(np.max(np.abs(errors))),
-            "fit_rms_over_bound": float(np.sqrt(np.mean(errors ** 2))), "tables": tables}
+    return {"edge": edge, "r_driver_ohm": r_d, "r_cap_ohm": shared_cap(arcs, c_d), "share_of_cap": best.share, "c_driver_f": c_d,
+            "fit": "minimax", "fit_evaluations": count + len(seen), "fit_failed_trials": len(failed),
+            "fit_worst_over_bound": best.worst, "fit_rms_over_bound": best.rms, "fit_binding_load": best.binding,
+            "tables": tables}
 
 
 SEGMENTS = 10  # L-sections of every distributed load, in ngspice and in the closed form alike
@@ -241,15 +293,16 @@ def window_s(point: Point) -> float:
 
 
 def load_values(load: Load) -> dict[str, float]:
-    """The fixed load topology's values: cpin at the pin, rser to n0, SEGMENTS L-sections (rseg, cseg) to
-    n{SEGMENTS}, cfar there."""
+    """The fixed load topology's values: cpin at the pin, rser to n0 (series R, or a line's via stack),
+    SEGMENTS L-sections (rseg, cseg) to n{SEGMENTS}, cfar there."""
     if load.lumped:
         return {"cpin": load.c_pin_f, "rser": TINY_OHM, "rseg": TINY_OHM, "cseg": 0.0, "cfar": 0.0}
-    if load.r_series_ohm > 0:
-        return {"cpin": load.c_pin_f, "rser": load.r_series_ohm, "rseg": TINY_OHM, "cseg": 0.0, "cfar": load.c_far_f}
+    rser = load.r_series_ohm if load.r_series_ohm > 0 else TINY_OHM
+    if load.r_line_ohm == 0:
+        return {"cpin": load.c_pin_f, "rser": rser, "rseg": TINY_OHM, "cseg": 0.0, "cfar": load.c_far_f}
     if load.segments != SEGMENTS:
         raise DriverError(f"load {load.name}: {load.segments} segments; the decks draw {SEGMENTS}")
-    return {"cpin": load.c_pin_f, "rser": TINY_OHM, "rseg": load.r_line_ohm / SEGMENTS, "cseg": load.c_line_f / SEGMENTS,
+    return {"cpin": load.c_pin_f, "rser": rser, "rseg": load.r_line_ohm / SEGMENTS, "cseg": load.c_line_f / SEGMENTS,
             "cfar": load.c_far_f}
 
 

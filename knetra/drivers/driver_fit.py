@@ -9,57 +9,52 @@ from ..kit.cells import cell_function, delay_arcs
 from ..kit.corners import LIMITS, Corner, corner_by_name
 from ..line.response import Load
 from ..liberty.reader import read
-from ..pul import copper
 from ..spice.runner import run_decks
-from . import driver, models
+from . import driver, models, route_domain
 
-LONGEST_ROUTE_UM = 2000.0  # no route is longer
-RECEIVERS_F = 20e-15  # the receivers a route's load adds, an allowance above four D pins
-TOP_MARGIN = 1.25
 TMAX_S = 16e-12  # the characterisation's time step (its halving test)
 
-# lumped design loads (fF) below the corner's top, which design_top_f adds
+# lumped design loads (fF) below the corner's top, which design_lumped adds
 DESIGN_LUMPED_FF = [1, 3, 10, 30, 70, 150, 300, 500, 800, 1200, 1800]
-# lines: (length um, ohm/um, fF/um), in ten sections with a 2 fF receiver at the far end
-DESIGN_LINES = [(300, 0.44, 0.2), (1000, 0.44, 0.46), (1000, 0.011, 0.1)]
-HELDOUT_LINES = [(150, 0.44, 0.3), (600, 0.44, 0.035), (2000, 0.44, 0.46), (1500, 0.011, 0.1)]
-LINE_RECEIVER_F = 2e-15
-
-
-def line_load(length_um: float, ohm_per_um: float, ff_per_um: float) -> Load:
-    return Load(f"line {length_um:g} um, {ohm_per_um:g} ohm/um, {ff_per_um:g} fF/um", r_line_ohm=length_um * ohm_per_um,
-                c_line_f=length_um * ff_per_um * 1e-15, segments=10, c_far_f=LINE_RECEIVER_F)
-
-
-# RC design loads: series R into C (no more R than a 2 mm Metal3 route's, 880 ohm, with its vias), and lines
-DESIGN_RC = [Load("series 500 ohm into 200 fF", r_series_ohm=500, c_far_f=200e-15),
-             Load("series 900 ohm into 450 fF", r_series_ohm=900, c_far_f=450e-15)] + [line_load(*line) for line in DESIGN_LINES]
-# held-out loads, disjoint from the design ones: lumped between them; series R and lines of other lengths and
-# C per um, which no fit uses
+# RC design loads, each built through the route domain's check at every corner: a via stack into a lumped
+# load, and lines of both layers from short to long, from the in-phase C_g to C_g + 4 C_c
+DESIGN_RC = ["series 30 ohm into 600 fF",
+             "line Metal3 W 0.4 um S 0.21 um, 100 um, edge C_g + 1 C_c, receiver 5 fF",
+             "line Metal3 W 0.2 um S 0.21 um, 300 um, inner C_g + 2 C_c, receiver 2 fF",
+             "line Metal3 W 0.2 um S 0.21 um, 1200 um, inner C_g, receiver 2 fF",
+             "line Metal3 W 0.2 um S 0.21 um, 1500 um, inner C_g + 4 C_c, receiver 10 fF",
+             "line TopMetal1 W 1.64 um S 1.64 um, 1000 um, edge C_g + 1 C_c, receiver 2 fF"]
+# held-out loads, disjoint from the design ones: lumped between them; the domain's corners (the longest and
+# heaviest line, the in-phase line at minimum spacing, the shortest line, TopMetal1, the largest via stack
+# into a heavy load) and a line between the design ones
 HELDOUT_LUMPED_FF = [2, 20, 220, 1000, 2100]
-HELDOUT_RC = [Load("series 1 kohm into 1 pF", r_series_ohm=1000, c_far_f=1e-12)] + [line_load(*line) for line in HELDOUT_LINES]
+HELDOUT_RC = ["line Metal3 W 0.2 um S 0.21 um, 2000 um, inner C_g + 4 C_c, receiver 20 fF",
+              "line Metal3 W 0.2 um S 0.21 um, 2000 um, inner C_g, receiver 2 fF",
+              "line Metal3 W 0.2 um S 0.21 um, 50 um, edge C_g, receiver 2 fF",
+              "line TopMetal1 W 1.64 um S 1.64 um, 2000 um, inner C_g + 2 C_c, receiver 2 fF",
+              "line Metal3 W 0.3 um S 0.21 um, 600 um, edge C_g + 2 C_c, receiver 5 fF",
+              "series 38 ohm into 1500 fF"]
+# held-out loads outside the domain, a lumped resistance ahead of the whole load: the Thevenin model refuses
+# them and the current-source driver is judged on them
+HELDOUT_OUTSIDE = ["series 1 kohm into 1 pF"]
 HELDOUT_TRANSITIONS_S = [50e-12, 600e-12]  # between the Liberty's clock transitions
 
 
-def design_top_f(corner: Corner) -> tuple[float, str]:
-    """(top lumped design load, how it was found): 1.25 x the longest route x (C_g + 4 C_c) of Metal3 at its
-    minimum width and spacing (an edge line's C_g), plus the receivers' allowance."""
-    p = copper.parameters("Metal3", 0.2, 0.21, 3, corner)
-    c_g, c_c = max(p["c_g_ff_per_um"]), p["c_c_ff_per_um"]
-    top = TOP_MARGIN * LONGEST_ROUTE_UM * (c_g + 4 * c_c) * 1e-15 + RECEIVERS_F
-    return top, (f"{TOP_MARGIN} x {LONGEST_ROUTE_UM:g} um x ({c_g:.4g} + 4 x {c_c:.4g}) fF/um (Metal3, W 0.2 um, "
-                 f"S 0.21 um, {corner.name}, knetra/pul/copper.py) + {RECEIVERS_F * 1e15:g} fF of receivers "
-                 f"= {top * 1e15:.1f} fF")
-
-
 def design_lumped(corner: Corner) -> list[Load]:
-    top, _ = design_top_f(corner)
-    return [Load(f"lumped {ff:g} fF", c_pin_f=ff * 1e-15) for ff in DESIGN_LUMPED_FF] + [
-        Load(f"lumped {top * 1e15:.1f} fF (top)", c_pin_f=top)]
+    top, _ = route_domain.design_top_f(corner)
+    return route_domain.built([f"lumped {ff:g} fF" for ff in DESIGN_LUMPED_FF], corner) + [
+        route_domain.check(Load(f"lumped {top * 1e15:.1f} fF (top)", c_pin_f=top), corner)]
 
 
-def heldout_loads() -> list[Load]:
-    return [Load(f"lumped {ff:g} fF", c_pin_f=ff * 1e-15) for ff in HELDOUT_LUMPED_FF] + HELDOUT_RC
+def design_rc(corner: Corner) -> list[Load]:
+    return route_domain.built(DESIGN_RC, corner)
+
+
+def heldout_loads(corner: Corner) -> list[Load]:
+    """The held-out loads, those inside the domain first (each checked), then those outside it (each checked
+    to lie outside)."""
+    return (route_domain.built([f"lumped {ff:g} fF" for ff in HELDOUT_LUMPED_FF] + HELDOUT_RC, corner)
+            + route_domain.outside(HELDOUT_OUTSIDE, corner))
 
 
 def launches(cell: str, side: int = 0) -> list[driver.Launch]:
@@ -198,12 +193,26 @@ def design_points(cell: str, corner: Corner, related_pin: str) -> list[driver.Po
     transitions = transitions_s(cell, corner, related_pin)
     points = [driver.Point(f"l{i}_{k}", t, load) for i, t in enumerate(transitions) for k, load in enumerate(design_lumped(corner))]
     chosen = [transitions[0], transitions[len(transitions) // 2], transitions[-1]]
-    points += [driver.Point(f"r{i}_{k}", t, load) for i, t in enumerate(chosen) for k, load in enumerate(DESIGN_RC)]
+    points += [driver.Point(f"r{i}_{k}", t, load) for i, t in enumerate(chosen) for k, load in enumerate(design_rc(corner))]
     return points
 
 
-def heldout_points() -> list[driver.Point]:
-    return [driver.Point(f"h{i}_{k}", t, load) for i, t in enumerate(HELDOUT_TRANSITIONS_S) for k, load in enumerate(heldout_loads())]
+def heldout_points(corner: Corner) -> list[driver.Point]:
+    """h<i>_<k>: transition i of HELDOUT_TRANSITIONS_S, load k of heldout_loads (the same names at every corner)."""
+    return [driver.Point(f"h{i}_{k}", t, load) for i, t in enumerate(HELDOUT_TRANSITIONS_S)
+            for k, load in enumerate(heldout_loads(corner))]
+
+
+def heldout_names() -> list[str]:
+    """The names of heldout_points, at any corner, without building the loads."""
+    count = len(HELDOUT_LUMPED_FF) + len(HELDOUT_RC) + len(HELDOUT_OUTSIDE)
+    return [f"h{i}_{k}" for i in range(len(HELDOUT_TRANSITIONS_S)) for k in range(count)]
+
+
+def in_domain(points: list[driver.Point], corner: Corner) -> tuple[list[driver.Point], list[driver.Point]]:
+    """(the points whose load the route domain holds, the others)."""
+    inside = [point for point in points if route_domain.refusal(point.load, corner) is None]
+    return inside, [point for point in points if point not in inside]
 
 
 def fit_deck(cell: str, corner: Corner, launch: driver.Launch):
@@ -263,21 +272,26 @@ def fit(cell: str, corner_name: str) -> dict:
         found = driver.fit_edge(data)
         tables = found.pop("tables")
         edges[edge] = dict(found, tables={pin: table_json(table) for pin, table in tables.items()})
-    _, top_note = design_top_f(corner)
+    _, top_note = route_domain.design_top_f(corner)
     return {"output": arcs[0].output, "arcs": [launch.arc for launch in arcs], "edges": edges, "design_top": top_note,
             "clock_side": side_note(cell, side, probe),
             "fit_runs": [result["key"] for result in results], "transients": sum(result["transients"] for result in results),
-            "design_loads": [load.name for load in design_lumped(corner)] + [load.name for load in DESIGN_RC],
-            "heldout_loads": [load.name for load in heldout_loads()],
+            "design_loads": [load.name for load in design_lumped(corner)] + [load.name for load in design_rc(corner)],
+            "heldout_loads": [load.name for load in heldout_loads(corner)],
             "segments": driver.SEGMENTS, "ceff_rounds_limit": driver.CEFF_ROUNDS}
 
 
-def heldout_check(cell: str, corner: Corner, section: dict) -> dict[str, dict]:
-    """Per edge, the worst error over the bound of the closed form against the transistor netlist on the
-    held-out points of every arc, per quantity, with its point: the test that decides which edges the model
-    file keeps. The sign-off's driver bench repeats it on its own runs, with the playback beside it."""
+QUANTITIES = {"pin_arrival": "pin_delay_s", "far_arrival": "far_delay_s", "far_slew": "far_slew_s"}
+
+
+def heldout_check(cell: str, corner: Corner, section: dict) -> tuple[dict[str, dict], dict[str, dict]]:
+    """Per edge and quantity, the worst error over the bound of the closed form against the transistor netlist
+    over every arc, with its point: on the held-out points inside the route domain (the test that decides
+    which edges the model file keeps), and on those outside it (measured beside, never a use of the model).
+    The sign-off's driver bench repeats both on its own runs, with the playback beside them."""
     bench = CellBench(cell_function(cell), corner, extracted_netlist(cell), TMAX_S)
-    points, arcs = heldout_points(), launches(cell, side_of(section))
+    points, arcs = heldout_points(corner), launches(cell, side_of(section))
+    inside, outside = in_domain(points, corner)
     decks = []
     for launch in arcs:
         body, names = driver.cell_body(points, launch, corner.vdd_v, TMAX_S)
@@ -285,29 +299,39 @@ def heldout_check(cell: str, corner: Corner, section: dict) -> dict[str, dict]:
                                 transients=len(points), title=f"held-out loads of the driver model of {cell} {launch.output}, "
                                 f"{launch.arc}", notes=[], body=body))
     references = run_decks(decks)
-    found = {}
+    found = ({}, {})
     for edge in ("rise", "fall"):
-        rows = {"pin_arrival": [], "far_arrival": [], "far_slew": []}
+        rows = ({quantity: [] for quantity in QUANTITIES}, {quantity: [] for quantity in QUANTITIES})
         for launch, reference in zip(arcs, references):
             if edge not in launch.edges:
                 continue
             r_d, c_d, table = edge_model(section, edge, launch.related_pin)
-            for point in points:
-                model = driver.predict(r_d, c_d, table, point.transition_s, point.load)
-                label = f"{launch.related_pin}: {point.load.name}, {point.transition_s * 1e12:g} ps"
-                for quantity, attribute in (("pin_arrival", "pin_delay_s"), ("far_arrival", "far_delay_s"), ("far_slew", "far_slew_s")):
-                    rows[quantity].append((label, getattr(model, attribute), reference["values"][f"{point.name}_{edge}_{attribute}"]))
-        found[edge] = {quantity: dict(zip(("worst_over_bound", "point", "points"), driver.worst_over_bound(values)))
-                       for quantity, values in rows.items()}
+            for group, chosen in enumerate((inside, outside)):
+                for point in chosen:
+                    model = driver.predict(r_d, c_d, table, point.transition_s, point.load)
+                    label = f"{launch.related_pin}: {point.load.name}, {point.transition_s * 1e12:g} ps"
+                    for quantity, attribute in QUANTITIES.items():
+                        rows[group][quantity].append((label, getattr(model, attribute),
+                                                      reference["values"][f"{point.name}_{edge}_{attribute}"]))
+        for group in (0, 1):
+            if any(rows[group].values()):
+                found[group][edge] = {quantity: dict(zip(("worst_over_bound", "point", "points"), driver.worst_over_bound(values)))
+                                      for quantity, values in rows[group].items()}
     return found
 
 
 def write(cell: str, corner_name: str, root: Path = models.MODELS) -> tuple[str, dict]:
-    """Fit, judge each edge on the held-out loads, and keep in the model file only the edges that pass; an
-    edge that misses is left out and named in the section's `left_out` with its measured error."""
+    """Fit, judge each edge on the held-out loads inside the route domain, and keep in the model file only the
+    edges that pass; an edge that misses is left out and named in the section's `left_out` with its measured
+    error. The errors on the held-out loads outside the domain are recorded as the form's limit there."""
+    corner = corner_by_name(LIMITS, corner_name)
     section = fit(cell, corner_name)
-    check = heldout_check(cell, corner_by_name(LIMITS, corner_name), section)
+    check, outside = heldout_check(cell, corner, section)
     section["heldout_check"] = check
+    section["outside_domain"] = {"loads": [load.name for load in route_domain.outside(HELDOUT_OUTSIDE, corner)],
+                                 "refusal": [route_domain.refusal(load, corner) for load in route_domain.outside(HELDOUT_OUTSIDE, corner)],
+                                 "measured": outside}
+    section["domain"] = route_domain.record(corner)
     section["left_out"] = {}
     for edge, quantities in check.items():
         if max(q["worst_over_bound"] for q in quantities.values()) > 1:
@@ -316,6 +340,15 @@ def write(cell: str, corner_name: str, root: Path = models.MODELS) -> tuple[str,
     path = models.write_section(corner_name, cell, "driver", section,
                                 f"knetra fit-driver --cell {cell} --corner {corner_name} (knetra/drivers/driver_fit.py)", root)
     return str(path), section
+
+
+def model_for(section: dict, edge: str, related_pin: str, load: Load, corner: Corner) -> tuple[float, float, driver.Table]:
+    """(R_D, C_D, table) of one output edge for a load inside the route domain; a load outside it is refused,
+    naming the load and the limit."""
+    found = route_domain.refusal(load, corner)
+    if found is not None:
+        raise route_domain.DomainError(f"the Thevenin driver refuses {found}")
+    return edge_model(section, edge, related_pin)
 
 
 def edge_model(section: dict, edge: str, related_pin: str) -> tuple[float, float, driver.Table]:

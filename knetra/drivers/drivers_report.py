@@ -4,6 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from ..kit.corners import LIMITS, corner_by_name
 from . import driver, driver_fit, models
 
 SIGNOFF = Path("build/signoff/knetra/spec")
@@ -35,14 +36,15 @@ def bench_figures(bench: str, corner: str, root: Path = SIGNOFF) -> tuple[dict[s
     return figures, notes
 
 
-def ceff_rounds(section: dict) -> dict[str, tuple[int, int]]:
-    """Least and most C_eff rounds over the held-out points and arcs, per edge of the model."""
+def ceff_rounds(section: dict, corner: Corner) -> dict[str, tuple[int, int]]:
+    """Least and most C_eff rounds over the held-out points inside the route domain and the arcs, per edge of
+    the model."""
     found = {}
     for edge, values in section["edges"].items():
         rounds = []
         for related_pin in values["tables"]:
             r_d, c_d, table = driver_fit.edge_model(section, edge, related_pin)
-            rounds += [driver.predict(r_d, c_d, table, p.transition_s, p.load).rounds for p in driver_fit.heldout_points()]
+            rounds += [driver.predict(r_d, c_d, table, p.transition_s, p.load).rounds for p in driver_fit.in_domain(driver_fit.heldout_points(corner), corner)[0]]
         found[edge] = (min(rounds), max(rounds))
     return found
 
@@ -72,7 +74,7 @@ def cell_report(cell: str, corners: list[str], root: Path = SIGNOFF) -> list[str
     benches, left_out = {}, []
     for corner in corners:
         section = models.section(corner, cell, "driver")
-        rounds = ceff_rounds(section)
+        rounds = ceff_rounds(section, corner_by_name(LIMITS, corner))
         for edge in ("rise", "fall"):
             if edge not in section["edges"]:
                 lines.append(f"| {corner} | {edge} | left out | | | | | | |")

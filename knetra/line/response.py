@@ -193,7 +193,7 @@ def driver_network(r_driver_ohm: float, c_driver_f: float, load: "Load") -> tupl
     """(network, far node): source - R_D - pin (C_D and the load's capacitance at the pin) - the load."""
     nodes, caps, resistors = ["source", "pin"], {"pin": c_driver_f + load.c_pin_f}, [("source", "pin", r_driver_ohm)]
     previous = "pin"
-    if load.r_series_ohm > 0:
+    if load.r_series_ohm > 0 and load.r_line_ohm == 0:
         nodes.append("far")
         caps["far"] = load.c_far_f
         resistors.append(("pin", "far", load.r_series_ohm))
@@ -202,7 +202,8 @@ def driver_network(r_driver_ohm: float, c_driver_f: float, load: "Load") -> tupl
         node = f"n{at + 1}"
         nodes.append(node)
         caps[node] = load.c_line_f / load.segments
-        resistors.append((previous, node, load.r_line_ohm / load.segments))
+        # a via stack ahead of the line joins the first section's resistor: no capacitance lies between them
+        resistors.append((previous, node, load.r_line_ohm / load.segments + (load.r_series_ohm if at == 0 else 0.0)))
         previous = node
     caps[previous] += load.c_far_f
     return Network(tuple(nodes), caps, tuple(resistors)), previous
@@ -225,7 +226,8 @@ def single_pole_crossing(level: float, a: float) -> float:
 @dataclass(frozen=True)
 class Load:
     """A load on a driver pin: a lumped load is c_pin_f alone; series R into C is r_series_ohm and c_far_f;
-    a line is r_line_ohm and c_line_f in `segments` L-sections (R/n then C/n) with c_far_f at its end."""
+    a line is r_line_ohm and c_line_f in `segments` L-sections (R/n then C/n) with c_far_f at its end, behind
+    r_series_ohm where it has one (its via stack). A line names its layer and length."""
 
     name: str
     c_pin_f: float = 0.0
@@ -234,6 +236,8 @@ class Load:
     c_line_f: float = 0.0
     segments: int = 1
     c_far_f: float = 0.0
+    layer: str = ""
+    length_um: float = 0.0
 
     @property
     def total_f(self) -> float:
@@ -247,8 +251,8 @@ class Load:
         values = (self.c_pin_f, self.r_series_ohm, self.r_line_ohm, self.c_line_f, self.c_far_f)
         if any(not np.isfinite(v) or v < 0 for v in values) or self.segments < 1:
             raise ResponseError(f"load {self.name}: a value is negative or not finite")
-        if self.r_series_ohm > 0 and (self.r_line_ohm > 0 or self.c_line_f > 0 or self.c_far_f <= 0):
-            raise ResponseError(f"load {self.name}: series R drives one far capacitance, no line")
+        if self.r_series_ohm > 0 and self.r_line_ohm == 0 and (self.c_line_f > 0 or self.c_far_f <= 0):
+            raise ResponseError(f"load {self.name}: series R without a line drives one far capacitance")
         if self.r_line_ohm > 0 and self.c_line_f <= 0:
             raise ResponseError(f"load {self.name}: a line needs its capacitance")
         if self.lumped and (self.c_line_f or self.c_far_f):
