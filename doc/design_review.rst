@@ -271,14 +271,17 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
      - high
      - The Thevenin gate judges held-out loads inside the route domain; the series-R loads stay as a row that
        passes only when the loader refuses them by name, in the current-source gate, and as listed limits
-     - pending: ``brief:review:DR-31`` (the route domain of the paper's driver is not built)
+     - tests/test_route_domain.py (each limit just inside and just outside, the loader's refusal by name); the
+       ``driver_<cell>`` benches' ``outside_unrefused`` rows (max 0) and the current-source benches on the
+       series-R load; ``brief:step2:driver-limit:*`` rows on ``signoff/pending``
    * - DR-32
      - Minimax on a design set that holds series-R loads pulls the fit off the routes: at fast fall the old
        design set's worst is lowest at 0.55 of the cap, where the 2 mm Metal3 line misses by 2.01
      - high
      - Design loads built through the domain check, a design load outside it stopping the fit by name; the
        binding design load reported
-     - pending: ``brief:review:DR-32``
+     - tests/test_route_domain.py (a design set holding series 900 ohm into 450 fF stops the fit by name);
+       tests/test_minimax.py; the binding design load in each model file and ``reports/drivers.md``
    * - DR-33
      - The named savings leave CI past the hour on 2 cores: with the proof and the refits cut, the Liberty
        sample and ``signoff run`` alone took 687 s of the 1818 s on 8 cores at commit 6b7ddde, about 46

@@ -49,54 +49,138 @@ def ceff_rounds(section: dict, corner: Corner) -> dict[str, tuple[int, int]]:
     return found
 
 
-def report(cells: list[str], corners: list[str], root: Path = SIGNOFF) -> str:
+FIT_KEYS = ("fit", "fit_worst_over_bound", "fit_rms_over_bound", "fit_binding_load", "fit_evaluations", "fit_failed_trials")
+DOMAIN_KEYS = ("lumped_ff", "series_ohm_most", "length_um", "receivers_ff", "lines")
+LINE_KEYS = ("widths_um", "ohm_per_um", "ff_per_um", "via_stack_ohm")
+OUTSIDE_KEYS = ("loads", "refusal", "measured")
+
+
+def driver_section(corner: str, cell: str, models_root: Path = models.MODELS) -> dict:
+    """The driver section of a model file, with the keys of the route domain and the minimax fit that the
+    report reads; a section written before them is an error naming the file and the key."""
+    section = models.section(corner, cell, "driver", models_root)
+    path = models.path_of(corner, cell, models_root)
+
+    def need(mapping: dict, keys, where: str) -> None:
+        for key in keys:
+            if key not in mapping:
+                raise ReportError(f"{path}: no {where}{key} in the driver section (written before the route domain and the "
+                                  f"minimax fit; rerun `knetra fit-driver --cell {cell} --corner {corner}`)")
+
+    need(section, ("edges", "left_out", "domain", "outside_domain"), "")
+    for edge, values in section["edges"].items():
+        need(values, FIT_KEYS, f"edges/{edge}/")
+        if values["fit"] != "minimax":
+            raise ReportError(f"{path}: the {edge} edge was fitted by {values['fit']!r}, not minimax")
+    need(section["domain"], DOMAIN_KEYS, "domain/")
+    for layer, line in section["domain"]["lines"].items():
+        need(line, LINE_KEYS, f"domain/lines/{layer}/")
+    need(section["outside_domain"], OUTSIDE_KEYS, "outside_domain/")
+    for edge, quantities in section["outside_domain"]["measured"].items():
+        for quantity, found in quantities.items():
+            need(found, ("worst_over_bound", "point"), f"outside_domain/measured/{edge}/{quantity}/")
+    return section
+
+
+def domain_report(cells: list[str], corners: list[str], models_root: Path = models.MODELS) -> list[str]:
+    """The route domain's paragraph and its limits per corner; the cells of one corner must record the same
+    domain."""
+    domains = {}
+    for corner in corners:
+        for cell in cells:
+            domain = driver_section(corner, cell, models_root)["domain"]
+            first = domains.setdefault(corner, (cell, domain))
+            if domain != first[1]:
+                raise ReportError(f"{models.path_of(corner, cell, models_root)}: its route domain differs from "
+                                  f"{models.path_of(corner, first[0], models_root)}'s (refit one of them)")
+    domain = domains[corners[0]][1]
+    layers = " and ".join(f"{layer} (W {line['widths_um'][0]:g} to {line['widths_um'][1]:g} um)"
+                          for layer, line in domain["lines"].items())
+    lines = ["", "The Thevenin model accepts only loads inside the route domain (knetra/drivers/route_domain.py, kept in",
+             "each model file as the driver section's `domain`) and refuses any other by name: lumped from "
+             f"{domain['lumped_ff'][0]:g} fF to the",
+             "corner's top; a series R ahead of the capacitance no larger than the route layers' largest via stack;",
+             f"lines of {layers}, {domain['length_um'][0]:g} um",
+             f"to {domain['length_um'][1]:g} um long behind their layer's via stack, with R and C per um within the limits below (widest",
+             "to narrowest, inner C_g at minimum spacing to inner C_g + 4 C_c at the widest), and receivers up to "
+             f"{domain['receivers_ff']:g} fF.",
+             "The domain was drawn after the held-out result: the earlier least-squares fits were left out at",
+             "typ_1p20V_25C and fast_1p32V_m40C for every cell, each time on the held-out series 1 kohm into 1 pF, and",
+             "the domain and the minimax fit came after that result. That load is no longer a test of the Thevenin model",
+             "but its measured limit, in each cell's table outside the route domain.", "",
+             f"| corner | lumped fF | series R ohm, most | {' | '.join(domain['lines'])} |",
+             "|---|---|---|" + "---|" * len(domain["lines"])]
+    for corner in corners:
+        domain = domains[corner][1]
+        limits = [f"{line['ohm_per_um'][0]:.4g} to {line['ohm_per_um'][1]:.4g} ohm/um, {line['ff_per_um'][0]:.4g} to "
+                  f"{line['ff_per_um'][1]:.4g} fF/um, via stack {line['via_stack_ohm']:.4g} ohm" for line in domain["lines"].values()]
+        lines.append(f"| {corner} | {domain['lumped_ff'][0]:g} to {domain['lumped_ff'][1]:.1f} | {domain['series_ohm_most']:.4g} | "
+                     f"{' | '.join(limits)} |")
+    return lines
+
+
+def report(cells: list[str], corners: list[str], root: Path = SIGNOFF, models_root: Path = models.MODELS) -> str:
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
     lines = ["# Driver and receiver models", "",
              f"Generated by `knetra drivers-report` (knetra/drivers/drivers_report.py) on commit {commit}, from",
              "models/<corner>/<cell>.json (written by `knetra fit-driver` and `knetra fit-receiver`) and the logs of the",
              "benches driver_<cell> and receiver_<cell> of the last `signoff run signoff/knetra.toml`. The C_eff rounds",
-             "are the closed form's on the held-out loads, computed here. Simulated: the fit decks (every design load",
-             "at every transition of each arc's related pin in the Liberty) and the benches' transistor runs and",
-             "playback on the held-out loads; the closed form is only modelled. Every arc of an output edge shares its",
-             "R_D and C_D and has its own (t0, tau) table."]
+             "are the closed form's on the held-out loads inside the route domain, computed here. Simulated: the fit decks",
+             "(every design load at every transition of each arc's related pin in the Liberty) and the benches' transistor",
+             "runs and playback on the held-out loads; the closed form is only modelled. Every arc of an output edge shares",
+             "its R_D and C_D and has its own (t0, tau) table.", "",
+             "R_D and C_D are the minimax fit (`fit_edge` in knetra/drivers/driver.py): the pair with the least worst",
+             "error over the bound on the RC design loads, R_D a share of its cap. A grid of "
+             f"{len(driver.FIT_SHARES)} shares x {len(driver.FIT_C_D_FF)} C_D is",
+             f"evaluated whole, then Nelder-Mead runs at most {driver.FIT_REFINE_EVALUATIONS} evaluations from its best. The tables give the",
+             "evaluations counted, the failed trials among them (C_eff unsettled, no candidate) and the binding design",
+             "load, where the worst falls.",
+             *domain_report(cells, corners, models_root)]
     for cell in cells:
-        lines += ["", *cell_report(cell, corners, root)]
-        if all("current_source" in models.read(corner, cell) for corner in corners):
-            lines += ["", *csm_report(cell, corners, root)]
+        lines += ["", *cell_report(cell, corners, root, models_root)]
+        if all("current_source" in models.read(corner, cell, models_root) for corner in corners):
+            lines += ["", *csm_report(cell, corners, root, models_root)]
     return "\n".join(lines) + "\n"
 
 
-def cell_report(cell: str, corners: list[str], root: Path = SIGNOFF) -> list[str]:
+def cell_report(cell: str, corners: list[str], root: Path = SIGNOFF, models_root: Path = models.MODELS) -> list[str]:
     short = cell.removeprefix("sg13g2_")
-    lines = [f"## {cell}", "", f"Arcs: {', '.join(models.section(corners[0], cell, 'driver')['arcs'])}.", "",
-             "| corner | edge | R_D ohm | cap ohm | share of cap | C_D fF | fit worst / bound | fit rms / bound | C_eff rounds |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    benches, left_out = {}, []
+    lines = [f"## {cell}", "", f"Arcs: {', '.join(driver_section(corners[0], cell, models_root)['arcs'])}.", "",
+             "| corner | edge | R_D ohm | cap ohm | share of cap | C_D fF | fit worst / bound | fit rms / bound | "
+             "binding design load | evaluations (failed) | C_eff rounds |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    benches, left_out, outside = {}, [], []
     for corner in corners:
-        section = models.section(corner, cell, "driver")
+        section = driver_section(corner, cell, models_root)
         rounds = ceff_rounds(section, corner_by_name(LIMITS, corner))
         for edge in ("rise", "fall"):
             if edge not in section["edges"]:
-                lines.append(f"| {corner} | {edge} | left out | | | | | | |")
+                lines.append(f"| {corner} | {edge} | left out | | | | | | | | |")
                 left_out += [(corner, edge, quantity, found) for quantity, found in section["left_out"][edge].items()]
                 continue
             e = section["edges"][edge]
             lines.append(f"| {corner} | {edge} | {e['r_driver_ohm']:.1f} | {e['r_cap_ohm']:.1f} | {e['share_of_cap']:.3f} | "
                          f"{e['c_driver_f'] * 1e15:.3f} | {e['fit_worst_over_bound']:.3f} | {e['fit_rms_over_bound']:.3f} | "
+                         f"{e['fit_binding_load']} | {e['fit_evaluations']} ({e['fit_failed_trials']}) | "
                          f"{rounds[edge][0]} to {rounds[edge][1]} |")
+        measured = section["outside_domain"]["measured"]
+        outside += [(corner, edge, quantity, measured[edge][quantity]) for edge in ("rise", "fall") if edge in measured
+                    for quantity in driver_fit.QUANTITIES if quantity in measured[edge]]
         driver_bench = bench_figures(f"driver_{short}", corner, root) if section["edges"] else None
-        benches[corner] = (driver_bench, bench_figures(f"receiver_{short}", corner, root), section["edges"])
+        benches[corner] = (driver_bench, bench_figures(f"receiver_{short}", corner, root), section["edges"],
+                           section["outside_domain"]["refusal"])
     if left_out:
-        lines += ["", "Left out of the model files: each edge and corner whose closed form missed on a held-out load in",
-                  "`knetra fit-driver`'s own check (the transistor netlist on the held-out loads), with the measured error:", "",
+        lines += ["", "Left out of the model files: each edge and corner whose closed form missed on a held-out load inside",
+                  "the route domain in `knetra fit-driver`'s own check (the transistor netlist on the held-out loads), with",
+                  "the measured error:", "",
                   "| corner | edge | quantity | worst / bound | at |", "|---|---|---|---|---|"]
         lines += [f"| {corner} | {edge} | {quantity.replace('_', ' ')} | {found['worst_over_bound']:.3f} | {found['point']} |"
                   for corner, edge, quantity, found in left_out]
-    lines += ["", "Held-out points of the sign-off's bench, worst error over max(5% of ngspice, 2 ps); at most 1 passes.",
-              "Closed form and ngspice playback of the model, each against the transistor netlist:", "",
+    lines += ["", "Held-out points of the sign-off's bench inside the route domain, worst error over max(5% of ngspice,",
+              "2 ps); at most 1 passes. Closed form and ngspice playback of the model, each against the transistor netlist:", "",
               "| corner | quantity | edge | closed form | playback | points |", "|---|---|---|---|---|---|"]
     for corner in corners:
-        driver_bench, _, edges = benches[corner]
+        driver_bench, _, edges, _ = benches[corner]
         if driver_bench is None:
             continue
         figures = driver_bench[0]
@@ -105,23 +189,40 @@ def cell_report(cell: str, corners: list[str], root: Path = SIGNOFF) -> list[str
                 lines.append(f"| {corner} | {quantity.replace('_', ' ')} | {edge} | "
                              f"{figures[f'closed_form_{quantity}_{edge}_worst_over_bound']:.3f} | "
                              f"{figures[f'playback_{quantity}_{edge}_worst_over_bound']:.3f} | {figures['points']:.0f} |")
+    if outside:
+        lines += ["", "Outside the route domain, measured and refused, not judged: the closed form against the transistor",
+                  "netlist on the held-out loads outside the domain in `knetra fit-driver`'s check, every edge whether kept",
+                  "or left out. The loader refuses these loads; the figures are the form's limit under resistive shielding:", "",
+                  "| corner | edge | quantity | worst / bound | at |", "|---|---|---|---|---|"]
+        lines += [f"| {corner} | {edge} | {quantity.replace('_', ' ')} | {found['worst_over_bound']:.3f} | {found['point']} |"
+                  for corner, edge, quantity, found in outside]
+        lines += ["", "Refused, and the driver bench's outside_unrefused (the out-of-domain points the loader did not refuse by",
+                  "name; 0 is every one refused):", ""]
+        for corner in corners:
+            driver_bench, _, _, refusal = benches[corner]
+            figures = driver_bench[0] if driver_bench else {}
+            bench = (f"; driver_{short}: outside_unrefused = {figures['outside_unrefused']:.0f}"
+                     + (f" of {figures['outside_points']:.0f} points" if "outside_points" in figures else "")
+                     if "outside_unrefused" in figures else "")
+            lines.append(f"- {corner}: {'; '.join(refusal)}{bench}")
     lines += ["", "Worst points:", ""]
     for corner in corners:
-        driver_bench, receiver_bench, _ = benches[corner]
+        driver_bench, receiver_bench, _, _ = benches[corner]
         receiver_worst = [note for note in receiver_bench[1] if note.startswith("worst point")]
-        lines += [f"- {corner}: {note}" for note in (driver_bench[1] if driver_bench else []) + receiver_worst]
+        judged = [note for note in (driver_bench[1] if driver_bench else []) if note.startswith(("closed_form", "playback"))]
+        lines += [f"- {corner}: {note}" for note in judged + receiver_worst]
     lines += ["", "Receivers: C_L per pin and edge (fF), and the bench through 20 kohm (worst over the bound):", "",
               "| corner | pin | C_L rise | C_L fall | bench worst / bound |", "|---|---|---|---|---|"]
     for corner in corners:
-        section = models.section(corner, cell, "receiver")
-        _, (figures, _), _ = benches[corner]
+        section = models.section(corner, cell, "receiver", models_root)
+        _, (figures, _), _, _ = benches[corner]
         for pin, edges in section["pins"].items():
             lines.append(f"| {corner} | {pin} | {edges['rise']['c_l_ff']:.4g} | {edges['fall']['c_l_ff']:.4g} | "
                          f"{figures['receiver_worst_over_bound']:.3f} |")
     return lines
 
 
-def csm_report(cell: str, corners: list[str], root: Path = SIGNOFF) -> list[str]:
+def csm_report(cell: str, corners: list[str], root: Path = SIGNOFF, models_root: Path = models.MODELS) -> list[str]:
     """The current-source driver beside the Thevenin model: C_out and its fit, the time-shift check, and the
     bench driver_csm_<cell> (held-out loads and the coupled pair, solver and table2D playback), with the
     Thevenin bench's figures and the paper's decoupled pair lines on the same rows."""
@@ -139,7 +240,7 @@ def csm_report(cell: str, corners: list[str], root: Path = SIGNOFF) -> list[str]
              "|---|---|---|---|---|---|---|---|"]
     ranges = []
     for corner in corners:
-        section = models.section(corner, cell, "current_source")
+        section = models.section(corner, cell, "current_source", models_root)
         last = max(record["round"] for record in section["time_shift_checks"])
         shift = max(found["worst_over_bound"] for record in section["time_shift_checks"] if record["round"] == last
                     for found in record["edges"].values())
@@ -164,7 +265,7 @@ def csm_report(cell: str, corners: list[str], root: Path = SIGNOFF) -> list[str]
     speed = []
     for corner in corners:
         figures, notes = bench_figures(f"driver_csm_{short}", corner, root)
-        thevenin = models.section(corner, cell, "driver")
+        thevenin = models.section(corner, cell, "driver", models_root)
         thevenin_figures = bench_figures(f"driver_{short}", corner, root)[0] if thevenin["edges"] else {}
         for quantity in ("pin_arrival", "far_arrival", "far_slew"):
             for edge in ("rise", "fall"):
@@ -185,7 +286,7 @@ def csm_report(cell: str, corners: list[str], root: Path = SIGNOFF) -> list[str]
               "| corner | mode | current source, solver | Thevenin, decoupled line |", "|---|---|---|---|"]
     for corner in corners:
         figures, _ = bench_figures(f"driver_csm_{short}", corner, root)
-        left = models.section(corner, cell, "current_source").get("pair_left_out", {})
+        left = models.section(corner, cell, "current_source", models_root).get("pair_left_out", {})
         for mode in ("in_phase", "out_of_phase", "quiet_low", "quiet_high"):
             thevenin = figures.get(f"pair_{mode}_thevenin_worst_over_bound")
             solver = figures.get(f"pair_{mode}_solver_worst_over_bound")

@@ -159,23 +159,40 @@ imports none of it, and the sign-off's benches in `knetra/bench/` import the mod
   the side state of its mux whose rise plus fall delay is the largest at one probe point (lumped 30 fF at
   the middle transition), recorded in the model file as `clock_side`. The fit decks (one per arc and
   corner, every point in one `.control` block) drive each design load with any other output open, at
-  every transition of the arc's related pin in the Liberty. Lumped design loads run from 1 fF to 1.25 x 2 mm
-  x (C_g + 4 C_c) of Metal3 at minimum spacing plus 20 fF of receivers (2.39 pF at typ_1p20V_25C, from
-  `knetra/pul/copper.py`). At each lumped load and transition the ramp (t0, tau) is solved so that ramp, R_D
-  and C_D give the cell's own 50% delay and 20-80% slew; R_D is at most its cap (tau >= 0 everywhere, the
-  least over the arcs) and R_D, C_D are fitted with lmfit on series R into C and ten-section RC lines. A
-  line load is reduced to C_eff by the charge up to the pin's 50% point (at most 12 rounds). Responses are
-  closed form (`knetra/line/response.py`).
-- Held-out loads (lumped between the design ones, series 1 kohm into 1 pF, lines of other lengths and C per
-  um) decide what the model file keeps: an edge and corner that misses 5% or 2 ps is left out and stands
-  on `signoff/pending` with its measured error. Today the drivers of sg13g2_dfrbp_1, sg13g2_sdfbbp_1 and
-  the latches and clock gate are kept at slow_1p08V_125C only, and sg13g2_dfrbp_2's rise edge at
-  fast_1p32V_m40C only; the rest is left out where the series 1 kohm into 1 pF misses (`reports/drivers.md`).
+  every transition of the arc's related pin in the Liberty. At each lumped load and transition the ramp (t0,
+  tau) is solved so that ramp, R_D and C_D give the cell's own 50% delay and 20-80% slew; R_D is at most its
+  cap (tau >= 0 everywhere, the least over the arcs). R_D and C_D are the minimax fit on the RC design
+  loads: the pair with the least worst error over the bound, from a grid of 15 shares of the cap x 7 C_D
+  then at most 80 Nelder-Mead evaluations; the model file records the worst, the RMS and the design load
+  that binds it. A line load is reduced to C_eff by the charge up to the pin's 50% point (at most 12 rounds).
+  Responses are closed form (`knetra/line/response.py`).
+- Route domain (`knetra/drivers/route_domain.py`): the model accepts only what a route can present, at each
+  corner from build step 1's values, and refuses any other load by name and limit:
+
+  | load | accepted |
+  |---|---|
+  | lumped | 1 fF to 1.25 x 2 mm x (C_g + 4 C_c) of Metal3 at minimum spacing + 20 fF (2.39 pF at typ_1p20V_25C) |
+  | series R into C | R up to the route layers' largest via stack (TopMetal1's, 38.2 ohm) |
+  | line | Metal3 (W 0.2 to 0.5 um) or TopMetal1 (W 1.64 to 3.28 um), 50 um to 2 mm, R per um of those widths, C per um from an inner wire's C_g at minimum spacing (the in-phase mode) to inner C_g + 4 C_c, behind its via stack |
+  | receivers | up to 20 fF at the far end or the pin |
+
+  Loads are written as descriptions (`lumped 30 fF`, `series 1 kohm into 1 pF`, `line Metal3 W 0.2 um S
+  0.21 um, 2000 um, inner C_g + 4 C_c, receiver 20 fF`); design and held-out loads are both built through
+  the domain check, so a design load outside it stops the fit by name.
+- Held-out loads (lumped between the design ones; lines at the domain's corners: the longest and heaviest,
+  the in-phase line at minimum spacing, the shortest, TopMetal1; a via stack into 1.5 pF) decide what the
+  model file keeps: an edge and corner that misses 5% or 2 ps on one of them is left out and stands on
+  `signoff/pending` with its measured error. The held-out series 1 kohm into 1 pF lies outside the domain:
+  the model refuses it, its errors there are recorded as the form's limit (`brief:step2:driver-limit:*` rows)
+  and the current-source driver is judged on it. The domain was drawn after that held-out load had left
+  every cell's least-squares fit out at typ_1p20V_25C and fast_1p32V_m40C. Today every cell keeps both edges
+  at all three corners (`reports/drivers.md`).
 - Receivers: C_L of every input pin, rise and fall, fitted to its 50% delay behind 3 to 40 kohm in a state
   where no output switches; a preset moves in a second sequence with the output already at its preset
   value.
 - Sign-off benches per cell: `driver_<cell>` (closed form and ngspice playback against the transistor
-  netlist on the held-out loads, per quantity and edge, over the arcs) and `receiver_<cell>` (each pin
+  netlist on the held-out loads inside the domain, per quantity and edge, over the arcs; `outside_unrefused`,
+  max 0, counts the points outside it that the loader does not refuse by name) and `receiver_<cell>` (each pin
   through 20 kohm), with the faults `rd_swapped_dfrbp_1` and `cl_times_1000`. Each bench takes `--sample`, set by the sign-off's `[vars]`
   `bench_sample`: `ci` (the default) judges the fixed sample of `knetra/bench/heldout.py`, `all` (`make
   reference`) every held-out point.
