@@ -86,6 +86,9 @@ def test_the_sample_holds_the_points_that_catch_the_faults_and_the_series_r_load
     # the series-R load outside the route domain: refused by the driver bench, judged by the current-source one
     assert (by_name["h0_11"].load.name, by_name["h0_11"].transition_s) == ("series 1 kohm into 1 pF", 50 * PS)
     assert "h0_11" in heldout.CI_SAMPLE["driver"] and {"h0_11", "h1_11"} <= set(heldout.CI_SAMPLE["csm"])
+    # rd_swapped_dfrbp_1, worst at the longest and heaviest line, 50 ps
+    assert "h0_5" in heldout.CI_SAMPLE["driver"]
+    assert by_name["h0_5"].load.name == "line Metal3 W 0.2 um S 0.21 um, 2000 um, inner C_g + 4 C_c, receiver 20 fF"
     # c_out_times_10_dfrbp_1, worst at lumped 2 fF, 50 ps
     assert "h0_0" in heldout.CI_SAMPLE["csm"]
     assert (by_name["h0_0"].load.name, by_name["h0_0"].transition_s) == ("lumped 2 fF", 50 * PS)

@@ -69,8 +69,28 @@ def test_each_mode_picks_the_neighbours_table():
 def test_the_papers_decoupled_line_takes_c_g_plus_1_minus_k_c_c():
     line = pair.Line(440.0, 35e-15, 228e-15)
     section = {"edges": {}}
-    assert driver_csm.thevenin_pair(section, line, "CLK", "in_phase", "rise") is None
+    assert driver_csm.thevenin_pair(section, line, "CLK", "in_phase", "rise", TYP) is None
     assert driver_csm.K_OF_MODE == {"in_phase": 1, "out_of_phase": -1, "quiet_low": 0, "quiet_high": 0}
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"])
+def test_the_papers_decoupled_pair_lines_lie_inside_the_route_domain_in_every_mode(corner):
+    from knetra.drivers import models
+    at = corner_by_name(LIMITS, corner)
+    section = models.section(corner, "sg13g2_dfrbp_1", "driver")
+    line = pair.line_values(at)
+    for mode in driver_csm.K_OF_MODE:
+        for edge in ("rise", "fall"):
+            assert driver_csm.thevenin_pair(section, line, "CLK", mode, edge, at)["far_delay_s"] > 0
+
+
+def test_the_papers_decoupled_pair_line_past_the_domain_is_refused(monkeypatch):
+    from knetra.drivers import models, route_domain
+    section = models.section("typ_1p20V_25C", "sg13g2_dfrbp_1", "driver")
+    monkeypatch.setattr(pair, "LENGTH_UM", 2100.0)
+    long = pair.line_values(TYP)
+    with pytest.raises(route_domain.DomainError, match="decoupled pair line, in_phase.*2100 um outside 50 to 2000 um"):
+        driver_csm.thevenin_pair(section, long, "CLK", "in_phase", "rise", TYP)
 
 
 def test_the_pair_line_counts_as_its_ground_and_coupling_capacitance_and_receiver():

@@ -61,15 +61,15 @@ def pair_playback_body(model: csm.Model, neighbour: csm.Model, line: pair.Line, 
     return lines + ["quit", ".endc"], names, files
 
 
-def thevenin_pair(section: dict, line: pair.Line, related_pin: str, mode: str, edge: str) -> dict[str, float] | None:
+def thevenin_pair(section: dict, line: pair.Line, related_pin: str, mode: str, edge: str, corner) -> dict[str, float] | None:
     """The paper's decoupled line of the mode (C_g + (1 - k) C_c per section, k = +1, -1 or 0), driven by the
-    Thevenin model with C_eff; None where the model has no such edge."""
+    Thevenin model with C_eff, through the loader's route domain check; None where the model has no such edge."""
     if edge not in section.get("edges", {}):
         return None
-    r_d, c_d, table = driver_fit.edge_model(section, edge, related_pin)
     k = K_OF_MODE[mode]
     load = Load(f"decoupled pair line, {mode}", r_line_ohm=line.r_ohm, c_line_f=line.c_g_f + (1 - k) * line.c_c_f,
-                segments=pair.SEGMENTS, c_far_f=pair.RECEIVER_F)
+                segments=pair.SEGMENTS, c_far_f=pair.RECEIVER_F, layer=pair.LAYER, length_um=pair.LENGTH_UM)
+    r_d, c_d, table = driver_fit.model_for(section, edge, related_pin, load, corner)
     found = driver.predict(r_d, c_d, table, pair.TRANSITION_S, load)
     return {"pin_delay_s": found.pin_delay_s, "far_delay_s": found.far_delay_s, "far_slew_s": found.far_slew_s}
 
@@ -182,7 +182,7 @@ def main(cell: str, sample: str) -> int:
             for edge, _ in pair.EVENTS:
                 measured = {key: values[f"p_{mode}_{edge}_{key}"] for key in ("pin_delay_s", "far_delay_s", "far_slew_s")}
                 label = f"pair {mode}, victim {edge}"
-                paper = thevenin_pair(thevenin, line, launch.related_pin, mode, edge) if thevenin else None
+                paper = thevenin_pair(thevenin, line, launch.related_pin, mode, edge, corner) if thevenin else None
                 if paper:
                     thevenin_rows.setdefault(mode, []).extend((f"{label} {quantity}", paper[key], measured[key]) for quantity, key in QUANTITIES.items())
                 if edge in pair_left_out.get(mode, {}):

@@ -15,8 +15,9 @@ SAMPLES = ("ci", "all")
 # (2000 um), 10 the largest via stack into 1500 fF, 11 series 1 kohm into 1 pF (outside the route domain).
 DOMAIN_CORNERS = ("h0_0", "h1_0", "h0_4", "h1_4", "h0_5", "h1_5", "h0_6", "h1_6", "h0_7", "h1_7", "h0_8", "h1_8")
 CI_SAMPLE = {
-    # rd_swapped_dfrbp_1 (driver_dfrbp_1_pin_arrival_rise, slow_1p08V_125C); h0_11 is the series-R load
-    # that the loader must refuse by name
+    # rd_swapped_dfrbp_1 (driver_dfrbp_1_pin_arrival_rise, slow_1p08V_125C): worst at h0_5, 3.02 of the
+    # bound in the signoff run on the tree of 75ceba3; h0_11 is the series-R load that the loader must refuse
+    # by name
     "driver": DOMAIN_CORNERS + ("h0_10", "h0_11"),
     # c_out_times_10_dfrbp_1 (driver_csm_dfrbp_1_pin_arrival_rise, typ_1p20V_25C): worst at h0_0; the current
     # source is judged on the series-R load at both transitions
