@@ -372,3 +372,18 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
      - ``tests/test_reference_sharing.py`` (the far runs at 0.02 and 2.5 ns differ; a search from the
        committed start finding the full search's value, a listed expected failure); pending:
        ``brief:review:DR-40``
+   * - DR-41
+     - CI at 382160f took 1263 s on 8 cores, past the 20 minutes of the architecture's CI budget: the refit
+       ran each arc's design points in one deck (174 transients, 317 CPU-s in series on one core), the
+       current-source tables one deck of 13 levels per transition, each fit's closed-form trials and solver
+       cases in one process, and the sign-off's longest benches started last
+     - high
+     - Each arc's points cut in order into decks of 12 and the table decks into 5 levels, all of an arc's
+       decks on the pool at once and merged, a figure two decks give being an error; the minimax grid of both
+       edges, their Nelder-Mead and the current source's solver cases on a pool of processes, each result
+       the one a single process gives; the sign-off's benches listed longest first. The transient count is
+       unchanged and every model file refitted (knetra fit-driver, fit-csm), its figures within the
+       comparison's 1%
+     - ``tests/test_deck_parts.py`` (every point and level kept once in order, a part one past its count,
+       a figure twice, a table from part folders equal to one from a single folder, the pooled fit and
+       solver equal to one process's); the CI run in the README's table

@@ -5,6 +5,7 @@ import json
 import math
 import os
 import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,7 +18,7 @@ from ..kit.cells import cell_function
 from ..kit.corners import LIMITS, Corner, corner_by_name, header_lines
 from ..line import network
 from ..line.sources import CurrentTable, SourceError, TableSource, TransitionTables
-from ..spice.runner import Deck, run_decks
+from ..spice.runner import Deck, jobs, run_decks
 from . import domain, driver, driver_fit, models, pair
 from .domain import Miss, Range
 from .setting import BenchSetting
@@ -61,9 +62,10 @@ def data_file(transition_s: float, level: int) -> str:
     return f"i_{round(transition_s * 1e15)}fs_{level}.txt"
 
 
-def table_body(launch: driver.Launch, transitions: list[float], levels: tuple[float, ...], vdd_v: float) -> tuple[list[str], list[str]]:
+def table_body(launch: driver.Launch, transitions: list[float], levels: tuple[float, ...], vdd_v: float,
+               first: int = 0) -> tuple[list[str], list[str]]:
     """(deck lines, data files) of one arc: per transition and level one transient with the output held by
-    vhold, its current written with the time."""
+    vhold, its current written with the time; `levels` are the table's levels from index `first` on."""
     lines = [".param slew=20p window=2n level=0",
              f"* {launch.arc}: {launch.related_pin}'s first edge at t1 = 0.8 ns + its ramp, then at t1 + k windows, "
              f"k = {', '.join(f'{k:g}' for k in launch.toggles)}"]
@@ -77,7 +79,7 @@ def table_body(launch: driver.Launch, transitions: list[float], levels: tuple[fl
         window = table_window_s(transition)
         t1 = 0.8e-9 + transition / 0.6
         stop = t1 + (max(launch.toggles) + 1) * window
-        for at, level in enumerate(levels):
+        for at, level in enumerate(levels, first):
             name = data_file(transition, at)
             lines += [f"* related-pin transition {transition * 1e12:.6g} ps, {launch.output} at {level:.6g} V",
                       f"alterparam slew = {driver._num(transition)}", f"alterparam window = {driver._num(window)}",
@@ -87,18 +89,35 @@ def table_body(launch: driver.Launch, transitions: list[float], levels: tuple[fl
     return lines + ["quit", ".endc"], files
 
 
-def table_deck(cell: str, corner: Corner, launch: driver.Launch, transitions: list[float]) -> Deck:
+LEVELS_PER_DECK = 5  # a table deck's levels: each (arc, transition) runs in decks of at most this many (a count)
+
+
+def level_parts(count: int) -> list[range]:
+    """The level indices 0 .. count - 1 in order, cut into runs of LEVELS_PER_DECK (the last one shorter)."""
+    if count < 1:
+        raise CsmError("no level to run")
+    return [range(at, min(at + LEVELS_PER_DECK, count)) for at in range(0, count, LEVELS_PER_DECK)]
+
+
+def table_decks(cell: str, corner: Corner, launch: driver.Launch, transition_s: float) -> list[Deck]:
+    """The table decks of one arc at one transition, one a part of level_parts()."""
     bench = CellBench(cell_function(cell), corner, extracted_netlist(cell), TMAX_S)
     levels = levels_v(corner)
-    body, files = table_body(launch, transitions, levels, corner.vdd_v)
-    deck = bench.deck("lines.sp.j2", [], f"{cell} {launch.output} current tables, {launch.arc}, at {corner.name}",
-                      transients=len(transitions) * len(levels),
-                      title=f"current tables of {cell} {launch.output}, {launch.arc}: the output held at "
-                      f"{len(levels)} levels at each of {len(transitions)} transitions of {launch.related_pin}",
-                      notes=[f"{launch.output} held by vhold, any other output open; times from {launch.related_pin}'s 50% point"],
-                      body=body)
-    deck.outputs = tuple(files)
-    return deck
+    cut = level_parts(len(levels))
+    decks = []
+    for number, part in enumerate(cut, 1):
+        mine = tuple(levels[at] for at in part)
+        body, files = table_body(launch, [transition_s], mine, corner.vdd_v, part.start)
+        deck = bench.deck("lines.sp.j2", [], f"{cell} {launch.output} current tables, {launch.arc}, at {corner.name}, "
+                          f"part {number} of {len(cut)}", transients=len(mine),
+                          title=f"current tables of {cell} {launch.output}, {launch.arc}: the output held at levels "
+                          f"{part.start} to {part.stop - 1} of {len(levels)} at {transition_s * 1e12:.6g} ps of "
+                          f"{launch.related_pin}",
+                          notes=[f"{launch.output} held by vhold, any other output open; times from {launch.related_pin}'s 50% point"],
+                          body=body)
+        deck.outputs = tuple(files)
+        decks.append(deck)
+    return decks
 
 
 def read_data(path: Path) -> tuple[np.ndarray, np.ndarray]:
@@ -149,18 +168,20 @@ def compress(grid_s: np.ndarray, current: np.ndarray) -> tuple[np.ndarray, np.nd
     return grid_s[keep], current[:, keep]
 
 
-def table_from_runs(folder: Path, launch: driver.Launch, edge: str, transition_s: float, levels: tuple[float, ...],
+def table_from_runs(folders: list[Path], launch: driver.Launch, edge: str, transition_s: float, levels: tuple[float, ...],
                     holding_share: float = 0.01) -> CurrentTable:
-    """The table of one output edge at one transition, from the deck's data files: times from the related
-    pin's 50% point of the launching toggle. The current at the table's first time must still be the holding
-    current, else the table starts too late (an error)."""
+    """The table of one output edge at one transition, from the decks' data files (`folders[i]` holds level
+    i's): times from the related pin's 50% point of the launching toggle. The current at the table's first
+    time must still be the holding current, else the table starts too late (an error)."""
+    if len(folders) != len(levels):
+        raise CsmError(f"{launch.arc} {edge} at {transition_s * 1e12:g} ps: {len(folders)} run folders for {len(levels)} levels")
     window = table_window_s(transition_s)
     event = 0.8e-9 + transition_s / 0.6 + launch.event(edge) * window
     start = -max(BEFORE_S, transition_s / 1.2 + 20e-12)
     stop = window - transition_s / 1.2 - 50e-12
     grid = np.arange(start, stop, GRID_S)
     rows, before = [], []
-    for at in range(len(levels)):
+    for at, folder in enumerate(folders):
         times, current = read_data(folder / data_file(transition_s, at))
         if times[-1] < event + grid[-1]:
             raise CsmError(f"{folder / data_file(transition_s, at)}: ends at {times[-1]:.4g} s, before the table's {event + grid[-1]:.4g} s")
@@ -303,16 +324,19 @@ class TableRuns:
     def __init__(self, cell: str, corner: Corner, arcs: list[driver.Launch]):
         self.cell, self.corner, self.arcs = cell, corner, arcs
         self.levels = levels_v(corner)
-        self.results: dict[tuple[str, float], dict] = {}
+        self.results: dict[tuple[str, float], list[dict]] = {}
 
     def run(self, wanted: list[tuple[driver.Launch, float]]):
         todo = [(launch, t) for launch, t in dict.fromkeys(wanted) if (launch.arc, t) not in self.results]
-        for (launch, t), result in zip(todo, run_decks([table_deck(self.cell, self.corner, launch, [t * 1e-9]) for launch, t in todo])):
-            self.results[(launch.arc, t)] = result
+        built = [table_decks(self.cell, self.corner, launch, t * 1e-9) for launch, t in todo]
+        results = iter(run_decks([deck for decks in built for deck in decks]))
+        for (launch, t), decks in zip(todo, built):
+            self.results[(launch.arc, t)] = [next(results) for _ in decks]
 
     def raw(self, launch: driver.Launch, edge: str, transition_ns: float) -> CurrentTable:
-        folder = Path(self.results[(launch.arc, transition_ns)]["folder"])
-        return table_from_runs(folder, launch, edge, transition_ns * 1e-9, self.levels)
+        found = self.results[(launch.arc, transition_ns)]
+        folders = [Path(result["folder"]) for result, part in zip(found, level_parts(len(self.levels))) for _ in part]
+        return table_from_runs(folders, launch, edge, transition_ns * 1e-9, self.levels)
 
     def stored(self, launch: driver.Launch, edge: str, transition_ns: float) -> CurrentTable:
         return table_of(table_json(self.raw(launch, edge, transition_ns)), self.levels,
@@ -327,11 +351,13 @@ def time_shift_rows(runs: TableRuns, launch: driver.Launch, edge: str, a_ns: flo
     shifted = TransitionTables((a_ns * 1e-9, b_ns * 1e-9), (runs.stored(launch, edge, a_ns), runs.stored(launch, edge, b_ns)),
                                start).at(m_ns * 1e-9)
     direct = runs.stored(launch, edge, m_ns)
-    rows = []
+    rows, cases = [], []
     for load in loads:
         name = f"{load.name}, {edge}, {m_ns:g} ns"
-        model = predict(shifted, CHECK_C_OUT_F, load, vdd, edge, name)
-        run = predict(direct, CHECK_C_OUT_F, load, vdd, edge, name)
+        cases += [(shifted, CHECK_C_OUT_F, load, vdd, edge, name), (direct, CHECK_C_OUT_F, load, vdd, edge, name)]
+    figures = predict_all(cases)
+    for at, load in enumerate(loads):
+        model, run = figures[2 * at], figures[2 * at + 1]
         rows += [(f"{load.name} delay", domain.load_ff(load), model.pin_delay_s, run.pin_delay_s),
                  (f"{load.name} slew", domain.load_ff(load), model.pin_slew_s, run.pin_slew_s)]
     return rows
@@ -440,6 +466,20 @@ def predict(table: CurrentTable, c_out_f: float, load, vdd_v: float, edge: str, 
     return Figures(pin[0], pin[1], far_figures[0], far_figures[1])
 
 
+def _predict_case(case: tuple) -> Figures:
+    return predict(*case)
+
+
+def predict_all(cases: list[tuple]) -> list[Figures]:
+    """predict() of each (table, c_out_f, load, vdd_v, edge, name), in order, on a pool of KNETRA_JOBS
+    processes; the first failure is raised."""
+    if len(cases) < 2:
+        return [predict(*case) for case in cases]
+    workers = min(jobs(), len(cases))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(_predict_case, cases, chunksize=max(1, len(cases) // (4 * workers))))
+
+
 def c_out_points(points: list[driver.Point], values: dict, transitions_s: list[float]) -> list[tuple[driver.Point, str, float, float]]:
     """(point, edge, delay, slew) of every lumped design point at a table transition."""
     found = []
@@ -458,10 +498,10 @@ def c_out_points(points: list[driver.Point], values: dict, transitions_s: list[f
 
 def c_out_residuals(c_out_f: float, tables: dict, points, vdd_v: float) -> np.ndarray:
     """(model - ngspice) / bound of the pin's delay and slew at every point; tables[edge] is TransitionTables."""
+    cases = [(tables[edge].at(point.transition_s), c_out_f, point.load, vdd_v, edge,
+              f"{point.load.name}, {edge}, {point.transition_s * 1e12:g} ps") for point, edge, _, _ in points]
     found = []
-    for point, edge, delay, slew in points:
-        table = tables[edge].at(point.transition_s)
-        model = predict(table, c_out_f, point.load, vdd_v, edge, f"{point.load.name}, {edge}, {point.transition_s * 1e12:g} ps")
+    for (_, _, delay, slew), model in zip(points, predict_all(cases)):
         found += [(model.pin_delay_s - delay) / driver.bound_s(delay), (model.pin_slew_s - slew) / driver.bound_s(slew)]
     return np.array(found)
 
@@ -485,16 +525,9 @@ CHECK_C_OUT_F = 2.5e-15  # the interpolation check compares two tables on one ne
 
 
 def heldout_references(cell: str, corner: Corner, arcs: list[driver.Launch]) -> list[dict]:
-    """The transistor netlist on the Thevenin bench's held-out points, one deck per arc (cached by content:
-    the Thevenin fit's held-out check runs the same decks for its arcs)."""
-    bench = CellBench(cell_function(cell), corner, extracted_netlist(cell), driver_fit.TMAX_S)
-    points, decks = driver_fit.heldout_points(corner), []
-    for launch in arcs:
-        body, names = driver.cell_body(points, launch, corner.vdd_v, driver_fit.TMAX_S)
-        decks.append(bench.deck("lines.sp.j2", names, f"{cell} {launch.output} held-out loads, {launch.arc}, at {corner.name}",
-                                transients=len(points), title=f"held-out loads of the driver model of {cell} {launch.output}, "
-                                f"{launch.arc}", notes=[], body=body))
-    return run_decks(decks)
+    """The transistor netlist on the Thevenin bench's held-out points, merged per arc (the Thevenin fit's
+    held-out check runs the same decks, cached by content)."""
+    return driver_fit.heldout_runs(cell, corner, arcs)
 
 
 def design_check(model: Model, corner: Corner, launch: driver.Launch, points: list[driver.Point], values: dict,
@@ -507,13 +540,16 @@ def design_check(model: Model, corner: Corner, launch: driver.Launch, points: li
         if not model.has(launch.related_pin, edge):
             continue
         rows = {quantity: [] for quantity in QUANTITIES}
+        judged, cases = [], []
         for point in points:
             label = f"{launch.related_pin}: {point.load.name}, {point.transition_s * 1e12:g} ps"
             if model.refusal(launch.related_pin, edge, point.transition_s, point.load) is not None:
                 skipped.append(f"{edge} {label}")
                 continue
             table = model.table_for(launch.related_pin, edge, point.transition_s, point.load, label)
-            figures = predict(table, model.c_out_f, point.load, corner.vdd_v, edge, label)
+            judged.append((point, label))
+            cases.append((table, model.c_out_f, point.load, corner.vdd_v, edge, label))
+        for (point, label), figures in zip(judged, predict_all(cases)):
             for quantity, key in QUANTITIES.items():
                 reference = values[f"{point.name}_{edge}_{key}"]
                 rows[quantity].append((label, getattr(figures, key), reference))
@@ -604,8 +640,7 @@ def write(cell: str, corner_name: str, root: Path = models.MODELS) -> tuple[Path
     side, probe = driver_fit.slowest_side(cell, corner)
     launch_list = launches(cell, side)
     first = launch_list[0]
-    fits = [driver_fit.fit_deck(cell, corner, launch) for launch in launch_list]
-    design = {launch.arc: (points, result) for launch, (_, points), result in zip(launch_list, fits, run_decks([deck for deck, _ in fits]))}
+    design = {launch.arc: found for launch, found in zip(launch_list, driver_fit.design_runs(cell, corner, launch_list))}
     lumped = [load for load in driver_fit.design_lumped(corner)]
     runs = TableRuns(cell, corner, launch_list)
     grid, shift_records, shift_misses, ranges = refine_transitions(runs, lumped)
@@ -634,13 +669,13 @@ def write(cell: str, corner_name: str, root: Path = models.MODELS) -> tuple[Path
     pair_left_out = {mode: edges for mode, edges in pair_left_out.items() if edges}
     path, digest, size = write_tables(corner_name, cell, content, root)
     levels = content["levels_v"]
-    results = list(runs.results.values())
+    results = [result for found in runs.results.values() for result in found]
     section = dict(fitted, output=content["output"], arcs=[launch.arc for launch in launch_list], span_v=[levels[0], levels[-1]],
                    clock_side=driver_fit.side_note(cell, side, probe),
                    levels=len(levels), table_transitions_ns={arc: values for arc, values in grid.items()}, tables_file=path.name,
                    tables_sha256=digest, tables_bytes=size, committed=size < TABLES_BYTES_LIMIT,
-                   table_runs=[result["key"] for result in results], design_runs=[design[a][1]["key"] for a in design],
-                   heldout_runs=[result["key"] for result in references],
+                   table_runs=[result["key"] for result in results], design_runs=[key for a in design for key in design[a][1]["keys"]],
+                   heldout_runs=[key for result in references for key in result["keys"]],
                    transients=sum(result["transients"] for result in results),
                    time_shift_checks=shift_records, design_check=design_found, heldout_check=heldout,
                    heldout_not_judged=heldout_skipped,

@@ -2,12 +2,14 @@ from __future__ import annotations
 
 import bisect
 import math
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq, minimize
 
 from ..line.response import Load, ResponseError, delay_and_slew, driver_network, single_pole_crossing
+from ..spice.runner import jobs
 
 LN4 = math.log(4)
 CEFF_TOLERANCE = 1e-3  # relative move of C_eff that ends the rounds
@@ -217,34 +219,25 @@ def better(a: Candidate | None, b: Candidate | None) -> Candidate | None:
     return b if (b.worst, b.rms) < (a.worst, a.rms) else a
 
 
-def fit_edge(arcs: dict[str, EdgeData]) -> dict:
-    """R_D and C_D of one output edge, shared by every arc that launches it (`arcs`, by related pin): the pair
-    that minimises the worst error over the bound on the RC design loads (minimax), R_D = share x its cap at
-    the trial C_D, the cap being the least over the arcs, so every trial has every table. The grid of
-    FIT_SHARES x FIT_C_D_FF is evaluated whole, then Nelder-Mead runs FIT_REFINE_EVALUATIONS evaluations from
-    its best. A trial whose closed form fails (C_eff unsettled) is no candidate; it is counted."""
-    failed = []
+def trial(arcs: dict[str, EdgeData], share: float, c_driver_ff: float) -> tuple[Candidate | None, str | None]:
+    """One (share of the cap, C_D) trial of the minimax fit, clamped into the bounds: (its candidate, None), or
+    (None, why its closed form failed: C_eff unsettled or a response that cannot be read)."""
+    share, c_driver_ff = min(max(share, SHARE_MIN), 1.0), min(max(c_driver_ff, FIT_C_D_LEAST_FF), C_D_MAX_F * 1e15)
+    c_d = c_driver_ff * 1e-15
+    try:
+        errors, _ = residuals(share * shared_cap(arcs, c_d), c_d, arcs)
+    except (DriverError, ResponseError) as error:
+        return None, f"share {share:.4g}, C_D {c_driver_ff:.4g} fF: {error}"
+    if not errors:
+        raise DriverError("no RC design point to fit on")
+    label, worst = max(((label, abs(value)) for label, value in errors), key=lambda item: item[1])
+    return Candidate(share, c_driver_ff, worst, float(np.sqrt(np.mean([value ** 2 for _, value in errors]))), label), None
 
-    def evaluate(share: float, c_driver_ff: float) -> Candidate | None:
-        share, c_driver_ff = min(max(share, SHARE_MIN), 1.0), min(max(c_driver_ff, FIT_C_D_LEAST_FF), C_D_MAX_F * 1e15)
-        c_d = c_driver_ff * 1e-15
-        try:
-            errors, _ = residuals(share * shared_cap(arcs, c_d), c_d, arcs)
-        except (DriverError, ResponseError) as error:
-            failed.append(f"share {share:.4g}, C_D {c_driver_ff:.4g} fF: {error}")
-            return None
-        if not errors:
-            raise DriverError("no RC design point to fit on")
-        label, worst = max(((label, abs(value)) for label, value in errors), key=lambda item: item[1])
-        return Candidate(share, c_driver_ff, worst, float(np.sqrt(np.mean([value ** 2 for _, value in errors]))), label)
 
-    best, count = None, 0
-    for share in FIT_SHARES:
-        for c_driver_ff in FIT_C_D_FF:
-            best, count = better(best, evaluate(share, c_driver_ff)), count + 1
-    if best is None:
-        raise DriverError(f"no (R_D, C_D) of the grid gives a closed form on every design point: {failed[0]}")
+def refine(arcs: dict[str, EdgeData], best: Candidate, grid_count: int, failed: list[str]) -> dict:
+    """Nelder-Mead from the grid's best, FIT_REFINE_EVALUATIONS evaluations at most, and the edge's result."""
     seen: dict[tuple[float, float], Candidate | None] = {}
+    failed = list(failed)
 
     def objective(x):
         nonlocal best
@@ -252,7 +245,9 @@ def fit_edge(arcs: dict[str, EdgeData]) -> dict:
         if key not in seen and len(seen) >= FIT_REFINE_EVALUATIONS:
             return math.inf  # past the count: not evaluated
         if key not in seen:
-            seen[key] = evaluate(*key)
+            seen[key], failure = trial(arcs, *key)
+            if failure:
+                failed.append(failure)
             best = better(best, seen[key])
         return math.inf if seen[key] is None else seen[key].worst
 
@@ -267,9 +262,43 @@ def fit_edge(arcs: dict[str, EdgeData]) -> dict:
     _, tables = residuals(r_d, c_d, arcs)
     edge = next(iter(arcs.values())).edge
     return {"edge": edge, "r_driver_ohm": r_d, "r_cap_ohm": shared_cap(arcs, c_d), "share_of_cap": best.share, "c_driver_f": c_d,
-            "fit": "minimax", "fit_evaluations": count + len(seen), "fit_failed_trials": len(failed),
+            "fit": "minimax", "fit_evaluations": grid_count + len(seen), "fit_failed_trials": len(failed),
             "fit_worst_over_bound": best.worst, "fit_rms_over_bound": best.rms, "fit_binding_load": best.binding,
             "tables": tables}
+
+
+def fit_edges(by_edge: dict[str, dict[str, EdgeData]], workers: int | None = None) -> dict[str, dict]:
+    """R_D and C_D of each output edge (`by_edge`: per edge, every arc that launches it, by related pin): the
+    pair that minimises the worst error over the bound on the RC design loads (minimax), R_D = share x its
+    cap at the trial C_D, the cap being the least over the edge's arcs, so every trial has every table. The
+    grid of FIT_SHARES x FIT_C_D_FF is evaluated whole, then Nelder-Mead runs FIT_REFINE_EVALUATIONS
+    evaluations from its best. A trial whose closed form fails is no candidate; it is counted.
+    The trials run on a pool of processes (KNETRA_JOBS, or `workers`): every grid trial of every edge, then
+    each edge's Nelder-Mead; each edge's fold over its grid keeps the grid's order, so the result is the one
+    a single process gives."""
+    grid = [(edge, share, c_driver_ff) for edge in by_edge for share in FIT_SHARES for c_driver_ff in FIT_C_D_FF]
+    with ProcessPoolExecutor(max_workers=max(1, min(workers or jobs(), len(grid)))) as pool:
+        trials = list(pool.map(trial, [by_edge[edge] for edge, _, _ in grid], [s for _, s, _ in grid], [c for _, _, c in grid]))
+        best: dict[str, Candidate | None] = {edge: None for edge in by_edge}
+        failed: dict[str, list[str]] = {edge: [] for edge in by_edge}
+        for (edge, _, _), (candidate, failure) in zip(grid, trials):
+            best[edge] = better(best[edge], candidate)
+            if failure:
+                failed[edge].append(failure)
+        for edge, found in best.items():
+            if found is None:
+                raise DriverError(f"{edge}: no (R_D, C_D) of the grid gives a closed form on every design point: {failed[edge][0]}")
+        count = len(FIT_SHARES) * len(FIT_C_D_FF)
+        futures = {edge: pool.submit(refine, by_edge[edge], best[edge], count, failed[edge]) for edge in by_edge}
+        return {edge: future.result() for edge, future in futures.items()}
+
+
+def fit_edge(arcs: dict[str, EdgeData], workers: int | None = None) -> dict:
+    """fit_edges of one output edge."""
+    if not arcs:
+        raise DriverError("no arc to share an R_D")
+    edge = next(iter(arcs.values())).edge
+    return fit_edges({edge: arcs}, workers)[edge]
 
 
 SEGMENTS = 10  # L-sections of every distributed load, in ngspice and in the closed form alike

@@ -215,15 +215,77 @@ def in_domain(points: list[driver.Point], corner: Corner) -> tuple[list[driver.P
     return inside, [point for point in points if point not in inside]
 
 
-def fit_deck(cell: str, corner: Corner, launch: driver.Launch):
+POINTS_PER_DECK = 12  # each arc's points go, in their order, into decks of at most this many transients (a count)
+
+
+def parts(points: list[driver.Point]) -> list[list[driver.Point]]:
+    """The points in their order, cut into runs of POINTS_PER_DECK (the last one shorter)."""
+    if not points:
+        raise driver.DriverError("no point to run")
+    return [points[at:at + POINTS_PER_DECK] for at in range(0, len(points), POINTS_PER_DECK)]
+
+
+def point_decks(bench: CellBench, launch: driver.Launch, points: list[driver.Point], corner: Corner, label: str,
+                title: str, notes: list[str]) -> list:
+    """The transistor runs of one arc on `points`, one deck a part of parts()."""
+    cut = parts(points)
+    decks = []
+    for number, part in enumerate(cut, 1):
+        body, names = driver.cell_body(part, launch, corner.vdd_v, TMAX_S)
+        decks.append(bench.deck("lines.sp.j2", names, f"{label}, part {number} of {len(cut)}", transients=len(part),
+                                title=f"{title}, points {part[0].name} to {part[-1].name} ({number} of {len(cut)})",
+                                notes=notes, body=body))
+    return decks
+
+
+def merged(results: list[dict], where: str) -> dict:
+    """One arc's runs as one: {"keys": each deck's run key, "values": every figure, "transients": their sum};
+    a figure that two decks both give is an error."""
+    values: dict[str, float] = {}
+    for result in results:
+        twice = sorted(values.keys() & result["values"].keys())
+        if twice:
+            raise driver.DriverError(f"{where}: {twice[0]} is given by two decks")
+        values.update(result["values"])
+    return {"keys": [result["key"] for result in results], "values": values,
+            "transients": sum(result["transients"] for result in results)}
+
+
+def run_arcs(decks_by_arc: list[list], wheres: list[str]) -> list[dict]:
+    """Every deck of every arc on the pool at once; merged() per arc, in the arcs' order."""
+    results = iter(run_decks([deck for decks in decks_by_arc for deck in decks]))
+    return [merged([next(results) for _ in decks], where) for decks, where in zip(decks_by_arc, wheres)]
+
+
+def fit_decks(cell: str, corner: Corner, launch: driver.Launch) -> tuple[list, list[driver.Point]]:
     bench = CellBench(cell_function(cell), corner, extracted_netlist(cell), TMAX_S)
     points = design_points(cell, corner, launch.related_pin)
-    body, names = driver.cell_body(points, launch, corner.vdd_v, TMAX_S)
-    deck = bench.deck("lines.sp.j2", names, f"{cell} {launch.output} driver fit, {launch.arc}, at {corner.name}",
-                      transients=len(points), title=f"driver fit of {cell} {launch.output}, {launch.arc}: every design load at "
-                      f"every transition of {launch.related_pin}", notes=[f"{launch.output} drives each load, any other output "
-                      f"open; delays from {launch.related_pin}'s 50% point"], body=body)
-    return deck, points
+    decks = point_decks(bench, launch, points, corner, f"{cell} {launch.output} driver fit, {launch.arc}, at {corner.name}",
+                        f"driver fit of {cell} {launch.output}, {launch.arc}: design loads at the transitions of "
+                        f"{launch.related_pin}", [f"{launch.output} drives each load, any other output open; delays from "
+                                                  f"{launch.related_pin}'s 50% point"])
+    return decks, points
+
+
+def heldout_decks(cell: str, corner: Corner, launch: driver.Launch) -> list:
+    bench = CellBench(cell_function(cell), corner, extracted_netlist(cell), TMAX_S)
+    return point_decks(bench, launch, heldout_points(corner), corner,
+                       f"{cell} {launch.output} held-out loads, {launch.arc}, at {corner.name}",
+                       f"held-out loads of the driver model of {cell} {launch.output}, {launch.arc}", [])
+
+
+def design_runs(cell: str, corner: Corner, arcs: list[driver.Launch]) -> list[tuple[list[driver.Point], dict]]:
+    """(design points, merged runs) of each arc."""
+    built = [fit_decks(cell, corner, launch) for launch in arcs]
+    results = run_arcs([decks for decks, _ in built], [f"{cell} {launch.arc} design loads at {corner.name}" for launch in arcs])
+    return [(points, result) for (_, points), result in zip(built, results)]
+
+
+def heldout_runs(cell: str, corner: Corner, arcs: list[driver.Launch]) -> list[dict]:
+    """The merged runs of each arc on the held-out points (cached by content: the current-source fit runs the
+    same decks)."""
+    return run_arcs([heldout_decks(cell, corner, launch) for launch in arcs],
+                    [f"{cell} {launch.arc} held-out loads at {corner.name}" for launch in arcs])
 
 
 def edge_data(points: list[driver.Point], values: dict, edge: str, corner: Corner) -> driver.EdgeData:
@@ -258,24 +320,24 @@ def table_of(section: dict) -> driver.Table:
 
 
 def fit(cell: str, corner_name: str) -> dict:
-    """The driver of the cell's route-driving output: one fit deck per arc, all run on the pool; per output
+    """The driver of the cell's route-driving output: every arc's fit decks run on the pool at once; per output
     edge one R_D and C_D over every arc that launches it, and each arc's (t0, tau) table."""
     corner = corner_by_name(LIMITS, corner_name)
     side, probe = slowest_side(cell, corner)
     arcs = launches(cell, side)
-    built = [fit_deck(cell, corner, launch) for launch in arcs]
-    results = run_decks([deck for deck, _ in built])
+    runs = design_runs(cell, corner, arcs)
+    found = driver.fit_edges({edge: {launch.related_pin: edge_data(points, result["values"], edge, corner)
+                                     for launch, (points, result) in zip(arcs, runs) if edge in launch.edges}
+                              for edge in ("rise", "fall")})
     edges = {}
     for edge in ("rise", "fall"):
-        data = {launch.related_pin: edge_data(points, result["values"], edge, corner)
-                for launch, (_, points), result in zip(arcs, built, results) if edge in launch.edges}
-        found = driver.fit_edge(data)
-        tables = found.pop("tables")
-        edges[edge] = dict(found, tables={pin: table_json(table) for pin, table in tables.items()})
+        tables = found[edge].pop("tables")
+        edges[edge] = dict(found[edge], tables={pin: table_json(table) for pin, table in tables.items()})
     _, top_note = route_domain.design_top_f(corner)
     return {"output": arcs[0].output, "arcs": [launch.arc for launch in arcs], "edges": edges, "design_top": top_note,
             "clock_side": side_note(cell, side, probe),
-            "fit_runs": [result["key"] for result in results], "transients": sum(result["transients"] for result in results),
+            "fit_runs": [key for _, result in runs for key in result["keys"]],
+            "transients": sum(result["transients"] for _, result in runs),
             "design_loads": [load.name for load in design_lumped(corner)] + [load.name for load in design_rc(corner)],
             "heldout_loads": [load.name for load in heldout_loads(corner)],
             "segments": driver.SEGMENTS, "ceff_rounds_limit": driver.CEFF_ROUNDS}
@@ -289,16 +351,9 @@ def heldout_check(cell: str, corner: Corner, section: dict) -> tuple[dict[str, d
     over every arc, with its point: on the held-out points inside the route domain (the test that decides
     which edges the model file keeps), and on those outside it (measured beside, never a use of the model).
     The sign-off's driver bench repeats both on its own runs, with the playback beside them."""
-    bench = CellBench(cell_function(cell), corner, extracted_netlist(cell), TMAX_S)
     points, arcs = heldout_points(corner), launches(cell, side_of(section))
     inside, outside = in_domain(points, corner)
-    decks = []
-    for launch in arcs:
-        body, names = driver.cell_body(points, launch, corner.vdd_v, TMAX_S)
-        decks.append(bench.deck("lines.sp.j2", names, f"{cell} {launch.output} held-out loads, {launch.arc}, at {corner.name}",
-                                transients=len(points), title=f"held-out loads of the driver model of {cell} {launch.output}, "
-                                f"{launch.arc}", notes=[], body=body))
-    references = run_decks(decks)
+    references = heldout_runs(cell, corner, arcs)
     found = ({}, {})
     for edge in ("rise", "fall"):
         rows = ({quantity: [] for quantity in QUANTITIES}, {quantity: [] for quantity in QUANTITIES})

@@ -157,13 +157,15 @@ imports none of it, and the sign-off's benches in `knetra/bench/` import the mod
   opening edge, D through the open latch, RESET_B asserting and releasing while open; the clock gate's
   CLK), and each output edge one R_D and C_D shared by its arcs. A scan flip-flop's clock arc is fitted in
   the side state of its mux whose rise plus fall delay is the largest at one probe point (lumped 30 fF at
-  the middle transition), recorded in the model file as `clock_side`. The fit decks (one per arc and
-  corner, every point in one `.control` block) drive each design load with any other output open, at
-  every transition of the arc's related pin in the Liberty. At each lumped load and transition the ramp (t0,
+  the middle transition), recorded in the model file as `clock_side`. The fit decks (each arc's
+  points in their order, 12 to a deck, each point a transient of the deck's `.control` block; every deck of
+  every arc on the worker pool at once) drive each design load with any other output open, at every
+  transition of the arc's related pin in the Liberty; the held-out decks are cut the same way. At each lumped load and transition the ramp (t0,
   tau) is solved so that ramp, R_D and C_D give the cell's own 50% delay and 20-80% slew; R_D is at most its
   cap (tau >= 0 everywhere, the least over the arcs). R_D and C_D are the minimax fit on the RC design
   loads: the pair with the least worst error over the bound, from a grid of 15 shares of the cap x 7 C_D
-  then at most 80 Nelder-Mead evaluations; the model file records the worst, the RMS and the design load
+  then at most 80 Nelder-Mead evaluations (the grid's trials of both edges on a pool of processes, then each
+  edge's Nelder-Mead in its own, the result that of one process); the model file records the worst, the RMS and the design load
   that binds it. A line load is reduced to C_eff by the charge up to the pin's 50% point (at most 12 rounds).
   Responses are closed form (`knetra/line/response.py`).
 - Route domain (`knetra/drivers/route_domain.py`): the model accepts only what a route can present, at each
@@ -210,11 +212,11 @@ reads every model file and fails where a recorded miss stands in what the file k
 
 | part | what it is |
 |---|---|
-| table decks | Q held by `vhold` at 13 levels (-0.5, -0.2, 0, 0.15, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1, 1.2, 1.5 VDD), one deck per arc and related-pin transition (starting at 0.02, 0.08, 0.45, 2.5 ns), both clock edges in one deck, Q_N open; `i(vhold)` written with `wrdata` |
+| table decks | Q held by `vhold` at 13 levels (-0.5, -0.2, 0, 0.15, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1, 1.2, 1.5 VDD), decks per arc and related-pin transition (starting at 0.02, 0.08, 0.45, 2.5 ns) of at most 5 levels each, both clock edges in each deck, Q_N open; `i(vhold)` written with `wrdata` |
 | table | current from 100 ps before the related pin's 50% point (or its ramp's start) until every level has settled, on times kept only where a line between neighbours misses by over 0.2% of the largest current |
 | voltage | the 13 measured levels refined by a monotone cubic onto a uniform grid of 0.05 VDD that holds every one of them (41 levels), linear between those and outside them; uniform, so that table2D's slope for Newton is the table's own |
 | transition | between two tabulated transitions, time-shift interpolation anchored where the current at the starting level makes half its change; every interval checked mid-way against a table deck run there on the lumped design loads, the run becoming a table where an edge misses, at most 3 rounds; an interval that still misses is left out |
-| C_out | lmfit on the lumped design loads of the Thevenin fit at the four starting transitions, then again on those the model keeps |
+| C_out | lmfit on the lumped design loads of the Thevenin fit at the four starting transitions, then again on those the model keeps; each evaluation's solver runs, like the fit's checks, on a pool of processes |
 | domain | the model against the transistor netlist on every design point of every arc (each Liberty transition, lumped and series-R loads): where an edge misses, one range holding every miss, to the nearest passing transitions and the next heavier design load, is left out |
 | solver | `knetra/line/network.py`: G and C matrices, trapezoidal steps of 1 ps with Newton on the pins while a current moves, exact propagation on the settled characteristic's pieces after, stop at settling |
 | playback | XSPICE `table2D` fed by a PWL time input clamped to the table (`knetra/drivers/playback.py`) |
