@@ -265,9 +265,11 @@ HOME (SIGNOFF PASS and a clean pending check both times):
 | aea9a8a | 8 (a two-worker constraint proof running beside it) | 895 s | 3,102 | 758 + 933 + 517 = 2,208 (every lead-up) |
 | 4432022 | 2 (`taskset -c 0,1`; two characterisations ran on the other six cores) | 1958 s | 3,274 (the stages' sum) | the same 2,208 |
 | 98ed04d | 8 | 1092 s | 3,322 (the stages' sum) | 758 + 933 + 634 = 2,325 (the current source's mid-way transition checks) |
+| 382160f | 8 | 1263 s, over the 20 minutes | 4,153 (the stages' sum without the layers stage) | 758 + 933 + 648 = 2,339 (the route domain's design and held-out loads) |
+| be85378 | 8 | 1353 s, over the 20 minutes (the host slower: the unchanged stages took 56 to 73% more CPU-s than at 382160f) | 7,109 (the stages' sum) | the same 2,339 |
 
 At aea9a8a (8 cores), CPU-s: tests 137, layers 6, sample 495, proof 606, refit 711, signoff 1111, each within its budget; at
-4432022 (2 cores) 142, 8, 526, 628, 804, 1166, each within its budget; at 98ed04d (8 cores) 163, 5, 483, 564, 991, 1116, each within its budget. Per stage at af61b5f (8 cores), CPU-s: tests 119, layers 7, sample 355, proof 497, refit 824, signoff 1207; at
+4432022 (2 cores) 142, 8, 526, 628, 804, 1166, each within its budget; at 98ed04d (8 cores) 163, 5, 483, 564, 991, 1116, each within its budget. At 382160f (8 cores): 174, the layers not recorded, 496, 573, 1045, 1865, the sign-off over its budget; the refit took 626 s of wall time, each arc's 174 design points in one deck. At be85378 (8 cores, the driver points in decks of 12 and the current-source tables in decks of 5 levels, the fits' trials and solver cases on a pool of processes): 285, 12, 776, 989, 1874, 3173, every stage but the layers over its budget; wall time: tests 201 s, sample 112 s, proof 157 s, refit 403 s, sign-off 434 s. `signoff/pending` holds the CI time and the stage budgets (`brief:budget:ci-time`, `brief:budget:ci-stage-cpu`). Per stage at af61b5f (8 cores), CPU-s: tests 119, layers 7, sample 355, proof 497, refit 824, signoff 1207; at
 4c6201a (2 cores) 124, 6, 355, 489, 979, 1359; at 85575a4 (8 cores) 132, 8, 460, 581, 1052, 1586, the same runs
 taking 20 to 30% more CPU-s each, 36 s under the architecture's 20 minutes. At 250bb6f (8 cores, sg13g2_dfrbp_2's proven libraries in the signoff run): 128, 7, 413, 596,
 968, 1511. At 617dc58 (all three flip-flops' proven libraries in the signoff run): 123, 6, 350, 489, 855, 1332 on 8
