@@ -150,6 +150,11 @@ def cmd_bench_receiver(args) -> int:
     return receiver.main(args.cell, args.sample)
 
 
+def cmd_bench_other_load(args) -> int:
+    from .bench import other_load
+    return other_load.main(args.cell)
+
+
 def cmd_compare_models(args) -> int:
     from .drivers import models
     committed = sorted(path for cell in args.cells for path in Path("models").glob(f"*/{cell}.json")
@@ -348,6 +353,10 @@ def main(argv=None) -> int:
     drivers.add_argument("--corners", nargs="+", default=["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"])
     drivers.add_argument("--out", default="reports/drivers.md")
     drivers.set_defaults(run=cmd_drivers_report)
+    other_bench = sub.add_parser("bench-other-load", help="the sign-off's bench of a flip-flop's clock-to-output tables with its "
+                                 "other output open and at its max_capacitance (run by signoff at each corner)")
+    other_bench.add_argument("--cell", required=True)
+    other_bench.set_defaults(run=cmd_bench_other_load)
     receiver_bench = sub.add_parser("bench-receiver", help="the sign-off's receiver bench (run by signoff at each corner)")
     receiver_bench.add_argument("--cell", default="sg13g2_dfrbp_1")
     receiver_bench.add_argument("--sample", required=True, help=SAMPLE_HELP)

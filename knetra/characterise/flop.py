@@ -5,7 +5,8 @@ Pin names and levels come from the cell's function (the ff's clocked_on, next_st
 the sequences below put the cell in a known state from power-up (clear asserted at time 0, preset
 inactive) and then make the edge or race under test. The pins of next_state are set to levels that make
 next_state the value wanted; where several sets of levels do (a scan mux), each is a side state and the
-caller keeps the slowest. Loads: both outputs carry the same capacitance (as the sign-off's first batch does).
+caller keeps the slowest. Loads: a delay deck loads Q and Q_N each with its own capacitance or leaves it
+open; the constraint searches and the pin charges load both outputs alike.
 """
 from __future__ import annotations
 
@@ -139,13 +140,37 @@ def _on(p: Pins) -> int:
     return 1 if p.clear_active else 0
 
 
-def clock_to_output(bench: CellBench, slew_s: float, load_f: float, side: int = 0) -> tuple:
-    """CLK to Q and Q_N at one (input transition, load) point: the first active clock edge stores 1
-    (Q rises, Q_N falls), the second stores 0 (Q falls, Q_N rises). Both clock edges have the slew under test.
+def output_loads(p: Pins, loads) -> tuple[list[tuple[str, float]], float, str, str]:
+    """A delay deck's output loads: `loads` is one capacitance on both outputs, or (Q's, Q_N's), None
+    leaving that output open. Returns the load cards, the heaviest load (for the settle window), the deck's
+    note and its label's words."""
+    if not isinstance(loads, tuple):
+        return [(p.q, loads), (p.qn, loads)], loads, f"load {loads * 1e15:.6g} fF on each output", f"load {loads:.4g}"
+    if len(loads) != 2 or all(load is None for load in loads):
+        raise ValueError(f"output loads {loads!r}: (Q's, Q_N's) with at least one capacitance")
+    pairs = list(zip((p.q, p.qn), loads))
+    cards = [(pin, load) for pin, load in pairs if load is not None]
+    note = ", ".join(f"{pin} open" if load is None else f"load {load * 1e15:.6g} fF on {pin}" for pin, load in pairs)
+    label = " ".join(f"{pin} {'open' if load is None else f'{load:.4g}'}" for pin, load in pairs)
+    return cards, max(load for _, load in cards), note, f"load {label}"
+
+
+@dataclass(frozen=True)
+class ClockSequence:
+    """The sources, measures and end of a clock-to-output transient (clock_sequence)."""
+
+    sources: Sources
+    measures: list[str]
+    names: list[str]
+    tstop_s: float
+
+
+def clock_sequence(p: Pins, vdd: float, slew_s: float, heaviest_f: float, side: int = 0) -> ClockSequence:
+    """CLK to Q and Q_N: the first active clock edge stores 1 (Q rises, Q_N falls), the second stores 0 (Q falls,
+    Q_N rises), both at the slew under test, each edge given the settle window of the heaviest output load.
     `side` picks the pair of next_state levels (clock_sides) where there are several."""
-    p, vdd = pins_of(bench), bench.vdd_v
     ones, zeros = clock_sides(p)[side]
-    window = settle_s(load_f, slew_s)
+    window = settle_s(heaviest_f, slew_s)
     src = Sources(vdd, **_start(p, ones, 0 if p.clock_active else 1))
     src.edge(p.clear, 0.3e-9, _off(p))
     first = 0.8e-9 + ramp_s(slew_s)
@@ -163,26 +188,37 @@ def clock_to_output(bench: CellBench, slew_s: float, load_f: float, side: int = 
             delay, slew = f"cell_{edge}_{pin}", f"{edge}_transition_{pin}"
             meas += [measures.delay(delay, event, pin, edge, vdd, event - half), measures.slew(slew, pin, edge, vdd, event - half)]
             names += [delay, slew]
+    return ClockSequence(src, meas, names, second + window)
+
+
+def clock_to_output(bench: CellBench, slew_s: float, loads, side: int = 0) -> tuple:
+    """CLK to Q and Q_N at one (input transition, load) point (clock_sequence). `loads`: one capacitance on both
+    outputs, or (Q's, Q_N's) with None for an open output (output_loads)."""
+    p = pins_of(bench)
+    ones, zeros = clock_sides(p)[side]
+    cards, heaviest_f, load_note, load_label = output_loads(p, loads)
+    seq = clock_sequence(p, bench.vdd_v, slew_s, heaviest_f, side)
     several = len(p.data_pins) > 1
-    deck = bench.deck("transient.sp.j2", names, f"{bench.netlist.cell} {p.clock}->outputs slew {slew_s:.4g} load {load_f:.4g}"
+    deck = bench.deck("transient.sp.j2", seq.names, f"{bench.netlist.cell} {p.clock}->outputs slew {slew_s:.4g} {load_label}"
                       + (f" storing 1 at {_text(ones)}, 0 at {_text(zeros)}" if several else ""),
                       title=f"{p.clock} to {p.q} and {p.qn}, active clock edges", notes=[
-                          f"input transition {slew_s * 1e12:.6g} ps, load {load_f * 1e15:.6g} fF on each output"]
+                          f"input transition {slew_s * 1e12:.6g} ps, {load_note}"]
                       + ([f"side state: storing 1 at {_text(ones)}, storing 0 at {_text(zeros)}"] if several else []),
-                      sources=src.cards(), loads=[(p.q, load_f), (p.qn, load_f)], tstop_s=second + window, measures=meas)
-    return deck, names
+                      sources=seq.sources.cards(), loads=cards, tstop_s=seq.tstop_s, measures=seq.measures)
+    return deck, seq.names
 
 
-def clear_to_output(bench: CellBench, slew_s: float, load_f: float, clock_level: int, data_level, pin: str | None = None) -> tuple:
+def clear_to_output(bench: CellBench, slew_s: float, loads, clock_level: int, data_level, pin: str | None = None) -> tuple:
     """An asynchronous pin (the clear unless `pin` names the preset) asserting at the slew under test while
     Q holds the other value, with the clock and the next_state pins held at the side state given
     (data_level: the level of the only next_state pin, or a dict of levels): the clear makes Q fall (timing_type
-    clear) and Q_N rise (preset); the preset the reverse."""
+    clear) and Q_N rise (preset); the preset the reverse. `loads` as clock_to_output's."""
     p, vdd = pins_of(bench), bench.vdd_v
     pin = pin or p.clear
     forced = p.forced(pin)
     levels = data_level if isinstance(data_level, dict) else {p.data: data_level}
-    window = settle_s(load_f, QUICK_SLEW_S)
+    cards, heaviest_f, load_note, load_label = output_loads(p, loads)
+    window = settle_s(heaviest_f, QUICK_SLEW_S)
     active, idle = (1, 0) if p.clock_active else (0, 1)
     src = Sources(vdd, **_start(p, store_levels(p, 1 - forced), idle))
     src.edge(p.clear, 0.3e-9, _off(p))
@@ -199,12 +235,12 @@ def clear_to_output(bench: CellBench, slew_s: float, load_f: float, clock_level:
             measures.delay(names[2], event, p.qn, qn_edge, vdd, event - half), measures.slew(names[3], p.qn, qn_edge, vdd, event - half)]
     state = f"{p.clock}={clock_level} {_text(levels)}"
     title = f"{pin} asserting: {p.q} cleared, {p.qn} set" if forced == 0 else f"{pin} asserting: {p.q} set, {p.qn} cleared"
-    deck = bench.deck("transient.sp.j2", names, f"{bench.netlist.cell} {pin}->outputs slew {slew_s:.4g} load {load_f:.4g} {state}",
+    deck = bench.deck("transient.sp.j2", names, f"{bench.netlist.cell} {pin}->outputs slew {slew_s:.4g} {load_label} {state}",
                       title=title, notes=[
-                          f"input transition {slew_s * 1e12:.6g} ps, load {load_f * 1e15:.6g} fF on each output",
+                          f"input transition {slew_s * 1e12:.6g} ps, {load_note}",
                           f"side state {state}"],
-                      sources=src.cards(), loads=[(p.q, load_f), (p.qn, load_f)],
-                      tstop_s=event + settle_s(load_f, slew_s), measures=meas)
+                      sources=src.cards(), loads=cards,
+                      tstop_s=event + settle_s(heaviest_f, slew_s), measures=meas)
     return deck, names
 
 

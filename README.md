@@ -52,9 +52,12 @@ The machine must have ngspice 45, Magic, OpenSTA, Yosys, the IHP SG13G2 kit unde
 ## Sign-off
 
 `signoff` is a tool the project needs: `signoff run signoff/knetra.toml` simulates every committed Liberty
-again in ngspice (arcs, capacitances, constraints), compares it with the kit's tables, and checks the
-rebuilt sample. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
-failed stands on the pending list `signoff/pending`, which CI prints. An accuracy row (arcs, reference,
+again in ngspice (arcs, capacitances, constraints), compares it with the kit's tables, checks the rebuilt
+sample and runs the project's benches: the drivers' and receivers' (below) and, for each flip-flop,
+`other_load_<cell>` (`knetra bench-other-load`): CLK to Q and CLK to Q_N at CLK 0.035 and 0.1 ns and 30, 50 and
+77 fF, with the other output open and at its max_capacitance, against the committed Liberty at 5% or 2 ps
+(the sign-off's own arc check loads both outputs alike). Only its last line `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`, which CI prints. An accuracy row (arcs, reference,
 spec, benches) may never stand there: `knetra pending-check` fails CI when one does.
 
 ## The command line
