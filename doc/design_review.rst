@@ -5,7 +5,8 @@ One row per finding of "Design review of the architecture" (the first round, DR-
 model's change and the second review, DR-14 to DR-22; the current-source driver, DR-23 to DR-27; DR-28 was found while building it; DR-29 and DR-30 while proving the constraint tables; of the fourth review,
 of the route domain, the current-source domains and CI's budget, DR-31 to DR-35; of the fifth review, of
 constraint tables over every lead-up and of run folders shared by concurrent workers, DR-36 to DR-39; DR-40
-was found by the definition checks of the libraries re-characterised over every lead-up). The
+was found by the definition checks of the libraries re-characterised over every lead-up, DR-41 by CI's time
+and DR-42 by direct runs with one output open). The
 failing case is the review's, shortened. Severity: *high* where the fault would put a wrong figure in a
 written view or pass a gate that should fail, *medium* where it breaks a budget or a bench, *low* where it
 costs time or clarity only. A finding whose fix has no test or run yet stands on ``signoff/pending`` under
@@ -387,3 +388,9 @@ costs time or clarity only. A finding whose fix has no test or run yet stands on
      - ``tests/test_deck_parts.py`` (every point and level kept once in order, a part one past its count,
        a figure twice, a table from part folders equal to one from a single folder, the pooled fit and
        solver equal to one process's); the CI run in the README's table
+   * - DR-42
+     - Delay decks loaded Q and Q_N alike: with Q_N open, sg13g2_dfrbp_2's CLK to Q rise missed its table by
+       1.14 times the bound
+     - high
+     - Tables hold the middle of the other output open and at max_capacitance
+     - bench ``other_load_<cell>``

@@ -7,7 +7,8 @@ from pathlib import Path
 
 def cmd_characterise(args) -> int:
     from .characterise import run
-    out, summary = run.characterise_cell(args.cell, args.corner, args.netlist, args.out, args.constraints_only, args.seed)
+    out, summary = run.characterise_cell(args.cell, args.corner, args.netlist, args.out, args.constraints_only, args.seed,
+                                         args.delays_only)
     print(f"wrote {out}: {summary['transients']} transient runs, {summary['wall_s']:.0f} s wall")
     return 0
 
@@ -253,6 +254,9 @@ def main(argv=None) -> int:
     one.add_argument("--out")
     one.add_argument("--constraints-only", action="store_true",
                      help="a flip-flop's constraint tables alone; the other groups carried over from the library at --out")
+    one.add_argument("--delays-only", action="store_true",
+                     help="a flip-flop's delay and transition tables alone; the constraint and capacitance groups, with their "
+                          "records in the summary, carried over from the library at --out")
     one.add_argument("--seed", help="a committed library whose constraint values start the searches at its grid points")
     one.set_defaults(run=cmd_characterise)
     two = sub.add_parser("sample", help="CI's fresh sample: re-characterise some groups on the committed grids")

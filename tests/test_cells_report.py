@@ -161,3 +161,18 @@ def test_a_summary_with_unrecorded_runs_or_none_fails(tmp_path):
         report.cold_section(summary(tmp_path, cached_runs=1), "sg13g2_dfrbp_1", "typ_1p20V_25C", 8, "r")
     with pytest.raises(ValueError, match="no summary"):
         report.cold_section(tmp_path / "nothing.json", "sg13g2_dfrbp_1", "typ_1p20V_25C", 8, "r")
+
+
+def test_a_delays_only_summary_names_the_commit_its_constraint_tables_came_from(repo):
+    write_summary(repo, carried_from={"library": str(LIBRARY), "commit": "0623c8c", "groups": "constraint and capacitance",
+                                      "command": "knetra characterise --constraints-only", "transients": 5587},
+                  simulated="delay tables")
+    commit(repo, LIBRARY, SUMMARY)
+    assert rows(repo)[0].split(" | ")[8] == "3143 (delay tables; the rest carried from 0623c8c)"
+
+
+def test_a_summary_that_simulated_something_else_fails(repo):
+    write_summary(repo, carried_from={"library": str(LIBRARY), "commit": "0623c8c"}, simulated="pin charges")
+    commit(repo, LIBRARY, SUMMARY)
+    with pytest.raises(ValueError, match="simulated 'pin charges'"):
+        rows(repo)

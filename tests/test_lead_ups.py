@@ -228,7 +228,8 @@ def test_the_sample_plan_holds_with_the_lead_ups_and_a_stand_in_run_matches_it(s
     # 12 x 10, stores next_state before D falls, 1, with D high in the race as the search's lead-up holds it from
     # time 0: the settled lead-up is the search's, 2 distinct, 3 x 120 + 2 x 12 = 384.
     constraint_runs = 280 + 384
-    assert sample.sample_plan(cell_function("sg13g2_dfrbp_1"), grids) == 2 + 13 * 8 + constraint_runs + 3
+    # the clock's 13 x 8 points at 4 loadings of the two outputs, the 13 at 0.3 pF at 3
+    assert sample.sample_plan(cell_function("sg13g2_dfrbp_1"), grids) == 2 + 4 * 13 * 8 - 13 + constraint_runs + 3
     counter, bench = cellchar.Counter(), paper_bench("sg13g2_dfrbp_1")
     # every search finds its committed value again and every check stores; the settled lead-up named for the
     # hold table's first row has the search's sources there, so that row is searched from the search's own

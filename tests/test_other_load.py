@@ -1,5 +1,6 @@
-"""A flip-flop's delay tables against any load on its other output: a delay deck's output loads and the
-sign-off's bench bench-other-load (knetra/bench/other_load.py)."""
+"""A flip-flop's delay tables against any load on its other output: the loadings of a delay point and the middle
+of their figures (knetra/characterise/cell.py), the run plan that counts them, and the sign-off's bench
+bench-other-load (knetra/bench/other_load.py)."""
 from pathlib import Path
 
 import pytest
@@ -18,6 +19,99 @@ PS, PF = 1e-12, 1e-12
 P = flop.Pins("CLK", True, "D", "RESET_B", False, "Q", "Q_N", "D", ("D",))
 MAX = 0.3 * PF
 LOAD = 0.05 * PF
+
+
+# loadings of one point
+
+def test_each_output_at_the_load_with_the_other_open_and_at_its_max_capacitance():
+    assert cell.loadings(LOAD, MAX) == [(LOAD, None), (LOAD, MAX), (None, LOAD), (MAX, LOAD)]
+
+
+def test_at_the_max_capacitance_one_loading_serves_both_outputs():
+    assert cell.loadings(MAX, MAX) == [(MAX, None), (MAX, MAX), (None, MAX)]
+
+
+# the middle of the two ends, by hand: sg13g2_dfrbp_2 at typ_1p20V_25C, CLK 0.035 ns, Q at 50 fF, Q rising
+# 286.85 ps with Q_N open and 268.21 ps with Q_N at 0.3 pF (the issue's runs): middle 277.53 ps, half 9.32 ps
+Q_OPEN = {"cell_rise_Q": 286.85 * PS, "rise_transition_Q": 110.47 * PS, "cell_fall_Q_N": 1.0, "fall_transition_Q_N": 1.0}
+Q_MAX = {"cell_rise_Q": 268.21 * PS, "rise_transition_Q": 110.07 * PS, "cell_fall_Q_N": 2.0, "fall_transition_Q_N": 2.0}
+QN_OPEN = {"cell_rise_Q": 3.0, "rise_transition_Q": 3.0, "cell_fall_Q_N": 240.02 * PS, "fall_transition_Q_N": 114.12 * PS}
+QN_MAX = {"cell_rise_Q": 4.0, "rise_transition_Q": 4.0, "cell_fall_Q_N": 240.60 * PS, "fall_transition_Q_N": 114.28 * PS}
+
+
+def ends(q_open=Q_OPEN, q_max=Q_MAX, qn_open=QN_OPEN, qn_max=QN_MAX) -> dict:
+    return {(LOAD, None): q_open, (LOAD, MAX): q_max, (None, LOAD): qn_open, (MAX, LOAD): qn_max}
+
+
+def test_the_middle_of_the_ends_by_hand():
+    figures, halves = cell.middle_of_ends(P, ends(), LOAD, MAX)
+    assert figures["cell_rise_Q"] == pytest.approx(277.53 * PS)
+    assert halves["cell_rise_Q"] == pytest.approx(9.32 * PS)
+    assert figures["fall_transition_Q_N"] == pytest.approx(114.20 * PS)
+    # each output's figures from its own loadings, never the other output's
+    assert set(figures) == {"cell_rise_Q", "rise_transition_Q", "cell_fall_Q_N", "fall_transition_Q_N"}
+    assert all(value < 1e-9 for value in figures.values())
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_middle_is_the_same_whichever_end_is_larger(swap):
+    q_open, q_max = (Q_MAX, Q_OPEN) if swap else (Q_OPEN, Q_MAX)
+    figures, halves = cell.middle_of_ends(P, ends(q_open, q_max), LOAD, MAX)
+    assert figures["cell_rise_Q"] == pytest.approx(277.53 * PS)
+    assert halves["cell_rise_Q"] == pytest.approx(9.32 * PS)
+
+
+def test_a_missing_loading_fails():
+    found = ends()
+    del found[(MAX, LOAD)]
+    with pytest.raises(RunError, match="no figures with the outputs loaded"):
+        cell.middle_of_ends(P, found, LOAD, MAX)
+
+
+def test_a_figure_of_neither_output_fails():
+    garbled = dict(Q_OPEN, cell_rise_QX=1.0)
+    with pytest.raises(RunError, match="cell_rise_QX is not a delay or transition of Q or Q_N"):
+        cell.middle_of_ends(P, ends(q_open=garbled), LOAD, MAX)
+
+
+class StandIn:
+    """A counter whose runs give each deck's figures from a table, by the deck's loads and side state."""
+
+    def __init__(self, figures):
+        self.figures, self.decks = figures, []
+
+    def run(self, decks):
+        self.decks += decks
+        return [{"values": self.figures[deck]} for deck in decks]
+
+
+def test_both_ends_keep_the_slowest_state_at_each_end_then_the_middle():
+    # two side states: the slower is state 1 with Q_N open, state 0 with Q_N at max; each end its own slowest
+    by_state = {(LOAD, None): [dict(Q_OPEN, cell_rise_Q=270 * PS), Q_OPEN], (LOAD, MAX): [Q_MAX, dict(Q_MAX, cell_rise_Q=260 * PS)],
+                (None, LOAD): [QN_OPEN, QN_OPEN], (MAX, LOAD): [QN_MAX, QN_MAX]}
+    counter = StandIn({(loads, side): by_state[loads][side] for loads in by_state for side in (0, 1)})
+    spread = {}
+    [figures] = cell._both_ends(counter, P, lambda slew_s, loads, side: (loads, side), [(0.035, 0.05)], range(2), MAX, spread)
+    assert figures["cell_rise_Q"] == pytest.approx(277.53 * PS)
+    assert len(counter.decks) == 8
+    ratio, half, x, y = spread["cell_rise_Q"]
+    assert half == pytest.approx(9.32 * PS) and ratio == pytest.approx(9.32 / (0.05 * 277.53)) and (x, y) == (0.035, 0.05)
+
+
+def test_the_log_names_the_widest_half_difference():
+    lines = cell.spread_lines("clock CLK", {"cell_rise_Q": (0.67, 9.32 * PS, 0.035, 0.05), "cell_fall_Q": (0.4, 5 * PS, 0.02, 0.1)}, MAX)
+    assert lines == ["clock CLK: each output's figures the middle of those with the other output open and at 0.3 pF; half their "
+                     "difference at most 0.67 x the bound (cell_rise_Q, 9.32 ps at 0.035 ns, 0.05 pF)"]
+
+
+# the run plan counts the loadings
+
+def test_the_plan_counts_four_loadings_a_point_and_three_at_the_max_capacitance():
+    plan = cell.plan(cell_function("sg13g2_dfrbp_2"), cell.Grids())
+    # 49 grid points and 36 centres, 4 loadings each but for the 7 points at 0.3 pF with 3: 85 x 4 - 7 = 333;
+    # the clear family in 4 side states
+    assert (plan.clock_runs, plan.clear_runs) == (333, 4 * 333)
+    assert cell.plan(cell_function("sg13g2_dfrbp_2"), cell.Grids(), centres=False).clock_runs == 49 * 4 - 7
 
 
 # the deck's loads
@@ -153,3 +247,55 @@ def test_the_bench_is_listed_for_the_three_flip_flops_with_its_figures():
             assert f'figure = "other_load_{short}.{figure}"\nmax = 1' in text
         assert f'figure = "other_load_{short}.points"\nmin = 1' in text
 
+
+# the delays-only run: what it carries over
+
+from knetra.characterise import run as characterise_run  # noqa: E402
+
+HEADER_LINES = [
+    "sg13g2_dfrbp_2 at typ_1p20V_25C (mos_tt, 1.2 V, 25 C).",
+    "Maximum time step 16 ps by the halving test; 5587 transient runs (the constraint tables alone, with the time-step test; 2458 by their run plan on the starting grids, before refinement).",
+    "Each output's delay and transition tables hold the middle of its figures with the other output open and at its max_capacitance (0.3 pF), so that they hold for any load on the other output between the two.",
+    "Constraint searches bisect to a bracket of 0.5 ps or narrower (at least 14 steps); ...",
+    "Searches started from the values of lib/typ_1p20V_25C/sg13g2_dfrbp_2.lib at commit a39c023, which moves no value.",
+    "Grid: time step: 16 ps moves 0.0753% on halving; 16 ps used",
+    "Grid: clock CLK: refinement round 1: 2 centre misses; grid now 13 x 8",
+    "Carried: Grid: D setup_rising rise_constraint: refinement round 1, grid cells whose centre is over 1 x the bound: 1; grid now 5 x 5",
+    "Grid: RESET_B min_pulse_width fall_constraint: refinement round 1: 1; grid now 5",
+    "Left out after this library was written: rise_constraint of D (hold_rising, related CLK): its proof missing",
+]
+
+
+def test_a_delays_only_run_carries_the_constraint_lines_of_the_header():
+    kept = characterise_run._lines_on(HEADER_LINES, cell_function("sg13g2_dfrbp_2"), delays=False)
+    assert kept == [HEADER_LINES[3], HEADER_LINES[4], HEADER_LINES[7].removeprefix("Carried: "), HEADER_LINES[8], HEADER_LINES[9]]
+
+
+def test_a_constraints_only_run_carries_the_delay_lines_of_the_header():
+    kept = characterise_run._lines_on(HEADER_LINES, cell_function("sg13g2_dfrbp_2"), delays=True)
+    assert kept == [HEADER_LINES[2], HEADER_LINES[6]]
+
+
+@pytest.mark.parametrize("text, message", [(None, "no summary beside the library"), ("{", "not JSON"),
+                                           ('{"transients": 1, "grids": {}}', "no constraint_proofs, constraint_lead_ups")])
+def test_a_missing_or_garbled_summary_fails_a_delays_only_run(tmp_path, text, message):
+    path = tmp_path / "x.summary.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(RunError, match=message):
+        characterise_run._summary(path)
+
+
+def test_a_delays_only_run_replaces_the_output_timings_alone():
+    delay = lambda value: Table("delay_template", INDEX_1, [[value] * 3] * 3, INDEX_2)
+    committed_q = Pin("Q", "output", "IQ", timings=[Timing("CLK", "rising_edge", "non_unate", {"cell_rise": delay(0.2)})])
+    constraint = Timing("CLK", "setup_rising", None, {"rise_constraint": Table("constraint_template", [0.02, 2.5], [[0.1, 0.2]] * 2, [0.02, 2.5])})
+    committed_d = Pin("D", "input", capacitance_pf=0.002, timings=[constraint])
+    fresh_q = Pin("Q", "output", "IQ", timings=[Timing("CLK", "rising_edge", "non_unate", {"cell_rise": delay(0.3)})])
+    fresh_d = Pin("D", "input", capacitance_pf=None, timings=[])
+    wrap = lambda *pins: type("Lib", (), {"cells": [Cell("sg13g2_dfrbp_2", 1.0, None, list(pins))]})()
+    merged = characterise_run._carry(wrap(committed_d, committed_q), wrap(fresh_d, fresh_q), Path("x.lib"),
+                                     lambda pin, timing: pin.direction == "output")
+    d, q = merged.cells[0].pins
+    assert d.timings == [constraint] and d.capacitance_pf == 0.002
+    assert q.timings[0].tables["cell_rise"].values[0][0] == 0.3

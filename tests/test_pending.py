@@ -82,12 +82,12 @@ def test_the_project_pending_list_passes():
 
 
 def test_review_table_and_pending_rows_agree():
-    """doc/design_review.rst names DR-1 to DR-41 once each; an id whose cover is a pending row has exactly that
+    """doc/design_review.rst names DR-1 to DR-42 once each; an id whose cover is a pending row has exactly that
     row in signoff/pending, and every brief:review:DR-N row of signoff/pending is named so in the table."""
     import re
     text = Path("doc/design_review.rst").read_text()
     ids = re.findall(r"^   \* - (DR-\d+)$", text, re.M)
-    assert ids == [f"DR-{n}" for n in range(1, 42)]
+    assert ids == [f"DR-{n}" for n in range(1, 43)]
     named = set(re.findall(r"``brief:review:(DR-\d+)``", text))
     rows = {line.split()[0].removeprefix("brief:review:") for line in Path("signoff/pending").read_text().splitlines()
             if line.startswith("brief:review:")}

@@ -36,7 +36,10 @@ ROOT = Path(__file__).resolve().parents[1]
 # sg13g2_dfrbp_1 on the starting Grids(), one time-step test:
 #   time step:      timestep_tests + 1                                   = 1 + 1             =    2
 #   clock family:   7 x 7 grid points + 6 x 6 grid-cell centres           = 49 + 36           =   85
-#   clear family:   4 side states x (49 + 36)                             = 4 x 85            =  340
+#                   points, each at 4 loadings of the two outputs (cell.loadings: each output at the
+#                   point's load with the other open and at 0.3 pF), but for the 7 points at 0.3 pF
+#                   with 3                                                = 4 x 85 - 7        =  333
+#   clear family:   4 side states x 333                                   = 4 x 333           = 1332
 #   constraints:    6 two-axis tables (setup rise/fall, hold rise/fall, recovery rise, removal rise)
 #                   x 264 grid + 5 x 24 + 20 proof, and the other lead-ups
 #                   of setup rise 2 x (20 + 14) and of hold fall 20 + 14  = 1584 + 140 + 102  = 1826
@@ -45,11 +48,11 @@ ROOT = Path(__file__).resolve().parents[1]
 #                   x (65 grid + 12 proof), and CLK rise storing 1's
 #                   clocked lead-up 8 + 8                                 = 8 x 77 + 16       =  632
 #   pin charges:    one deck per input pin (CLK, D, RESET_B)                                  =    3
-#   total                                                   2 + 85 + 340 + 1826 + 632 + 3    = 2888
-DFRBP_1_RUNS = 2888
-# Without centres (and no proof points): clock 49, clear 4 x 49 = 196, constraints 6 x 264 + 3 x 20 = 1644,
-# pulses 8 x 65 + 8 = 528; 2 + 49 + 196 + 1644 + 528 + 3 = 2422
-DFRBP_1_RUNS_NO_CENTRES = 2422
+#   total                                                 2 + 333 + 1332 + 1826 + 632 + 3    = 4128
+DFRBP_1_RUNS = 4128
+# Without centres (and no proof points): clock 4 x 49 - 7 = 189, clear 4 x 189 = 756, constraints 6 x 264 +
+# 3 x 20 = 1644, pulses 8 x 65 + 8 = 528; 2 + 189 + 756 + 1644 + 528 + 3 = 3122
+DFRBP_1_RUNS_NO_CENTRES = 3122
 
 
 def test_the_counts_rest_on_these_grids_and_steps():
@@ -66,14 +69,14 @@ def test_the_counts_rest_on_these_grids_and_steps():
 def test_dfrbp_1_plan_on_the_starting_grids():
     plan = cell.plan(cell_function("sg13g2_dfrbp_1"), cell.Grids())
     assert (plan.timestep_runs, plan.clock_runs, plan.clear_runs, plan.constraint_runs, plan.pulse_runs,
-            plan.charge_runs) == (2, 85, 340, 1826, 632, 3)
+            plan.charge_runs) == (2, 333, 1332, 1826, 632, 3)
     assert plan.total == DFRBP_1_RUNS
 
 
 def test_dfrbp_1_plan_without_centres():
     plan = cell.plan(cell_function("sg13g2_dfrbp_1"), cell.Grids(), centres=False)
     assert (plan.timestep_runs, plan.clock_runs, plan.clear_runs, plan.constraint_runs, plan.pulse_runs,
-            plan.charge_runs) == (2, 49, 196, 1644, 528, 3)
+            plan.charge_runs) == (2, 189, 756, 1644, 528, 3)
     assert plan.total == DFRBP_1_RUNS_NO_CENTRES
 
 
@@ -116,19 +119,20 @@ def test_ci_sample_is_under_its_budget():
     function = cell_function("sg13g2_dfrbp_1")
     # each table side: 2 interval ends a point from its setting lead-up, a check a point from each other distinct
     # lead-up, a far run per related_pin_transition of each distinct lead-up; setup rise has 3 distinct lead-ups,
-    # hold fall 2. 2 (time step) + 49 clock points + (4 x 16 + 3 x 4) + (3 x 16 + 2 x 4) + 3 pin charges = 186
-    assert sample.sample_plan(function, cell.Grids()) == 186
+    # hold fall 2; the clock's 49 points at 4 loadings, 3 at 0.3 pF. 2 (time step) + (4 x 49 - 7) clock runs
+    # + (4 x 16 + 3 x 4) + (3 x 16 + 2 x 4) + 3 pin charges = 2 + 189 + 76 + 56 + 3 = 326
+    assert sample.sample_plan(function, cell.Grids()) == 326
     committed = sample.grids_of(read(ROOT / "tests/cases/liberty/sg13g2_dfrbp_1_sample.lib").cells[0])
-    # 2 + 104 + (4 x 64 + 3 x 8) + (3 x 120 + 2 x 12) + 3 = 2 + 104 + 280 + 384 + 3 = 773
-    assert sample.sample_plan(function, committed) == 773 < 1500
+    # 2 + (4 x 104 - 13) + (4 x 64 + 3 x 8) + (3 x 120 + 2 x 12) + 3 = 2 + 403 + 280 + 384 + 3 = 1072
+    assert sample.sample_plan(function, committed) == 1072 < 1500
 
 
 def test_dfrbp_2_and_sdfbbp_1_plans_on_the_starting_grids():
     # sg13g2_dfrbp_2: the function of sg13g2_dfrbp_1, so the same plan
     assert cell.plan(cell_function("sg13g2_dfrbp_2"), cell.Grids()).total == DFRBP_1_RUNS
     # sg13g2_sdfbbp_1, per corner:
-    #   time step 2; clock: 4 ways of storing 1 through the mux x 85 = 340
-    #   clear and preset: 2 pins x 16 side states (CLK, SCE, SCD, D) x 85 = 2720
+    #   time step 2; clock: 4 ways of storing 1 through the mux x 333 (85 points at 4 loadings, 7 at 3) = 1332
+    #   clear and preset: 2 pins x 16 side states (CLK, SCE, SCD, D) x 333 = 10656
     #   constraints: D, SCD, SCE setup and hold, rise and fall, 2 side states each: 3 x 2 x 2 x 2 = 24 table
     #                side states x (264 + 24) = 6912; recovery and removal of RESET_B and SET_B: 2 x (264 + 24)
     #                + 2 x (264 + 20) = 1144; 6912 + 1144 = 8056
@@ -143,11 +147,11 @@ def test_dfrbp_2_and_sdfbbp_1_plans_on_the_starting_grids():
     #                35 x 34 = 1190; 8056 + 1190 = 9246
     #   pulses: CLK rise and fall x 2 (storing 1, 0) + RESET_B and SET_B low x 16 sides = 36 x (65 + 12) = 2772,
     #           and the clocked lead-up of CLK's high pulse storing 1, 8 + 8: 2788
-    #   pin charges 6; total 2 + 340 + 2720 + 9246 + 2788 + 6 = 15102
+    #   pin charges 6; total 2 + 1332 + 10656 + 9246 + 2788 + 6 = 24030
     plan = cell.plan(cell_function("sg13g2_sdfbbp_1"), cell.Grids())
     assert (plan.timestep_runs, plan.clock_runs, plan.clear_runs, plan.constraint_runs, plan.pulse_runs,
-            plan.charge_runs) == (2, 340, 2720, 9246, 2788, 6)
-    assert plan.total == 15102
+            plan.charge_runs) == (2, 1332, 10656, 9246, 2788, 6)
+    assert plan.total == 24030
 
 
 def test_grids_of_a_committed_library_reads_each_family_by_its_related_pin():

@@ -3,11 +3,12 @@
 ngspice runs.
 
 Run plan (stated before any run, see plan()): the halving test of the time step; one deck per NLDM grid
-point and per grid-cell centre and side state (the slowest kept); one search deck per constraint grid
-point and side state; one pin-charge deck per input pin.
+point and per grid-cell centre and side state (the slowest kept), a flip-flop's at each loading of its two
+outputs (loadings); one search deck per constraint grid point and side state; one pin-charge deck per input pin.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from types import SimpleNamespace
 
@@ -78,11 +79,18 @@ def plan(function: CellFunction, grids: Grids, timestep_tests: int = 1, centres:
     bench = CellBench(function, PLAN_CORNER, None, 0.0)
     p = flop.pins_of(bench)
     searches, pulses = _constraint_runs(bench, flop, p, grids, proof=centres)
-    clears = len(flop.async_sides(p)) * n(grids.clear_slew_ns, grids.clear_load_pf)
+    max_pf = grids.clock_load_pf[-1]
+    loaded = lambda a, b: sum(len(loadings(y, max_pf)) for _, y in nldm_points(a, b, centres))
+    clears = len(flop.async_sides(p)) * loaded(grids.clear_slew_ns, grids.clear_load_pf)
     if p.preset:
-        clears += len(flop.async_sides(p)) * n(grids.preset_slew_ns, grids.preset_load_pf)
-    return Plan(timestep_runs=timestep_tests + 1, clock_runs=len(flop.clock_sides(p)) * n(grids.clock_slew_ns, grids.clock_load_pf),
+        clears += len(flop.async_sides(p)) * loaded(grids.preset_slew_ns, grids.preset_load_pf)
+    return Plan(timestep_runs=timestep_tests + 1, clock_runs=len(flop.clock_sides(p)) * loaded(grids.clock_slew_ns, grids.clock_load_pf),
                 clear_runs=clears, constraint_runs=searches, pulse_runs=pulses, charge_runs=len(function.inputs))
+
+
+def nldm_points(slew_ns: list[float], load_pf: list[float], centres: bool = True) -> list[tuple[float, float]]:
+    """(slew, load) of every grid point and, with `centres`, of every grid-cell centre."""
+    return [(x, y) for x in slew_ns for y in load_pf] + ([(x, y) for _, _, x, y in grid.centres(slew_ns, load_pf)] if centres else [])
 
 
 def search_transients(spec: "constraints.Spec", point: tuple, latch_search: bool = False) -> int:
@@ -184,7 +192,70 @@ def slowest_state(states: list[dict[str, float]]) -> dict[str, float]:
     return {name: max(state[name] for state in states if name in state) for name in names}
 
 
-def _nldm(bench, counter, make, slew_ns, load_pf, refine, log):
+# a flip-flop's delay and transition at each point hold for any load on its other output, from open to the
+# other output's max_capacitance: each output is simulated with the other at both ends and the table takes
+# the middle, so that it lies within half their difference of either (the two outputs share internal nodes,
+# and a lightly loaded Q_N of sg13g2_dfrbp_2 holds Q back by 6.5%)
+FIGURE = re.compile(r"(?:cell_(?:rise|fall)|(?:rise|fall)_transition)_(\w+)")
+
+
+def loadings(load: float, max_load: float) -> list[tuple[float | None, float | None]]:
+    """The output loads (Q's, Q_N's) of one delay point of a flip-flop: each output at `load` with the other open
+    and with the other at `max_load`, its max_capacitance, in this order; at `load` = `max_load` one loading
+    serves both outputs."""
+    return list(dict.fromkeys([(load, None), (load, max_load), (None, load), (max_load, load)]))
+
+
+def middle_of_ends(p, ends: dict[tuple, dict[str, float]], load: float, max_load: float) -> tuple[dict[str, float], dict[str, float]]:
+    """Each output's figures at `load`: the middle of its figures with the other output open and at `max_load`
+    (`ends`: the figures of each loading of loadings()). Returns the figures and half their difference, by name.
+    A loading missing or a figure of neither output is an error."""
+    ends_of = {p.q: ((load, None), (load, max_load)), p.qn: ((None, load), (max_load, load))}
+    missing = [loading for pair in ends_of.values() for loading in pair if loading not in ends]
+    if missing:
+        raise RunError(f"no figures with the outputs loaded {missing[0]}")
+    figures, halves = {}, {}
+    for name in ends[(load, None)]:
+        found = FIGURE.fullmatch(name)
+        if not found or found[1] not in ends_of:
+            raise RunError(f"figure {name} is not a delay or transition of {p.q} or {p.qn}")
+        open_end, max_end = (ends[loading][name] for loading in ends_of[found[1]])
+        figures[name], halves[name] = (open_end + max_end) / 2, abs(open_end - max_end) / 2
+    return figures, halves
+
+
+def _both_ends(counter, p, make, pairs, sides, max_f, spread) -> list[dict[str, float]]:
+    """The figures of a flip-flop's delay points: every side state at every loading of each point, the slowest
+    state kept at each loading (slowest_state), each output's figure the middle of its two ends. `make(slew_s,
+    loads, side)` gives a deck; `spread` keeps the widest half difference against its bound, by figure name."""
+    todo = [((x, y), loading, side) for x, y in pairs for loading in loadings(y * PF, max_f) for side in sides]
+    results = counter.run([make(x * NS, loading, side) for (x, _), loading, side in todo])
+    states: dict[tuple, dict[tuple, list]] = {}
+    for (pair, loading, _), result in zip(todo, results):
+        states.setdefault(pair, {}).setdefault(loading, []).append(result["values"])
+    out = []
+    for x, y in pairs:
+        ends = {loading: slowest_state(found) for loading, found in states[(x, y)].items()}
+        figures, halves = middle_of_ends(p, ends, y * PF, max_f)
+        for name, half in halves.items():
+            ratio = half / grid.bound_s(figures[name])
+            if ratio > spread.get(name, (-1.0,))[0]:
+                spread[name] = (ratio, half, x, y)
+        out.append(figures)
+    return out
+
+
+def spread_lines(family: str, spread: dict, max_f: float) -> list[str]:
+    """The log's line on how far the other output's load moves a family's figures."""
+    if not spread:
+        return []
+    name = max(spread, key=lambda key: spread[key][0])
+    ratio, half, x, y = spread[name]
+    return [f"{family}: each output's figures the middle of those with the other output open and at {max_f / PF:g} pF; "
+            f"half their difference at most {ratio:.3g} x the bound ({name}, {half * 1e12:.4g} ps at {x:g} ns, {y:g} pF)"]
+
+
+def _nldm(bench, counter, make, slew_ns, load_pf, refine, log, family):
     """{(slew_ns, load_pf): {figure: seconds}} on the grid, refined by grid-cell centres when asked."""
     points: dict[tuple[float, float], dict[str, float]] = {}
 
@@ -208,12 +279,12 @@ def _nldm(bench, counter, make, slew_ns, load_pf, refine, log):
             break
         if rounds == grid.MAX_ROUNDS:
             worst = found[0]
-            log.append(f"after {rounds} refinement rounds {len(found)} centre misses remain; worst {worst[2]} "
+            log.append(f"{family}: after {rounds} refinement rounds {len(found)} centre misses remain; worst {worst[2]} "
                        f"interpolates {worst[3] * 1e12:.4g} ps against {worst[4] * 1e12:.4g} ps simulated")
             break
         rounds += 1
         slew_ns, load_pf = grid.split(slew_ns, load_pf, [(i, j) for i, j, *_ in found])
-        log.append(f"refinement round {rounds}: {len(found)} centre misses; grid now {len(slew_ns)} x {len(load_pf)}")
+        log.append(f"{family}: refinement round {rounds}: {len(found)} centre misses; grid now {len(slew_ns)} x {len(load_pf)}")
     return slew_ns, load_pf, points
 
 
@@ -261,17 +332,17 @@ def characterise(function: CellFunction, corner: Corner, netlist: Netlist, grids
         caps, clock = _latch_tables(bench, counter, grids, arcs, timings, want, refine, log), function.clock
         return _library(function, corner, grids, timings, caps, clock, counter, tmax_s, history, log)
     p = flop.pins_of(bench)
+    max_f = grids.clock_load_pf[-1] * PF  # every output's max_capacitance
 
     if want("clock"):
-        clock_sides = range(len(flop.clock_sides(p)))
+        spread = {}
 
         def make_clock(pairs):
-            decks = [flop.clock_to_output(bench, x * NS, y * PF, side)[0] for x, y in pairs for side in clock_sides]
-            results = [r["values"] for r in counter.run(decks)]
-            n = len(clock_sides)
-            return [slowest_state(results[at * n:(at + 1) * n]) for at in range(len(pairs))]
-        xs, ys, points = _nldm(bench, counter, make_clock, grids.clock_slew_ns, grids.clock_load_pf, refine, log)
+            make = lambda slew_s, loads, side: flop.clock_to_output(bench, slew_s, loads, side)[0]
+            return _both_ends(counter, p, make, pairs, range(len(flop.clock_sides(p))), max_f, spread)
+        xs, ys, points = _nldm(bench, counter, make_clock, grids.clock_slew_ns, grids.clock_load_pf, refine, log, f"clock {p.clock}")
         grids.clock_slew_ns, grids.clock_load_pf = xs, ys
+        log += spread_lines(f"clock {p.clock}", spread, max_f)
         _add_timings(arcs, p.clock, xs, ys, points, timings)
 
     for family in ("clear", "preset"):
@@ -279,15 +350,16 @@ def characterise(function: CellFunction, corner: Corner, netlist: Netlist, grids
         if not pin or not want(family):
             continue
         sides = flop.async_sides(p)  # (clock level, next_state levels), every combination
+        spread = {}
 
-        def make_async(pairs, pin=pin, sides=sides):
-            decks = [flop.clear_to_output(bench, x * NS, y * PF, c, d, pin=pin)[0] for x, y in pairs for c, d in sides]
-            results = [r["values"] for r in counter.run(decks)]
-            return [slowest_state(results[at * len(sides):(at + 1) * len(sides)]) for at in range(len(pairs))]
+        def make_async(pairs, pin=pin, sides=sides, spread=spread):
+            make = lambda slew_s, loads, side: flop.clear_to_output(bench, slew_s, loads, *sides[side], pin=pin)[0]
+            return _both_ends(counter, p, make, pairs, range(len(sides)), max_f, spread)
         xs, ys, points = _nldm(bench, counter, make_async, getattr(grids, f"{family}_slew_ns"), getattr(grids, f"{family}_load_pf"),
-                               refine, log)
+                               refine, log, f"{family} {pin}")
         setattr(grids, f"{family}_slew_ns", xs)
         setattr(grids, f"{family}_load_pf", ys)
+        log += spread_lines(f"{family} {pin}", spread, max_f)
         _add_timings(arcs, pin, xs, ys, points, timings)
 
     proofs = []
@@ -366,7 +438,7 @@ def _latch_tables(bench, counter, grids, arcs, timings, want, refine, log) -> di
         families.append(("clear", p.clear, lambda x, y, side: latch.clear_to_output(bench, x, y, side), latch.clear_sides(p)))
     for family, pin, make, sides in families:
         xs, ys, points = _nldm(bench, counter, sides_of(make, sides), getattr(grids, f"{family}_slew_ns"),
-                               getattr(grids, f"{family}_load_pf"), refine, log)
+                               getattr(grids, f"{family}_load_pf"), refine, log, f"{family} {pin}")
         setattr(grids, f"{family}_slew_ns", xs)
         setattr(grids, f"{family}_load_pf", ys)
         _add_timings(arcs, pin, xs, ys, points, timings)

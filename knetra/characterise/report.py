@@ -134,7 +134,10 @@ def row_figures(root: Path, cell: str, corner: str, library_path: Path, summary_
     carried = s.get("carried_from")
     if carried is not None and not (isinstance(carried, dict) and isinstance(carried.get("commit"), str)):
         raise ValueError(f"{summary_path}: carried_from {carried!r} names no commit")
-    runs = s["transients"] if carried is None else f"{s['transients']} (constraint tables; the rest carried from {carried['commit']})"
+    simulated = s.get("simulated", "constraint tables")
+    if simulated not in ("constraint tables", "delay tables"):
+        raise ValueError(f"{summary_path}: simulated {simulated!r} is neither 'constraint tables' nor 'delay tables'")
+    runs = s["transients"] if carried is None else f"{s['transients']} ({simulated}; the rest carried from {carried['commit']})"
     figures.update(grids=s["grids"], step_ps=f"{s['tmax_s'] * 1e12:.4g}", transients=runs,
                    wall_s="not recorded" if s.get("wall_s") is None else f"{s['wall_s']:.0f}",
                    cpu_s="not recorded" if cpu is None or s.get("runs_without_cpu_record", 0) else f"{cpu:.0f}")
@@ -155,8 +158,8 @@ def report(cells: list[str], corners: list[Corner], signoff_report: Path = Path(
              "Where no summary is committed (libraries characterised before summaries were), the grids are read from the",
              "library's tables, the time step and the transient runs from its header, and the wall and ngspice CPU times",
              "are 'not committed'. Where a flip-flop's constraint tables alone were characterised again (`knetra characterise",
-             "--constraints-only`), its figures are those of that run, and the row names the commit its other groups were",
-             "carried from.",
+             "--constraints-only`), or its delay and transition tables alone (`--delays-only`), its figures are those of that",
+             "run, and the row names the commit its other groups were carried from.",
              "Wall time is that of the characterising command, with other characterisations sometimes running beside it;",
              "where that command found most runs in the cache (a wall time of seconds), it says little of the work.",
              "CPU time is the sum over every distinct ngspice run of the characterisation of that run's own CPU",

@@ -64,6 +64,7 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
 
     knetra characterise --cell sg13g2_dfrbp_1 --corner typ_1p20V_25C   # whole Liberty of one cell and corner, its summary beside it
     knetra characterise --cell C --corner K --constraints-only --seed lib/K/C.lib  # a flip-flop's constraint tables alone
+    knetra characterise --cell C --corner K --delays-only                # a flip-flop's delay and transition tables alone
     knetra sample                                                      # CI's fresh sample
     knetra runcount --cell sg13g2_dfrbp_1                              # transient runs per corner
     knetra library-join --corner typ_1p20V_25C                         # lib/<corner>/*.lib into one library
@@ -97,7 +98,9 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
   fastest clock-to-output deck by under 0.2%.
 - NLDM: delay at 50%, slew 20-80%, on input transition x output load starting 7 x 7; a grid cell whose centre
   is further than half the bound (5% or 2 ps) from bilinear interpolation gains points halfway on both axes,
-  at most 3 rounds. Both outputs carry the same load. Where several input levels lead to the same edge
+  at most 3 rounds. A flip-flop's Q and Q_N share internal nodes, so each output is simulated with the other
+  open and with the other at its max_capacitance (0.3 pF), and its tables hold the middle of the two figures,
+  within half their difference of any load on the other output. Where several input levels lead to the same edge
   (the clock and every next_state level for the clear and preset arcs; each way through a scan mux), every
   one is simulated and the slowest delay is kept, with its own transition.
 - Constraints: starting 4 x 4 on related x constrained transition, one deck per point and side state (a scan
