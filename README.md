@@ -102,14 +102,15 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
   open and with the other at its max_capacitance (0.3 pF), and its tables hold the middle of the two figures,
   within half their difference of any load on the other output. Where several input levels lead to the same edge
   (the clock and every next_state level for the clear and preset arcs; each way through a scan mux), every
-  one is simulated and the slowest delay is kept, with its own transition.
+  one is simulated, and the largest delay and the largest transition over them are kept.
 - Constraints: starting 4 x 4 on related x constrained transition, one deck per point and side state (a scan
   mux's select both ways), the largest kept, the bisection inside the deck until its bracket is 0.5 ps wide or
   narrower (at least 14 steps); a point that refinement adds starts from the bracket that the grid before it
   predicts (the interpolated value +/- two bounds, on the full search's lattice, moved and doubled where its
   ends do not straddle the value), and so finds the lattice point that the full search finds: the least setup, hold or recovery at which the stored value's 50% point is
   at most 10% later than far from the race and ends within 10% of its rail; removal: both outputs stand
-  within 10% of their rails; minimum pulse widths likewise, never shorter than the pulse's own ramp. A
+  within 10% of their rails; minimum pulse widths likewise, never shorter than the pulse's own ramp. Every
+  output carries 1 fF, the least load of the delay tables, in every constraint and pulse-width search. A
   flip-flop's table is refined where a grid cell's centre misses 5% or 2 ps (points halfway on both axes, at
   most 3 rounds, each table on its own grid) and proven at every centre and at one point inside the last
   interval of both axes; a table that misses there is left out of the library and stands on
@@ -195,9 +196,15 @@ imports none of it, and the sign-off's benches in `knetra/bench/` import the mod
   and the current-source driver is judged on it. The domain was drawn after that held-out load had left
   every cell's least-squares fit out at typ_1p20V_25C and fast_1p32V_m40C. Today every cell keeps both edges
   at all three corners (`reports/drivers.md`).
-- Receivers: C_L of every input pin, rise and fall, fitted to its 50% delay behind 3 to 40 kohm in a state
-  where no output switches; a preset moves in a second sequence with the output already at its preset
-  value.
+- Receivers: C_L of every input pin, rise and fall, fitted to its 50% delay behind 3 to 40 kohm in one
+  state where no output switches, the one each model file's `states` records: a flip-flop's next_state pins
+  moving from all low with the clock idle and Q low, a latch's data pins with the latch closed, the clock
+  gate's GATE and SCE with CLK high; a preset moves in a second sequence with the output already at its
+  preset value. C_L is judged behind 20 kohm (its accuracy row, the `receiver_<cell>` bench), where it holds
+  5% or 2 ps in the fitted state, and on the D and CLK pins in every quiet state tried. Behind 40 kohm the
+  model files' own fit residuals exceed 5% on several pins (up to 10.95%, sg13g2_slgcp_1's SCE falling at
+  fast_1p32V_m40C), and in other quiet states of the scan and gate pins C_L misses the bound: sg13g2_sdfbbp_1's
+  SCE with D and SCD both high (behind 18 kohm as well), sg13g2_slgcp_1's GATE and SCE with CLK low.
 - Sign-off benches per cell: `driver_<cell>` (closed form and ngspice playback against the transistor
   netlist on the held-out loads inside the domain, per quantity and edge, over the arcs; `outside_unrefused`,
   max 0, counts the points outside it that the loader does not refuse by name) and `receiver_<cell>` (each pin
