@@ -240,6 +240,39 @@ def test_the_launches_are_the_liberty_delay_arcs_of_q(cell):
             assert driver_fit.arc_mismatch(cell, models.section(corner, cell, section)["arcs"], lib) == [], (corner, section)
 
 
+def three_arcs_library(path, left_out=None):
+    """A library of sg13g2_sdfbbp_1 whose Q has the clock, clear and preset arcs, with a summary beside it that
+    records `left_out` arcs, where given."""
+    import json
+    from knetra.kit.cells import cell_function
+    from knetra.liberty import writer
+    from knetra.liberty.model import Cell, Library, Pin, Table, Timing
+    table = Table("delay_template", [0.02, 2.5], [[0.1, 0.2], [0.3, 0.4]], [0.001, 0.3])
+    timings = [Timing("CLK", "rising_edge", "non_unate", {"cell_rise": table, "cell_fall": table}),
+               Timing("RESET_B", "clear", "positive_unate", {"cell_fall": table}),
+               Timing("SET_B", "preset", "negative_unate", {"cell_rise": table})]
+    timings = [t for t in timings if not left_out or f"{t.related_pin} {t.timing_type}" not in left_out]
+    pins = [Pin(name, "input") for name in ("CLK", "D", "RESET_B", "SCD", "SCE", "SET_B")]
+    pins += [Pin("Q", "output", "IQ", timings=timings), Pin("Q_N", "output", "IQN")]
+    cell = Cell("sg13g2_sdfbbp_1", 1.0, cell_function("sg13g2_sdfbbp_1").ff, pins)
+    writer.write(Library("sg13g2_sdfbbp_1_typ_1p20V_25C", "typ_1p20V_25C", "tt", 1.2, 25.0, [cell]), path)
+    if left_out:
+        arcs = [{"pin": "Q", "related_pin": arc.split()[0], "timing_type": arc.split()[1]} for arc in left_out]
+        path.with_suffix(".summary.json").write_text(json.dumps({"left_out_arcs": arcs}))
+
+
+def test_an_arc_the_summary_records_left_out_may_stand_in_the_model_alone(tmp_path):
+    arcs = [launch.arc for launch in driver_fit.launches("sg13g2_sdfbbp_1")]
+    lib = tmp_path / "sg13g2_sdfbbp_1.lib"
+    three_arcs_library(lib, left_out=["SET_B preset"])
+    assert driver_fit.arc_mismatch("sg13g2_sdfbbp_1", arcs, lib) == []
+    lib.with_suffix(".summary.json").write_text('{"left_out_arcs": []}')
+    assert driver_fit.arc_mismatch("sg13g2_sdfbbp_1", arcs, lib) == [f"SET_B preset: in the model, not in {lib}"]
+    lib.with_suffix(".summary.json").write_text("{")
+    with pytest.raises(DriverError, match="not JSON"):
+        driver_fit.arc_mismatch("sg13g2_sdfbbp_1", arcs, lib)
+
+
 def test_a_planted_missing_arc_fails_the_comparison_with_the_liberty(tmp_path):
     import shutil
     import subprocess
@@ -251,9 +284,12 @@ def test_a_planted_missing_arc_fails_the_comparison_with_the_liberty(tmp_path):
     shutil.copytree(root / "knetra", tmp_path / "knetra", ignore=shutil.ignore_patterns("__pycache__"))
     done = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+    # a library whose Q has all three arcs (the committed ones may leave the SET_B arc out, as their summaries say)
+    lib = tmp_path / "sg13g2_sdfbbp_1.lib"
+    three_arcs_library(lib)
     script = ("import sys; from pathlib import Path; from knetra.drivers import driver_fit as d; "
               "arcs = [l.arc for l in d.launches('sg13g2_sdfbbp_1')]; "
-              f"print(d.arc_mismatch('sg13g2_sdfbbp_1', arcs, Path('{root}/lib/typ_1p20V_25C/sg13g2_sdfbbp_1.lib')))")
+              f"print(d.arc_mismatch('sg13g2_sdfbbp_1', arcs, Path('{lib}')))")
     found = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True, env={"PYTHONPATH": str(tmp_path)})
     assert found.returncode == 0, found.stderr
     assert "SET_B preset: in " in found.stdout and "not in the model" in found.stdout

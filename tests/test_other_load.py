@@ -95,13 +95,52 @@ def test_both_ends_keep_the_slowest_state_at_each_end_then_the_middle():
     assert figures["cell_rise_Q"] == pytest.approx(277.53 * PS)
     assert len(counter.decks) == 8
     ratio, half, x, y = spread["cell_rise_Q"]
-    assert half == pytest.approx(9.32 * PS) and ratio == pytest.approx(9.32 / (0.05 * 277.53)) and (x, y) == (0.035, 0.05)
+    # judged at the lesser end's bound: 9.32 ps over 5% of 268.21 ps
+    assert half == pytest.approx(9.32 * PS) and ratio == pytest.approx(9.32 / (0.05 * 268.21)) and (x, y) == (0.035, 0.05)
 
 
 def test_the_log_names_the_widest_half_difference():
     lines = cell.spread_lines("clock CLK", {"cell_rise_Q": (0.67, 9.32 * PS, 0.035, 0.05), "cell_fall_Q": (0.4, 5 * PS, 0.02, 0.1)}, MAX)
     assert lines == ["clock CLK: each output's figures the middle of those with the other output open and at 0.3 pF; half their "
                      "difference at most 0.67 x the bound (cell_rise_Q, 9.32 ps at 0.035 ns, 0.05 pF)"]
+
+
+# an arc whose two ends cannot both be met is left out whole
+
+from knetra.kit.cells import DelayArc  # noqa: E402
+
+ARCS = [DelayArc("Q", "SET_B", "preset", "negative_unate", ("rise",), "fall"),
+        DelayArc("Q_N", "SET_B", "clear", "positive_unate", ("fall",), "fall"),
+        DelayArc("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall"), "rise")]
+
+
+@pytest.mark.parametrize("ratio, left", [(1.001, True), (0.999, False)])
+def test_an_arc_is_left_out_just_past_twice_the_bound_apart(ratio, left):
+    missed = cell.beyond_the_bound({"rise_transition_Q": (ratio, 3 * PS, 2.5, 0.001), "cell_fall_Q_N": (0.2, 1 * PS, 0.02, 0.001)})
+    log = []
+    found = cell.left_out_arcs(ARCS, "SET_B", missed, "preset SET_B", MAX, log)
+    assert [(arc["pin"], arc["timing_type"], arc["table"]) for arc in found] == ([("Q", "preset", "rise_transition")] if left else [])
+    assert len(log) == int(left)
+    if left:
+        assert log[0] == ("preset SET_B: the preset arc to Q left out: its rise_transition with the other output open and at 0.3 pF "
+                          f"differs by 6 ps at 2.5 ns, 0.001 pF, so the middle lies {ratio:.3g} x the bound from either end")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_left_out_arc_names_its_worst_table_in_either_order(order):
+    items = [("rise_transition_Q", (1.5, 3 * PS, 2.5, 0.001)), ("cell_rise_Q", (1.2, 9 * PS, 1.6, 0.001))]
+    found = cell.left_out_arcs(ARCS, "SET_B", dict(items if order == 0 else items[::-1]), "preset SET_B", MAX, [])
+    assert [(arc["table"], arc["over_bound"]) for arc in found] == [("rise_transition", 1.5)]
+
+
+def test_a_left_out_arc_is_not_written_and_the_others_are():
+    slews, loads = [0.02, 2.5], [0.001, 0.3]
+    names = ["cell_rise_Q", "rise_transition_Q", "cell_fall_Q_N", "fall_transition_Q_N"]
+    points = {(x, y): {name: 1e-10 for name in names} for x in slews for y in loads}
+    timings = {"Q": [], "Q_N": []}
+    gone = [{"pin": "Q", "related_pin": "SET_B", "timing_type": "preset", "table": "rise_transition"}]
+    cell._add_timings(ARCS, "SET_B", slews, loads, points, timings, gone)
+    assert timings["Q"] == [] and [(t.related_pin, t.timing_type) for t in timings["Q_N"]] == [("SET_B", "clear")]
 
 
 # the run plan counts the loadings

@@ -227,7 +227,8 @@ def middle_of_ends(p, ends: dict[tuple, dict[str, float]], load: float, max_load
 def _both_ends(counter, p, make, pairs, sides, max_f, spread) -> list[dict[str, float]]:
     """The figures of a flip-flop's delay points: every side state at every loading of each point, the slowest
     state kept at each loading (slowest_state), each output's figure the middle of its two ends. `make(slew_s,
-    loads, side)` gives a deck; `spread` keeps the widest half difference against its bound, by figure name."""
+    loads, side)` gives a deck; `spread` keeps, by figure name, the widest half difference against the bound of
+    the lesser end, (ratio, half difference s, slew ns, load pF)."""
     todo = [((x, y), loading, side) for x, y in pairs for loading in loadings(y * PF, max_f) for side in sides]
     results = counter.run([make(x * NS, loading, side) for (x, _), loading, side in todo])
     states: dict[tuple, dict[tuple, list]] = {}
@@ -238,7 +239,8 @@ def _both_ends(counter, p, make, pairs, sides, max_f, spread) -> list[dict[str, 
         ends = {loading: slowest_state(found) for loading, found in states[(x, y)].items()}
         figures, halves = middle_of_ends(p, ends, y * PF, max_f)
         for name, half in halves.items():
-            ratio = half / grid.bound_s(figures[name])
+            # judged at the nearer end's bound, the smaller of the two (the lesser end: the middle less half)
+            ratio = half / grid.bound_s(figures[name] - half)
             if ratio > spread.get(name, (-1.0,))[0]:
                 spread[name] = (ratio, half, x, y)
         out.append(figures)
@@ -253,6 +255,34 @@ def spread_lines(family: str, spread: dict, max_f: float) -> list[str]:
     ratio, half, x, y = spread[name]
     return [f"{family}: each output's figures the middle of those with the other output open and at {max_f / PF:g} pF; "
             f"half their difference at most {ratio:.3g} x the bound ({name}, {half * 1e12:.4g} ps at {x:g} ns, {y:g} pF)"]
+
+
+def beyond_the_bound(spread: dict) -> dict:
+    """The figures whose two ends lie more than twice the bound apart at some point, so that no value holds
+    both: {name: (half difference over the bound, half difference s, slew ns, load pF)}."""
+    return {name: found for name, found in spread.items() if found[0] > 1}
+
+
+def left_out_arcs(arcs, related_pin: str, missed: dict, family: str, max_f: float, log: list[str]) -> list[dict]:
+    """The arcs of related_pin with a table in `missed` (beyond_the_bound): each is left out of the library
+    whole, since a timing group without one of its tables is not read cleanly, and logged with its error."""
+    found = []
+    for arc in arcs:
+        if arc.related_pin != related_pin:
+            continue
+        names = [name for edge in arc.output_edges for name in (f"cell_{edge}_{arc.pin}", f"{edge}_transition_{arc.pin}")
+                 if name in missed]
+        if not names:
+            continue
+        name = max(names, key=lambda key: missed[key][0])
+        ratio, half, x, y = missed[name]
+        table = name.removesuffix(f"_{arc.pin}")
+        found.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type, "table": table,
+                      "over_bound": ratio, "half_difference_ps": half * 1e12, "point": [x, y]})
+        log.append(f"{family}: the {arc.timing_type} arc to {arc.pin} left out: its {table} with the other output open and at "
+                   f"{max_f / PF:g} pF differs by {2 * half * 1e12:.4g} ps at {x:g} ns, {y:g} pF, so the middle lies "
+                   f"{ratio:.3g} x the bound from either end")
+    return found
 
 
 def _nldm(bench, counter, make, slew_ns, load_pf, refine, log, family):
@@ -292,10 +322,12 @@ def _table(slew_ns, load_pf, points, name, template="delay_template") -> Table:
     return Table(template, list(slew_ns), [[points[(x, y)][name] / NS for y in load_pf] for x in slew_ns], list(load_pf))
 
 
-def _add_timings(arcs, related_pin, xs, ys, points, timings):
-    """The NLDM timing groups of the arcs launched by related_pin, from the measures at each grid point."""
+def _add_timings(arcs, related_pin, xs, ys, points, timings, left_out=()):
+    """The NLDM timing groups of the arcs launched by related_pin, from the measures at each grid point; the
+    arcs `left_out` (left_out_arcs) are not written."""
+    gone = {(found["pin"], found["timing_type"]) for found in left_out if found["related_pin"] == related_pin}
     for arc in arcs:
-        if arc.related_pin != related_pin:
+        if arc.related_pin != related_pin or (arc.pin, arc.timing_type) in gone:
             continue
         timing = Timing(arc.related_pin, arc.timing_type, arc.timing_sense)
         for edge in arc.output_edges:
@@ -333,6 +365,7 @@ def characterise(function: CellFunction, corner: Corner, netlist: Netlist, grids
         return _library(function, corner, grids, timings, caps, clock, counter, tmax_s, history, log)
     p = flop.pins_of(bench)
     max_f = grids.clock_load_pf[-1] * PF  # every output's max_capacitance
+    dropped = []
 
     if want("clock"):
         spread = {}
@@ -343,7 +376,8 @@ def characterise(function: CellFunction, corner: Corner, netlist: Netlist, grids
         xs, ys, points = _nldm(bench, counter, make_clock, grids.clock_slew_ns, grids.clock_load_pf, refine, log, f"clock {p.clock}")
         grids.clock_slew_ns, grids.clock_load_pf = xs, ys
         log += spread_lines(f"clock {p.clock}", spread, max_f)
-        _add_timings(arcs, p.clock, xs, ys, points, timings)
+        dropped += left_out_arcs(arcs, p.clock, beyond_the_bound(spread), f"clock {p.clock}", max_f, log)
+        _add_timings(arcs, p.clock, xs, ys, points, timings, dropped)
 
     for family in ("clear", "preset"):
         pin = getattr(p, family)
@@ -360,7 +394,8 @@ def characterise(function: CellFunction, corner: Corner, netlist: Netlist, grids
         setattr(grids, f"{family}_slew_ns", xs)
         setattr(grids, f"{family}_load_pf", ys)
         log += spread_lines(f"{family} {pin}", spread, max_f)
-        _add_timings(arcs, pin, xs, ys, points, timings)
+        dropped += left_out_arcs(arcs, pin, beyond_the_bound(spread), f"{family} {pin}", max_f, log)
+        _add_timings(arcs, pin, xs, ys, points, timings, dropped)
 
     proofs = []
     _constraints(bench, counter, grids, timings, want, flop, p, refine, log, proofs, seeds or {})
@@ -368,6 +403,7 @@ def characterise(function: CellFunction, corner: Corner, netlist: Netlist, grids
     library, summary = _library(function, corner, grids, timings, caps, p.clock, counter, tmax_s, history, log)
     summary["constraint_proofs"] = [proof_record(result) for result in proofs]
     summary["constraint_lead_ups"] = {result.spec.key: result.lead_ups for result in proofs}
+    summary["left_out_arcs"] = dropped
     return library, summary
 
 

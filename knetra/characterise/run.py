@@ -93,9 +93,11 @@ def characterise_cell(cell: str, corner_name: str, netlist_path: str | None = No
     elif delays_only:
         library = _carry(carried, library, path, lambda pin, timing: pin.direction == "output")
         # the run that made the constraint groups: the carried library's own, or the one it carried them from
-        made = carried_summary["carried_from"] if carried_summary.get("simulated") == "delay tables" else carried_summary
-        summary["carried_from"] = {"library": str(path), "commit": _commit_of(path), "groups": "constraint and capacitance",
-                                   "command": made.get("command"), "transients": made["transients"]}
+        again = carried_summary.get("simulated") == "delay tables"
+        made = carried_summary["carried_from"] if again else carried_summary
+        summary["carried_from"] = {"library": str(path), "commit": made["commit"] if again else _commit_of(path),
+                                   "groups": "constraint and capacitance", "command": made.get("command"),
+                                   "transients": made["transients"]}
         summary["simulated"] = "delay tables"
         summary["grids"] = dict(grids_of(library.cells[0]).__dict__, constraint_tables=carried_summary["grids"].get("constraint_tables", {}),
                                 committed_constraints={}, committed_lead_ups={})

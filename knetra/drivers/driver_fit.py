@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import json
 import math
 from pathlib import Path
 
@@ -119,13 +120,28 @@ def liberty_arcs(lib_cell, output: str) -> list[str]:
             if "cell_rise" in timing.tables or "cell_fall" in timing.tables]
 
 
+def left_out_arcs(lib_path: Path, output: str) -> set[str]:
+    """The delay arcs of an output that the summary beside a library records as left out of it (knetra
+    characterise), named as liberty_arcs names them; none where no summary stands beside it."""
+    summary = lib_path.with_suffix(".summary.json")
+    if not summary.is_file():
+        return set()
+    try:
+        found = json.loads(summary.read_text()).get("left_out_arcs", [])
+    except json.JSONDecodeError as error:
+        raise driver.DriverError(f"{summary}: not JSON: {error}") from None
+    return {f"{arc['related_pin']} {arc['timing_type']}" for arc in found if arc["pin"] == output}
+
+
 def arc_mismatch(cell: str, arcs: list[str], lib_path: Path) -> list[str]:
     """Where a flip-flop's model arcs and its Liberty's delay arcs of the same output differ: each arc in one
-    only, named with the side it is missing from."""
+    only, named with the side it is missing from; an arc that the library's summary records as left out of
+    it may stand in the model alone."""
     output = launches(cell)[0].output
     written = liberty_arcs(read(lib_path).cells[0], output)
+    left = left_out_arcs(lib_path, output)
     return ([f"{arc}: in {lib_path}, not in the model" for arc in written if arc not in arcs]
-            + [f"{arc}: in the model, not in {lib_path}" for arc in arcs if arc not in written])
+            + [f"{arc}: in the model, not in {lib_path}" for arc in arcs if arc not in written and arc not in left])
 
 
 PROBE_LOAD_F = 30e-15

@@ -100,7 +100,9 @@ spec, benches) may never stand there: `knetra pending-check` fails CI when one d
   is further than half the bound (5% or 2 ps) from bilinear interpolation gains points halfway on both axes,
   at most 3 rounds. A flip-flop's Q and Q_N share internal nodes, so each output is simulated with the other
   open and with the other at its max_capacitance (0.3 pF), and its tables hold the middle of the two figures,
-  within half their difference of any load on the other output. Where several input levels lead to the same edge
+  within half their difference of any load on the other output; an arc with a figure whose two ends lie more
+  than twice the bound apart at a point (judged at the lesser end's bound), so that no value holds both, is
+  left out of the library whole and stands on `signoff/pending` with that difference. Where several input levels lead to the same edge
   (the clock and every next_state level for the clear and preset arcs; each way through a scan mux), every
   one is simulated, and the largest delay and the largest transition over them are kept.
 - Constraints: starting 4 x 4 on related x constrained transition, one deck per point and side state (a scan
