@@ -5,12 +5,12 @@ lib/<corner>/<cell>.lib, named in its row by the commit that last changed it (`g
 summary that `knetra characterise --cell CELL --corner CORNER` wrote beside it (lib/<corner>/<cell>.summary.json)
 where one is committed; 'with uncommitted changes' where the library or its summary differs from that commit.
 Sign-off's columns are from the last `signoff run signoff/knetra.toml`
-(none found at build/signoff/knetra/report.json: sign-off columns empty).
+(build/signoff/knetra/report.json).
 Where no summary is committed (libraries characterised before summaries were), the grids are read from the
 library's tables, the time step and the transient runs from its header, and the wall and ngspice CPU times
 are 'not committed'. Where a flip-flop's constraint tables alone were characterised again (`knetra characterise
---constraints-only`), its figures are those of that run, and the row names the commit its other groups were
-carried from.
+--constraints-only`), or its delay and transition tables alone (`--delays-only`), its figures are those of that
+run, and the row names the commit its other groups were carried from.
 Wall time is that of the characterising command, with other characterisations sometimes running beside it;
 where that command found most runs in the cache (a wall time of seconds), it says little of the work.
 CPU time is the sum over every distinct ngspice run of the characterisation of that run's own CPU
@@ -22,21 +22,21 @@ the data grid that of a latch's D through the open latch.
 
 | cell | corner | library commit | time step ps | clock grid | data grid | clear grid | preset grid | transient runs | wall s | ngspice CPU s | sign-off arcs passed | kit median % (corner) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | typ_1p20V_25C | 0623c8c | 16 | 13 x 8 | - | 13 x 8 | - | 5555 (constraint tables; the rest carried from 9087111) | 431 | 3452 | - | - |
-| sg13g2_dfrbp_1 | slow_1p08V_125C | 0623c8c | 16 | 13 x 8 | - | 13 x 8 | - | 5405 (constraint tables; the rest carried from 9087111) | 438 | 3298 | - | - |
-| sg13g2_dfrbp_1 | fast_1p32V_m40C | 0623c8c | 16 | 8 x 8 | - | 7 x 7 | - | 5532 (constraint tables; the rest carried from 9087111) | 469 | 3404 | - | - |
-| sg13g2_dfrbp_2 | typ_1p20V_25C | 0623c8c | 16 | 7 x 7 | - | 7 x 7 | - | 5587 (constraint tables; the rest carried from a39c023) | 806 | 3880 | - | - |
-| sg13g2_dfrbp_2 | slow_1p08V_125C | 0623c8c | 16 | 7 x 7 | - | 7 x 7 | - | 4365 (constraint tables; the rest carried from a39c023) | 327 | 2983 | - | - |
-| sg13g2_dfrbp_2 | fast_1p32V_m40C | 0623c8c | 16 | 7 x 7 | - | 7 x 7 | - | 4980 (constraint tables; the rest carried from a39c023) | 512 | 3622 | - | - |
-| sg13g2_sdfbbp_1 | typ_1p20V_25C | d98ab52 | 16 | 13 x 8 | - | 7 x 7 | 13 x 10 | 39785 (constraint tables; the rest carried from 9678232) | 2089 | 34672 | - | - |
-| sg13g2_sdfbbp_1 | slow_1p08V_125C | 5ade78c | 16 | 13 x 8 | - | 7 x 7 | 11 x 8 | 32838 (constraint tables; the rest carried from a4a17d2) | 10279 | 26376 | - | - |
-| sg13g2_sdfbbp_1 | fast_1p32V_m40C | d98ab52 | 16 | 7 x 7 | - | 7 x 7 | 12 x 10 | 35727 (constraint tables; the rest carried from caa2def) | 841 | 30966 | - | - |
-| sg13g2_dlhq_1 | typ_1p20V_25C | 306fa58 | 16 | 7 x 7 | 7 x 7 | - | - | 1326 | not committed | not committed | - | - |
-| sg13g2_dlhq_1 | slow_1p08V_125C | 306fa58 | 16 | 7 x 7 | 7 x 7 | - | - | 1326 | not committed | not committed | - | - |
-| sg13g2_dlhq_1 | fast_1p32V_m40C | 306fa58 | 16 | 7 x 7 | 7 x 7 | - | - | 1326 | not committed | not committed | - | - |
-| sg13g2_dllrq_1 | typ_1p20V_25C | 306fa58 | 16 | 7 x 7 | 7 x 7 | 12 x 8 | - | 2564 | not committed | not committed | - | - |
-| sg13g2_dllrq_1 | slow_1p08V_125C | 306fa58 | 16 | 7 x 7 | 7 x 7 | 8 x 8 | - | 2336 | not committed | not committed | - | - |
-| sg13g2_dllrq_1 | fast_1p32V_m40C | 306fa58 | 16 | 7 x 7 | 7 x 7 | 12 x 9 | - | 2621 | not committed | not committed | - | - |
-| sg13g2_slgcp_1 | typ_1p20V_25C | 306fa58 | 16 | 12 x 8 | - | - | - | 3098 | not committed | not committed | - | - |
-| sg13g2_slgcp_1 | slow_1p08V_125C | 306fa58 | 16 | 9 x 8 | - | - | - | 2927 | not committed | not committed | - | - |
-| sg13g2_slgcp_1 | fast_1p32V_m40C | 306fa58 | 16 | 12 x 8 | - | - | - | 3098 | not committed | not committed | - | - |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | 97bc3f7 | 16 | 12 x 8 | - | 8 x 8 | - | 2722 (delay tables; the rest carried from 0623c8c) | 7 | 3248 | 34 of 34 | 1.67 |
+| sg13g2_dfrbp_1 | slow_1p08V_125C | 97bc3f7 | 16 | 12 x 8 | - | 10 x 8 | - | 3322 (delay tables; the rest carried from 0623c8c) | 9 | 4036 | 35 of 35 | 1.43 |
+| sg13g2_dfrbp_1 | fast_1p32V_m40C | e78c6d8 | 16 | 8 x 8 | - | 7 x 7 | - | 1818 (delay tables; the rest carried from 0623c8c) | 5 | 2593 | 33 of 33 | 1.94 |
+| sg13g2_dfrbp_2 | typ_1p20V_25C | e78c6d8 | 16 | 7 x 7 | - | 7 x 7 | - | 1667 (delay tables; the rest carried from 0623c8c) | 4 | 2115 | 35 of 35 | 1.67 |
+| sg13g2_dfrbp_2 | slow_1p08V_125C | e78c6d8 | 16 | 7 x 7 | - | 7 x 7 | - | 1667 (delay tables; the rest carried from 0623c8c) | 4 | 2507 | 36 of 36 | 1.43 |
+| sg13g2_dfrbp_2 | fast_1p32V_m40C | e78c6d8 | 16 | 7 x 7 | - | 7 x 7 | - | 1667 (delay tables; the rest carried from 0623c8c) | 4 | 2710 | 34 of 34 | 1.94 |
+| sg13g2_sdfbbp_1 | typ_1p20V_25C | e78c6d8 | 16 | 7 x 7 | - | 7 x 7 | 10 x 9 | 18534 (delay tables; the rest carried from d98ab52) | 53 | 29843 | 50 of 50 | 1.67 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | e78c6d8 | 16 | 7 x 7 | - | 7 x 7 | 9 x 9 | 17142 (delay tables; the rest carried from 5ade78c) | 49 | 26069 | 49 of 49 | 1.43 |
+| sg13g2_sdfbbp_1 | fast_1p32V_m40C | e78c6d8 | 16 | 7 x 7 | - | 7 x 7 | 12 x 9 | 20422 (delay tables; the rest carried from d98ab52) | 50 | 29583 | 47 of 47 | 1.94 |
+| sg13g2_dlhq_1 | typ_1p20V_25C | 306fa58 | 16 | 7 x 7 | 7 x 7 | - | - | 1326 | not committed | not committed | 23 of 23 | 1.67 |
+| sg13g2_dlhq_1 | slow_1p08V_125C | 306fa58 | 16 | 7 x 7 | 7 x 7 | - | - | 1326 | not committed | not committed | 23 of 23 | 1.43 |
+| sg13g2_dlhq_1 | fast_1p32V_m40C | 306fa58 | 16 | 7 x 7 | 7 x 7 | - | - | 1326 | not committed | not committed | 23 of 23 | 1.94 |
+| sg13g2_dllrq_1 | typ_1p20V_25C | 306fa58 | 16 | 7 x 7 | 7 x 7 | 12 x 8 | - | 2564 | not committed | not committed | 35 of 35 | 1.67 |
+| sg13g2_dllrq_1 | slow_1p08V_125C | 306fa58 | 16 | 7 x 7 | 7 x 7 | 8 x 8 | - | 2336 | not committed | not committed | 35 of 35 | 1.43 |
+| sg13g2_dllrq_1 | fast_1p32V_m40C | 306fa58 | 16 | 7 x 7 | 7 x 7 | 12 x 9 | - | 2621 | not committed | not committed | 35 of 35 | 1.94 |
+| sg13g2_slgcp_1 | typ_1p20V_25C | 306fa58 | 16 | 12 x 8 | - | - | - | 3098 | not committed | not committed | 20 of 20 | 1.67 |
+| sg13g2_slgcp_1 | slow_1p08V_125C | 306fa58 | 16 | 9 x 8 | - | - | - | 2927 | not committed | not committed | 20 of 20 | 1.43 |
+| sg13g2_slgcp_1 | fast_1p32V_m40C | 306fa58 | 16 | 12 x 8 | - | - | - | 3098 | not committed | not committed | 20 of 20 | 1.94 |
